@@ -1,0 +1,275 @@
+# ------------------------------------------------------------------------------
+# test_tune.py: tune sweep liveness, figures and bad files
+# ------------------------------------------------------------------------------
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "src"))
+
+from maple import tune  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+STEP = 5e-12
+SWEEP = (3.0, 2.6, 2.2, 1.9, 1.7, 1.5, 1.4)
+
+
+# ------------------------------------------------------------------------------
+# Synthetic waveforms
+# ------------------------------------------------------------------------------
+def ring(period_ns, swing_mv=400, cycles=12, late_swing_mv=None):
+    """A sine vd whose swing steps to late_swing_mv from the seventh cycle on."""
+    period = period_ns * 1e-9
+    time = np.arange(0, cycles * period, STEP)
+    late = swing_mv if late_swing_mv is None else late_swing_mv
+    amplitude = np.where(time < 6 * period, swing_mv, late) * 1e-3 / 2
+    return time, amplitude * np.sin(2 * np.pi * time / period)
+
+
+def write_wrdata(path, time, vd, common=0.6):
+    rows = [" time            v(tp0)          v(tn0)         "]
+    rows += [f" {t:.8e}  {common + v / 2:.8e}  {common - v / 2:.8e} " for t, v in zip(time, vd)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def write_sweep(folder, periods_ns, dead=()):
+    for vctrl, period in zip(tune.VCTRL, periods_ns):
+        time, vd = ring(period, swing_mv=100 if vctrl in dead else 400)
+        write_wrdata(folder / f"tune_{vctrl:g}.dat", time, vd)
+
+
+def run_post(folder):
+    env = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
+    env["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "benches/tune_post.py"], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=120)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    found = {}
+    for line in result.stdout.splitlines():
+        if "=" in line:
+            name, value = line.split("=")
+            found[name.strip()] = float(value)
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
+def test_crossings_of_a_sine():
+    time, vd = ring(2.0)
+    rising = tune.rising_crossings(time, vd)
+    assert np.allclose(rising, np.arange(1, 12) * 2e-9, atol=1e-15)
+
+
+def test_crossing_is_the_last_zero_before_the_threshold():
+    time = np.arange(8) * 1e-10
+    vd = np.array([-0.1, 0.01, -0.01, 0.01, 0.02, 0.1, 0.1, 0.1])
+    assert tune.rising_crossings(time, vd) == pytest.approx([2.5e-10])
+
+
+def test_dip_inside_hysteresis_is_not_a_crossing():
+    time = np.arange(7) * 1e-10
+    vd = np.array([-0.1, 0.1, -0.02, 0.1, -0.1, 0.1, 0.1])
+    assert tune.rising_crossings(time, vd) == pytest.approx([0.5e-10, 4.5e-10])
+
+
+# ------------------------------------------------------------------------------
+# Liveness limits
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("swing_mv, reason", [(199, "under 200 mV"), (201, "")])
+def test_swing_limit(swing_mv, reason):
+    point = tune.measure(*ring(2.0, swing_mv=swing_mv))
+    assert point.live == (not reason) and reason in point.reason
+
+
+@pytest.mark.parametrize("late_mv, reason", [
+    (400 * 1.049, ""), (400 * 1.051, "drifts +5.1 %"),
+    (400 * 0.951, ""), (400 * 0.949, "drifts -5.1 %"),
+])
+def test_swing_drift_limit(late_mv, reason):
+    point = tune.measure(*ring(2.0, late_swing_mv=late_mv))
+    assert point.live == (not reason) and reason in point.reason
+
+
+@pytest.mark.parametrize("period_ns, reason", [
+    (0.49, "period outside"), (0.51, ""), (9.9, ""), (10.1, "period outside"),
+])
+def test_period_limits(period_ns, reason):
+    point = tune.measure(*ring(period_ns))
+    assert point.period == pytest.approx(period_ns * 1e-9, rel=1e-4)
+    assert point.live == (not reason) and reason in point.reason
+
+
+@pytest.mark.parametrize("cycles, reason", [(8, "7 rising crossings"), (9, "")])
+def test_needs_eight_rising_crossings(cycles, reason):
+    point = tune.measure(*ring(2.0, cycles=cycles))
+    assert point.live == (not reason) and reason in point.reason
+
+
+def test_chatter_around_zero_is_dead():
+    time = np.arange(0, 50e-9, STEP)
+    vd = 0.003 * np.sin(2 * np.pi * time / 7e-12)
+    assert len(tune.rising_crossings(time, vd, hysteresis=0)) > 1000
+    point = tune.measure(time, vd)
+    assert not point.live
+    assert point.reason.startswith("0 rising crossings")
+
+
+def test_period_is_taken_over_the_last_four():
+    time, vd = ring(2.0)
+    slow = time > 10e-9
+    time = np.where(slow, 10e-9 + (time - 10e-9) * 1.1, time)
+    assert tune.measure(time, vd).period == pytest.approx(2.2e-9, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Sweep figures
+# ------------------------------------------------------------------------------
+def points(periods_ns, dead=()):
+    return [tune.Point(index not in dead, "", period * 1e-9, 0.4)
+            for index, period in enumerate(periods_ns)]
+
+
+def test_vctrl_interpolation_by_hand():
+    vctrl = tune.vctrl_at((0.5, 0.6), points((2.2, 1.9)))
+    assert vctrl == pytest.approx(0.5 + 0.1 * (2.2 - 1.98) / (2.2 - 1.9))
+    assert vctrl == pytest.approx(0.57333, abs=1e-5)
+
+
+def test_vctrl_rising_periods():
+    assert tune.vctrl_at((0.5, 0.6), points((1.9, 2.2))) == pytest.approx(0.5 + 0.1 * 0.08 / 0.3)
+
+
+def test_vctrl_lowest_of_several_brackets():
+    vctrl = tune.vctrl_at(tune.VCTRL, points((2.2, 1.9, 2.1, 1.8, 1.7, 1.6, 1.5)))
+    assert vctrl == pytest.approx(0.3 + 0.1 * 0.22 / 0.3)
+
+
+def test_vctrl_skips_a_pair_with_a_dead_point():
+    sweep = points((2.2, 1.9, 1.8, 1.7, 1.6, 1.5, 1.4), dead=(1,))
+    assert tune.vctrl_at(tune.VCTRL, sweep) is None
+
+
+def test_vctrl_equal_periods_on_target():
+    assert tune.vctrl_at((0.5, 0.6), points((1.98, 1.98))) == 0.5
+
+
+def test_bin_by_hand():
+    assert tune.bin_ps(1.98e-9) == pytest.approx(22.5)
+
+
+# ------------------------------------------------------------------------------
+# Entry script
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("order", [SWEEP, SWEEP[::-1]])
+def test_post_figures(tmp_path, order):
+    write_sweep(tmp_path, order)
+    found = figures(run_post(tmp_path))
+    assert found["period_min_ns"] == pytest.approx(1.4, rel=1e-5)
+    assert found["period_max_ns"] == pytest.approx(3.0, rel=1e-5)
+    assert found["dead_points"] == 0
+    assert found["bin_nom_ps"] == pytest.approx(1.9e3 / 88, rel=1e-5)
+    expected = 0.5 + 0.1 * 0.22 / 0.3 if order == SWEEP else 0.6 + 0.1 * 0.08 / 0.3
+    assert found["vctrl_op_v"] == pytest.approx(expected, rel=1e-5)
+
+
+def test_post_bin_at_target(tmp_path):
+    write_sweep(tmp_path, (3.0, 2.6, 2.2, 1.98, 1.7, 1.5, 1.4))
+    found = figures(run_post(tmp_path))
+    assert found["bin_nom_ps"] == pytest.approx(22.5, rel=1e-5)
+    assert found["vctrl_op_v"] == pytest.approx(0.6, rel=1e-5)
+
+
+def test_post_no_bracket(tmp_path):
+    write_sweep(tmp_path, (1.9, 1.8, 1.7, 1.6, 1.5, 1.4, 1.3))
+    found = figures(run_post(tmp_path))
+    assert "vctrl_op_v" not in found
+    assert found["period_max_ns"] == pytest.approx(1.9, rel=1e-5)
+
+
+def test_post_dead_nominal(tmp_path):
+    write_sweep(tmp_path, SWEEP, dead=(0.3, 0.6))
+    result = run_post(tmp_path)
+    found = figures(result)
+    assert found["dead_points"] == 2
+    assert "bin_nom_ps" not in found
+    assert found["period_max_ns"] == pytest.approx(2.6, rel=1e-5)
+    assert "swing 100.0 mV under 200 mV" in result.stdout
+
+
+def test_post_all_dead(tmp_path):
+    write_sweep(tmp_path, SWEEP, dead=tune.VCTRL)
+    found = figures(run_post(tmp_path))
+    assert found == {"dead_points": 7}
+
+
+# ------------------------------------------------------------------------------
+# Bad files
+# ------------------------------------------------------------------------------
+def spoil_missing(path):
+    path.unlink()
+
+
+def spoil_empty(path):
+    path.write_text("")
+
+
+def spoil_header_only(path):
+    path.write_text(path.read_text().splitlines()[0] + "\n")
+
+
+def spoil_garbled(path):
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e-01", "e-0l", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def spoil_short_row(path):
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].split()[0] + "  " + lines[40].split()[1]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def spoil_cut_off(path):
+    path.write_text(path.read_text()[:-7])
+
+
+def spoil_nan(path):
+    lines = path.read_text().splitlines()
+    fields = lines[40].split()
+    lines[40] = f" {fields[0]}  nan  {fields[2]}"
+    path.write_text("\n".join(lines) + "\n")
+
+
+def spoil_time(path):
+    lines = path.read_text().splitlines()
+    lines[40], lines[41] = lines[41], lines[40]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("spoil", [spoil_missing, spoil_empty, spoil_header_only, spoil_garbled,
+                                   spoil_short_row, spoil_cut_off, spoil_nan, spoil_time])
+def test_post_bad_file(tmp_path, spoil):
+    write_sweep(tmp_path, SWEEP)
+    spoil(tmp_path / "tune_0.7.dat")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1
+    assert "tune_0.7.dat" in result.stderr
+
+
+def test_post_without_folder():
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, "benches/tune_post.py"], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1

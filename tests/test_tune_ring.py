@@ -1,0 +1,48 @@
+# ------------------------------------------------------------------------------
+# test_tune_ring.py: tune transients of the ring's schematic
+# ------------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from maple import bench, design, kit, netlist, polarity, taps, tune
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def run_post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "tune_post.py")], capture_output=True, text=True, env=environment)
+    assert done.returncode == 0, done.stderr
+    return dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
+
+
+def test_tails_off_gives_every_point_dead(tmp_path):
+    loaded = design.load(ROOT / "design" / "maple_ring.yaml")
+    cells = {cell: netlist.render(cell, loaded) for cell in netlist.CELLS}
+
+    # tails off: VBN held at VSS, the bias left running on a net of its own
+    ring = cells["maple_ring"]
+    assert "XBIAS VCTRL VBN VBP VDD VSS maple_bias" in ring
+    cells["maple_ring"] = ring.replace("XBIAS VCTRL VBN VBP VDD VSS maple_bias",
+                                       "VTAILOFF VBN VSS 0\nXBIAS VCTRL VBNFREE VBP VDD VSS maple_bias")
+    deck = bench.standalone(loaded, kit.corners()["tt"], cells=cells)
+    kit.run_ngspice(deck, tmp_path)
+
+    figures = run_post(tmp_path)
+    assert figures["dead_points"] == "7"
+    assert "period_min_ns" not in figures and "vctrl_op_v" not in figures
+
+
+def test_string_ends_cross_together_on_tune_transient(tmp_path):
+    loaded = design.load(ROOT / "design" / "maple_ring.yaml")
+    deck = bench.standalone(loaded, kit.corners()["tt"], points=("0.6",))
+    kit.run_ngspice(deck, tmp_path)
+
+    time, waves = polarity.waves_from_wrdata(tmp_path / "tune_0.6.dat")
+    point = tune.measure(time, waves["TP0"] - waves["TN0"])
+    assert point.live, point.reason
+    stage_delay = point.period / (2 * loaded.stages)
+    assert polarity.check(time, waves, taps.strings(loaded.stages, loaded.taps), stage_delay) == []
