@@ -125,3 +125,23 @@ def test_netlist_command_fails_cleanly(tmp_path):
 def test_kit_name_checked():
     with pytest.raises(MapleError, match="nokit"):
         kit.check_kit("nokit")
+
+
+# command line
+@pytest.mark.parametrize("arguments", [["lut", "--device", "sg13_lv_nmos"], ["render", "--design", "absent.yaml"], []])
+def test_cli_refuses_with_one_line(tmp_path, arguments):
+    done = subprocess.run([sys.executable, "-m", "maple.cli", *arguments, "--cells", str(tmp_path / "c")] if arguments[:1] == ["render"]
+                          else [sys.executable, "-m", "maple.cli", *arguments], capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode != 0
+    assert len(done.stderr.strip().splitlines()) == 1
+    assert not (tmp_path / "c").exists()
+
+
+def test_cli_render_matches_committed(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "maple.cli", "render", "--design", str(DESIGN),
+                           "--cells", str(tmp_path / "cells"), "--benches", str(tmp_path / "benches")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    for cell in netlist.CELLS:
+        assert (tmp_path / "cells" / f"{cell}.spice").read_text() == (ROOT / "cells" / f"{cell}.spice").read_text()
+    assert (tmp_path / "benches" / "tune.sp").read_text() == (ROOT / "benches" / "tune.sp").read_text()

@@ -30,16 +30,19 @@ def ring(period_ns, swing_mv=400, cycles=12, late_swing_mv=None):
     return time, amplitude * np.sin(2 * np.pi * time / period)
 
 
-def write_wrdata(path, time, vd, common=0.6):
-    rows = [" time            v(tp0)          v(tn0)         "]
-    rows += [f" {t:.8e}  {common + v / 2:.8e}  {common - v / 2:.8e} " for t, v in zip(time, vd)]
+def write_wrdata(path, time, vd, common=0.6, supply=None):
+    supply = np.full_like(time, 1e-3) if supply is None else supply
+    rows = [" time            v(tp0)          v(tn0)          i(vsup)         "]
+    rows += [f" {t:.8e}  {common + v / 2:.8e}  {common - v / 2:.8e}  {-i:.8e} " for t, v, i in zip(time, vd, supply)]
     path.write_text("\n".join(rows) + "\n")
 
 
 def write_sweep(folder, periods_ns, dead=()):
+    """Supply current (1 + Vctrl) mA, 50 % higher in the first six cycles, which must not count."""
     for vctrl, period in zip(tune.VCTRL, periods_ns):
         time, vd = ring(period, swing_mv=100 if vctrl in dead else 400)
-        write_wrdata(folder / f"tune_{vctrl:g}.dat", time, vd)
+        supply = (1 + vctrl) * 1e-3 * np.where(time < 6 * period * 1e-9, 1.5, 1.0)
+        write_wrdata(folder / f"tune_{vctrl:g}.dat", time, vd, supply=supply)
 
 
 def run_post(folder):
@@ -161,6 +164,21 @@ def test_vctrl_equal_periods_on_target():
     assert tune.vctrl_at((0.5, 0.6), points((1.98, 1.98))) == 0.5
 
 
+def test_mean_supply_over_last_four_periods():
+    time, vd = ring(2.0)
+    supply = np.where(time < 6e-9 * 2.0, 3e-3, 1e-3)
+    assert tune.mean_supply(time, vd, supply) == pytest.approx(1e-3, rel=1e-3)
+    short_time, short_vd = ring(2.0, cycles=7)
+    assert np.isnan(tune.mean_supply(short_time, short_vd, np.ones_like(short_time)))
+
+
+def test_value_at_interpolates_and_refuses_gaps():
+    assert tune.value_at((0.5, 0.6), (2.0, 3.0), 0.55) == pytest.approx(2.5)
+    assert tune.value_at((0.5, 0.6), (3.0, 2.0), 0.55) == pytest.approx(2.5)
+    assert tune.value_at((0.5, 0.6), (float("nan"), 2.0), 0.55) is None
+    assert tune.value_at((0.5, 0.6), (2.0, 3.0), 0.65) is None
+
+
 def test_bin_by_hand():
     assert tune.bin_ps(1.98e-9) == pytest.approx(22.5)
 
@@ -178,6 +196,7 @@ def test_post_figures(tmp_path, order):
     assert found["bin_nom_ps"] == pytest.approx(1.9e3 / 88, rel=1e-5)
     expected = 0.5 + 0.1 * 0.22 / 0.3 if order == SWEEP else 0.6 + 0.1 * 0.08 / 0.3
     assert found["vctrl_op_v"] == pytest.approx(expected, rel=1e-5)
+    assert found["idd_op_ma"] == pytest.approx(1 + expected, rel=1e-3)
 
 
 def test_post_bin_at_target(tmp_path):
@@ -248,6 +267,11 @@ def spoil_nan(path):
     path.write_text("\n".join(lines) + "\n")
 
 
+def spoil_no_current(path):
+    lines = [" ".join(line.split()[:3]) for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def spoil_time(path):
     lines = path.read_text().splitlines()
     lines[40], lines[41] = lines[41], lines[40]
@@ -255,7 +279,7 @@ def spoil_time(path):
 
 
 @pytest.mark.parametrize("spoil", [spoil_missing, spoil_empty, spoil_header_only, spoil_garbled,
-                                   spoil_short_row, spoil_cut_off, spoil_nan, spoil_time])
+                                   spoil_short_row, spoil_cut_off, spoil_nan, spoil_time, spoil_no_current])
 def test_post_bad_file(tmp_path, spoil):
     write_sweep(tmp_path, SWEEP)
     spoil(tmp_path / "tune_0.7.dat")

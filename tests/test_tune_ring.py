@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 from maple import bench, design, kit, netlist, polarity, taps, tune
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -46,3 +48,37 @@ def test_string_ends_cross_together_on_tune_transient(tmp_path):
     assert point.live, point.reason
     stage_delay = point.period / (2 * loaded.stages)
     assert polarity.check(time, waves, taps.strings(loaded.stages, loaded.taps), stage_delay) == []
+
+    # second source of the period: twice the sum of the stage delays, from each stage's differential output
+    settled = time[-1] / 2
+    delays = []
+    for stage in range(loaded.stages):
+        nxt = (stage + 1) % loaded.stages
+        here = tune.rising_crossings(time, waves[f"TP{stage * loaded.taps}"] - waves[f"TN{stage * loaded.taps}"])
+        after = tune.rising_crossings(time, waves[f"TN{nxt * loaded.taps}"] - waves[f"TP{nxt * loaded.taps}"])
+        start = here[here > settled][0]
+        delays.append(after[after > start][0] - start)
+    assert 2 * sum(delays) == pytest.approx(point.period, rel=0.02)
+
+
+def test_current_at_operating_point_matches_a_direct_run(tmp_path):
+    loaded = design.load(ROOT / "design" / "maple_ring.yaml")
+    corner = kit.corners()["tt"]
+    sweep = ("0.5", "0.6")
+    kit.run_ngspice(bench.standalone(loaded, corner, points=sweep), tmp_path / "sweep")
+    points, currents = [], []
+    for vctrl in sweep:
+        time, vd, supply = tune.read_wrdata(tmp_path / "sweep" / f"tune_{vctrl}.dat")
+        points.append(tune.measure(time, vd))
+        currents.append(tune.mean_supply(time, vd, supply))
+    vctrl_op = tune.vctrl_at((0.5, 0.6), points)
+    assert vctrl_op is not None, "the operating point is not between 0.5 and 0.6 V at tt"
+    interpolated = tune.value_at((0.5, 0.6), currents, vctrl_op)
+
+    # the same figures from one transient at the operating point itself
+    exact = f"{vctrl_op:.4f}"
+    kit.run_ngspice(bench.standalone(loaded, corner, points=(exact,)), tmp_path / "direct")
+    time, vd, supply = tune.read_wrdata(tmp_path / "direct" / f"tune_{exact}.dat")
+    direct = tune.measure(time, vd)
+    assert direct.period == pytest.approx(tune.TARGET_PERIOD, rel=0.02)
+    assert interpolated == pytest.approx(tune.mean_supply(time, vd, supply), rel=0.02)

@@ -23,7 +23,7 @@ MIN_PERIOD      = 0.5e-9
 MAX_PERIOD      = 10e-9
 TARGET_PERIOD   = 1.98e-9
 CODES           = codes_per_period(11, 4)
-COLUMNS         = ("time", "v(tp0)", "v(tn0)")
+COLUMNS         = ("time", "v(tp0)", "v(tn0)", "i(vsup)")
 
 
 @dataclass(frozen=True)
@@ -38,7 +38,7 @@ class Point:
 # Waveform files
 # ------------------------------------------------------------------------------
 def read_wrdata(path):
-    """Time and vd = v(tp0) - v(tn0) from an ngspice wrdata file with vector names."""
+    """Time, vd = v(tp0) - v(tn0) and the supply current from an ngspice wrdata file with names."""
     try:
         text = path.read_text()
     except FileNotFoundError:
@@ -72,7 +72,8 @@ def read_wrdata(path):
     time = data[:, names.index("time")]
     if (np.diff(time) <= 0).any():
         raise MapleError(f"{path}: time does not increase")
-    return time, data[:, names.index("v(tp0)")] - data[:, names.index("v(tn0)")]
+    vd = data[:, names.index("v(tp0)")] - data[:, names.index("v(tn0)")]
+    return time, vd, -data[:, names.index("i(vsup)")]
 
 
 # ------------------------------------------------------------------------------
@@ -125,6 +126,16 @@ def measure(time, vd):
     return Point(not reason, reason, period, last)
 
 
+def mean_supply(time, vd, supply):
+    """Supply current averaged over the last measured periods, or NaN with too few crossings."""
+    rising = rising_crossings(time, vd)
+    if len(rising) < SETTLE_PERIODS + MEASURE_PERIODS + 1:
+        return math.nan
+    start, end = rising[-1 - MEASURE_PERIODS], rising[-1]
+    inside = (time >= start) & (time <= end)
+    return float(np.trapezoid(supply[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
 # ------------------------------------------------------------------------------
 # Sweep figures
 # ------------------------------------------------------------------------------
@@ -137,6 +148,16 @@ def vctrl_at(vctrls, points, target=TARGET_PERIOD):
             if below.period == above.period:
                 return low
             return low + (high - low) * (below.period - target) / (below.period - above.period)
+    return None
+
+
+def value_at(vctrls, values, vctrl):
+    """A figure at vctrl by linear interpolation between the two sweep points around it."""
+    for (low, below), (high, above) in zip(zip(vctrls, values), zip(vctrls[1:], values[1:])):
+        if low <= vctrl <= high:
+            if math.isnan(below) or math.isnan(above):
+                return None
+            return below + (above - below) * (vctrl - low) / (high - low)
     return None
 
 

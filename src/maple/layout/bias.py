@@ -23,8 +23,10 @@ ROW_GAP = 0.50
 STACK_GAP = 1.00
 TAP_INSET = 0.30
 TAP_WIDTH = 0.78
-PTAP_LENGTH = 0.60
+TAP_GAP = 0.35
+PTAP_LENGTH = 0.78
 NTAP_LENGTH = 1.00
+NTAP_INSET = 0.24
 
 
 def draw(layout, top, design):
@@ -44,6 +46,7 @@ def draw(layout, top, design):
     mrbias = Mos(layout, "pmos", mos["bias.replica_bias"], "bias.replica_bias", **pmos_diode)
     mrdiode = Mos(layout, "pmos", mos["bias.replica_diode"], "bias.replica_diode", **pmos_diode)
 
+    # the degeneration string folds into two rows, each full row odd so that it hands over at its top
     degeneration = res["bias.degeneration"]
     per_row = math.ceil(degeneration.units / 2)
     per_row += 1 - per_row % 2
@@ -112,14 +115,15 @@ def draw(layout, top, design):
     well_left = snap(min(device.box("well").left for device in pmos))
     rect(top, "NWell", well_left, well_low, width, height)
     ntap_low = height - 0.25 - NTAP_LENGTH
-    tap(top, "ntap1", well_left + TAP_INSET, ntap_low, width - TAP_INSET, ntap_low + NTAP_LENGTH)
+    tap(top, "ntap1", well_left + TAP_INSET, ntap_low, width - NTAP_INSET, ntap_low + NTAP_LENGTH)
 
     # VSS spine up the right side to the nMOS sources, with a ptap under it
     spine = rect(top, "Metal1", spine_left, 0, spine_left + TAP_WIDTH, n_bottom + STRAP)
-    tap_high = n_bottom - 0.30
-    if tap_high - (VSS_RAIL + 0.30) >= TAP_WIDTH:
-        tap(top, "ptap1", spine.left, VSS_RAIL + 0.30, spine.right, tap_high)
-    rect(top, "Metal1", mdiode.box("near").left, n_bottom, spine.right, n_bottom + STRAP)
+    tap_low, tap_high = VSS_RAIL + TAP_GAP, n_bottom - TAP_GAP
+    if tap_high - tap_low >= TAP_WIDTH:
+        tap(top, "ptap1", spine.left, tap_low, spine.right, tap_high)
+    rect(top, "Metal1", mdiode.box("near").left, n_bottom, max(spine.right, mrtail.box("near").right),
+         n_bottom + STRAP)
 
     # pSD joined across the pMOS row, whose gaps are under the implant spacing
     for first, second in zip(pmos, pmos[1:]):

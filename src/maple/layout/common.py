@@ -34,8 +34,8 @@ VIA = 0.19
 VIA_ENDCAP = 0.05
 SPACE = {"Metal1": 0.22, "Metal2": 0.24, "Metal3": 0.24}
 AREA = {"Metal1": 0.09, "Metal2": 0.144, "Metal3": 0.144}
-NWELL_ENCLOSURE = 0.31
 NWELL_TO_NACTIV = 0.31
+TAP_MINIMUM = 0.78
 
 # The drawn gate pad holds one contact and one Via1 with the end caps both need.
 PAD_WIDTH = 0.26
@@ -72,12 +72,12 @@ def rect(cell, name, x1, y1, x2, y2):
     return box
 
 
-def grow_to_area(box, name):
-    """Lengthen a box along its long side until it meets the layer's minimum area."""
+def grow_to_area(box, name, along=None):
+    """Lengthen a box along x, y or its long side until it meets the layer's minimum area."""
     need = AREA.get(name, 0.0)
     if box.area() >= need:
         return box
-    if box.width() >= box.height():
+    if along == "x" or (along is None and box.width() >= box.height()):
         extra = need / box.height() - box.width()
         return box.enlarged(snap(extra / 2 + GRID), 0)
     extra = need / box.width() - box.height()
@@ -117,6 +117,24 @@ def via(cell, x, y, lower, upper, along="x"):
             rect(cell, name, x - side, y - side, x + side, y + side)
         else:
             rect(cell, name, *pad)
+
+
+def wire(cell, metal, x1, y1, x2, y2, width=WIRE):
+    """A straight piece between two centre points, reaching a via's end cap past each."""
+    reach = VIA / 2 + VIA_ENDCAP
+    if abs(x1 - x2) > 1e-9 and abs(y1 - y2) > 1e-9:
+        raise MapleError(f"{metal} piece from ({x1:.3f}, {y1:.3f}) to ({x2:.3f}, {y2:.3f}) is not straight")
+    if abs(y1 - y2) <= 1e-9:
+        return rect(cell, metal, min(x1, x2) - reach, y1 - width / 2, max(x1, x2) + reach, y1 + width / 2)
+    return rect(cell, metal, x1 - width / 2, min(y1, y2) - reach, x1 + width / 2, max(y1, y2) + reach)
+
+
+def bridge(cell, name, first, second):
+    """Join two boxes of one layer across the gap between them, over their common height."""
+    low, high = max(first.bottom, second.bottom), min(first.top, second.top)
+    if high <= low:
+        raise MapleError(f"{name} boxes at x {first.left:.3f} and {second.left:.3f} share no height")
+    return rect(cell, name, min(first.right, second.right), low, max(first.left, second.left), high)
 
 
 # ------------------------------------------------------------------------------
@@ -201,7 +219,7 @@ class Mos:
     def _build(self, where, device, through, gate_via, tie_gate, near_gap):
         active = bounds(shapes_of(self.variant, "Activ"))
         fingers = [box for box in shapes_of(self.variant, "GatPoly") if box.height() > active.height()]
-        columns = [box for box in shapes_of(self.variant, "Metal1")]
+        columns = shapes_of(self.variant, "Metal1")
         contacts = shapes_of(self.variant, "Cont")
         if len(fingers) != device.ng or len(columns) != device.ng + 1:
             raise MapleError(f"{where}: the kit's {self.kind} PCell drew {len(fingers)} gates and "
@@ -231,7 +249,6 @@ class Mos:
         self._add("GatPoly", left, centre - reach, right, max(centre + reach, poly_low + GRID))
         for finger in fingers:
             self._add("GatPoly", finger.left, centre, finger.right, poly_low + 0.05)
-        self.gate_pads = pads
         self.gate = None
         if gate_via:
             half = VIA / 2
@@ -240,7 +257,7 @@ class Mos:
                 self._add("Via1", x - half, centre - half, x + half, centre + half)
             strip = db.DBox(pads[0].center().x - half - VIA_ENDCAP, centre - WIRE / 2,
                             pads[-1].center().x + half + VIA_ENDCAP, centre + WIRE / 2)
-            strip = grow_to_area(strip, "Metal2")
+            strip = grow_to_area(strip, "Metal2", along="x")
             self.gate = self._add("Metal2", strip.left, strip.bottom, strip.right, strip.top)
 
         # far strap beyond the gate band, near strap on the other side
@@ -260,10 +277,6 @@ class Mos:
             self._add("Metal1", column.left, column.top - GRID, column.right, near_bottom + GRID)
 
         self.active = active
-        self.columns = columns
-        self.crossing = crossing
-        self.ending = ending
-        self.gate_centre = centre
         wells = shapes_of(self.variant, "NWell")
         self.well = bounds(wells) if wells else None
         implants = shapes_of(self.variant, "pSD")
@@ -292,24 +305,6 @@ class Mos:
             rect(cell, name, moved.left, moved.bottom, moved.right, moved.top)
 
 
-def wire(cell, metal, x1, y1, x2, y2, width=WIRE):
-    """A straight piece between two centre points, reaching a via's end cap past each."""
-    reach = VIA / 2 + VIA_ENDCAP
-    if abs(x1 - x2) > 1e-9 and abs(y1 - y2) > 1e-9:
-        raise MapleError(f"{metal} piece from ({x1:.3f}, {y1:.3f}) to ({x2:.3f}, {y2:.3f}) is not straight")
-    if abs(y1 - y2) <= 1e-9:
-        return rect(cell, metal, min(x1, x2) - reach, y1 - width / 2, max(x1, x2) + reach, y1 + width / 2)
-    return rect(cell, metal, x1 - width / 2, min(y1, y2) - reach, x1 + width / 2, max(y1, y2) + reach)
-
-
-def bridge(cell, name, first, second):
-    """Join two boxes of one layer across the gap between them, over their common height."""
-    low, high = max(first.bottom, second.bottom), min(first.top, second.top)
-    if high <= low:
-        raise MapleError(f"{name} boxes at x {first.left:.3f} and {second.left:.3f} share no height")
-    return rect(cell, name, min(first.right, second.right), low, max(first.left, second.left), high)
-
-
 # ------------------------------------------------------------------------------
 # Rails and taps
 # ------------------------------------------------------------------------------
@@ -325,8 +320,8 @@ def tap(cell, kind, x1, y1, x2, y2):
     if kind not in ("ptap1", "ntap1"):
         raise MapleError(f"no tap PCell {kind!r}")
     width, length = snap(x2 - x1), snap(y2 - y1)
-    if min(width, length) < 0.78 and kind == "ntap1":
-        raise MapleError(f"ntap1 of {width:.3f} x {length:.3f} um is under the kit's 0.78 um")
+    if min(width, length) < TAP_MINIMUM:
+        raise MapleError(f"{kind} of {width:.3f} x {length:.3f} um is under the kit's {TAP_MINIMUM} um")
     variant = pcell(cell.layout(), kind, {"w": um(width), "l": um(length)})
     place(cell, variant, db.DTrans(snap(x1), snap(y1)))
     return variant
@@ -380,7 +375,7 @@ class Chain:
         entry = "bottom"
         for index in range(1, self.units):
             exit_side = "top" if entry == "bottom" else "bottom"
-            low, high = heads[index - 1]
+            high = heads[index - 1][1]
             if index % self.per_row == 0:
                 upper = heads[index][0]
                 join = db.DBox(high.left, high.bottom, high.right, upper.top)

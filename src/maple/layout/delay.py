@@ -1,10 +1,12 @@
 # ------------------------------------------------------------------------------
 # delay.py: one differential delay stage, mirrored about its centre
 # ------------------------------------------------------------------------------
+import math
+
 from maple import MapleError
 
-from .common import (NWELL_TO_NACTIV, SPACE, VIA, VIA_ENDCAP, WIRE, Mos, bridge, label, rail, rect, snap, tap,
-                     via, wire)
+from .common import (NWELL_TO_NACTIV, PAD_HEIGHT, SPACE, STRAP, VIA, VIA_ENDCAP, WIRE, Mos, bridge, label, rail,
+                     rect, snap, tap, via, wire)
 
 # ------------------------------------------------------------------------------
 # Floorplan constants (um)
@@ -13,13 +15,19 @@ VSS_RAIL = 0.90
 VDD_RAIL = 1.40
 TAP_INSET = 0.30
 TAP_WIDTH = 0.78
-PTAP_LENGTH = 0.60
+PTAP_LENGTH = 0.78
 NTAP_LENGTH = 1.00
+NTAP_INSET = 0.24
 DEVICE_GAP = 0.60
 CENTRE_GAP = 0.80
 EDGE_MARGIN = 0.40
+TIE_TO_WELL = 0.30
+TAP_GAP = 0.35
+NTAP_ENCLOSURE = 0.25
 JOG = 0.60
 TRACK_PITCH = WIRE + SPACE["Metal3"]
+BAND = SPACE["Metal1"] + PAD_HEIGHT / 2
+REACH = VIA / 2 + VIA_ENDCAP
 
 
 def draw(layout, top, design):
@@ -32,8 +40,7 @@ def draw(layout, top, design):
 
     # the pair's drain strap is lifted when fingers are short, so that four tracks fit between gate and drain
     pair = mos["delay.pair"]
-    finger = pair.w / pair.ng
-    pair_gap = max(SPACE["Metal1"], 2 * JOG + TRACK_PITCH + 0.05 - finger - 0.55)
+    pair_gap = max(SPACE["Metal1"], 2 * JOG + TRACK_PITCH + 0.05 - BAND - pair.w / pair.ng - STRAP / 2)
     pair_args = dict(gate="bottom", through="even", near_gap=snap(pair_gap))
     minn = Mos(layout, "nmos", pair, "delay.pair", **pair_args)
     minp = Mos(layout, "nmos", pair, "delay.pair", mirror=True, **pair_args)
@@ -43,7 +50,8 @@ def draw(layout, top, design):
     mldp = Mos(layout, "pmos", mos["delay.load_diode"], "delay.load_diode", mirror=True, **diode_args)
     # short load fingers would bring VBP down onto the OUTP jog
     load = mos["delay.load_bias"]
-    load_gap = max(SPACE["Metal1"], 0.585 + SPACE["Metal2"] - load.w / load.ng)
+    load_gap = max(SPACE["Metal1"],
+                   SPACE["Metal2"] + 0.05 + JOG + REACH + WIRE / 2 - STRAP / 2 - BAND - load.w / load.ng)
     load_args = dict(gate="top", through="even", near_gap=snap(load_gap))
     mlbn = Mos(layout, "pmos", load, "delay.load_bias", **load_args)
     mlbp = Mos(layout, "pmos", load, "delay.load_bias", mirror=True, **load_args)
@@ -69,7 +77,7 @@ def draw(layout, top, design):
     half = max(mlbn.box("footprint").right + EDGE_MARGIN,
                max(abs(tail.box("footprint").left), tail.box("footprint").right) + side_tap,
                minn.box("footprint").right + side_tap)
-    half = snap(half + 0.005)
+    half = snap(math.ceil(half / 0.025) * 0.025)
     width = 2 * half
     for device in (tail, minn, minp, mldn, mldp, mlbn, mlbp):
         device.move(dx=half)
@@ -105,17 +113,18 @@ def draw(layout, top, design):
     rail(top, "VSS", 0, width, 0, VSS_RAIL)
     rail(top, "VDD", 0, width, vdd_low, height)
     tap(top, "ptap1", TAP_INSET, (VSS_RAIL - PTAP_LENGTH) / 2, width - TAP_INSET, (VSS_RAIL + PTAP_LENGTH) / 2)
-    ntap_low = height - 0.25 - NTAP_LENGTH
-    tap(top, "ntap1", TAP_INSET, ntap_low, width - TAP_INSET, ntap_low + NTAP_LENGTH)
+    # the ntap's nBuLay ends exactly at both edges, so that abutted stages merge it (NBL.b)
+    ntap_low = height - NTAP_ENCLOSURE - NTAP_LENGTH
+    tap(top, "ntap1", NTAP_INSET, ntap_low, width - NTAP_INSET, ntap_low + NTAP_LENGTH)
     rect(top, "NWell", 0, well_low, width, height)
 
     # side ptaps beside the nMOS, below the well and the output bars
-    side_low = VSS_RAIL + 0.30
-    side_high = min(well_low - 0.30, bar_out.bottom - SPACE["Metal1"])
+    side_low = VSS_RAIL + TAP_GAP
+    side_high = min(well_low - TIE_TO_WELL, bar_out.bottom - SPACE["Metal1"])
     if side_high - side_low >= TAP_WIDTH:
         for x in (TAP_INSET, width - TAP_INSET - TAP_WIDTH):
             tap(top, "ptap1", x, side_low, x + TAP_WIDTH, side_high)
-            rect(top, "Metal1", x, 0, x + TAP_WIDTH, side_high - 0.09)
+            rect(top, "Metal1", x, 0, x + TAP_WIDTH, side_high)
 
     # one implant over each pair of loads, since their pSD gap is under the rule
     for diode, load in ((mldn, mlbn), (mldp, mlbp)):
@@ -154,9 +163,8 @@ def draw(layout, top, design):
     out_y = bar_out.center().y
     inputs = [("INP", minp.box("gate").center().x, gate_y + JOG), ("INN", minn.box("gate").center().x, gate_y - JOG)]
     outputs = [("OUTP", minp.box("near").center().x, out_y + JOG), ("OUTN", minn.box("near").center().x, out_y - JOG)]
-    reach = VIA / 2 + VIA_ENDCAP
-    in_end = max(x for _, x, _ in inputs) + reach
-    out_start = min(x for _, x, _ in outputs) - reach
+    in_end = max(x for _, x, _ in inputs) + REACH
+    out_start = min(x for _, x, _ in outputs) - REACH
     for net, x, y in inputs:
         wire(top, "Metal2", x, gate_y, x, y)
         via(top, x, y, "Metal2", "Metal3")

@@ -1,0 +1,75 @@
+# maple-ring
+
+maple-ring sizes, draws and signs off differential ring-oscillator delay lines with passive
+interpolation, the fine stage of a time-to-digital converter for fast photodetector readout. The
+first block, `maple_ring`, is built in IHP SG13G2 at 1.2 V. It contains 11 inverting differential
+delay stages in a ring, a 4-way rppd interpolator between neighbouring stage outputs and its own
+bias. With 11 stages, 4 taps and 2 edges the ring gives 88 codes a period, so the 22.5 ps target
+bin sets a period of 1.98 ns and a stage delay of 90 ps.
+
+## 1 Design
+
+Each stage (`maple_delay`) is an nMOS differential pair with an nMOS tail and symmetric pMOS loads,
+a diode-connected device in parallel with a device biased from VBP on each output. The bias
+(`maple_bias`) turns VCTRL into the tail current through a source-degenerated nMOS and a pMOS
+mirror, adds a floor current from an rppd chain so that the ring stays live at the bottom of the
+control range, and sets VBP with a replica of one load carrying a scaled tail current. VCTRL drives
+no load gate.
+
+The P string of stage k runs from outP(k) to outN(k+1), and the N string from outN(k) to
+outP(k+1), so both ends of a string move in the same direction one stage delay apart. Each string
+(`maple_interp`) has 4 equal segments, each made of two rppd units placed A B C D D C B A, with a
+dummy unit at each end and its own ptap guard ring.
+
+The cells are listed below.
+
+| cell | contents | views |
+|---|---|---|
+| maple_delay | one differential stage | schematic, layout |
+| maple_bias | V-to-I with floor current, load replica | schematic, layout |
+| maple_interp | P and N strings of one stage | schematic, layout |
+| maple_ring | 11 maple_delay, maple_bias, 11 maple_interp | schematic |
+
+The sizes have one source, design/maple_ring.yaml. The schematics in cells/, the testbench in
+benches/ and the layouts in build/gds/ are all rendered from it. The cell netlists and the
+testbench are committed, and CI renders them again and fails if they differ.
+
+## 2 Use
+
+Two commands cover the work.
+
+| command | result |
+|---|---|
+| `make ring` | installs the package, renders netlists and layouts, runs `signoff run signoff/maple_ring.toml` |
+| `make test` | runs pytest and `signoff run signoff/maple_ring.toml` whole, then prints signoff/pending |
+
+The last line of `make ring` is signoff's verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the pending list, signoff/pending, which CI prints.
+
+Other targets are `make install`, `make netlists`, `make layout`, `make signoff` and
+`make extract`.
+
+## 3 Tools
+
+The project needs the tools below. They are on the machine, except the Python packages, which
+`make install` and .ci/run install.
+
+| tool | use |
+|---|---|
+| signoff | the project's sign-off: DRC, LVS, extraction and specification rows |
+| ngspice 45 | simulation, with the kit's OSDI models |
+| KLayout | layout generators (klayout.db with the kit's SG13_dev PCells) and the kit's DRC and LVS decks |
+| Magic, Netgen | extraction and matching inside signoff |
+| IHP SG13G2 kit | under $PDK_ROOT (default /opt/pdk) |
+| Python 3.11 | the `maple` package, with NumPy, PyYAML and pytest |
+
+The package `maple` has the console script `maple`. The commands `maple lut`, `maple size`,
+`maple cace`, `maple mc` and `maple cal` are not built yet and are listed in signoff/pending.
+
+## 4 Specification and open items
+
+The specification is the locked file signoff/maple_ring.limits.toml, which
+signoff/maple_ring.toml includes. Every row, cell, view, command and fault that is not met or not
+built yet is a row of signoff/pending, with its reason. The design study of the central cells is
+doc/studies/central_cells.rst, the measured run times are in doc/run_times.rst, and
+doc/design_review.rst lists each design-review finding and the test or run that covers it.
