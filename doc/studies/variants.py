@@ -19,13 +19,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "src"))
 from maple import bench, design, kit, tune  # noqa: E402
 
 VARIANTS = {
-    "design file":      {},
-    "unit l 0.8u":      {"interp.unit.l": "0.8u"},
-    "unit l 1.2u":      {"interp.unit.l": "1.2u"},
-    "load_bias w 6u":   {"delay.load_bias.w": "6u"},
-    "load_diode w 1.5u": {"delay.load_diode.w": "1.5u"},
-    "pair w 2u":        {"delay.pair.w": "2u"},
-    "tail l 0.25u":     {"delay.tail.l": "0.25u"},
+    "design file":        {},
+    "unit l 0.5u":        {"interp.unit.l": "0.5u"},
+    "unit l 1.7u":        {"interp.unit.l": "1.7u"},
+    "load_bias w 6u":     {"delay.load_bias.w": "6u"},
+    "load_diode w 1.5u":  {"delay.load_diode.w": "1.5u"},
+    "pair w 3u":          {"delay.pair.w": "3u"},
+    "tail l 0.3u":        {"delay.tail.l": "0.3u"},
 }
 
 
