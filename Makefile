@@ -28,11 +28,8 @@ install:
 # ------------------------------------------------------------------------------
 netlists: $(CELLS:%=cells/%.spice) benches/tune.sp
 
-$(CELLS:%=cells/%.spice) &: $(DESIGN) $(SOURCES)
-	PYTHONPATH=src $(PYTHON) -m maple.netlist $(DESIGN) cells
-
-benches/tune.sp: $(DESIGN) $(SOURCES)
-	PYTHONPATH=src $(PYTHON) -m maple.bench $(DESIGN) benches
+$(CELLS:%=cells/%.spice) benches/tune.sp &: $(DESIGN) $(SOURCES)
+	PYTHONPATH=src $(PYTHON) -m maple.cli render --design $(DESIGN) --cells cells --benches benches
 
 layout: $(LAYOUTS)
 

@@ -116,7 +116,7 @@ def test_ring_wiring_straight_and_closed():
 def test_netlist_command_fails_cleanly(tmp_path):
     bad = changed(tmp_path, lambda d: d["delay"]["pair"].update(l="0.13pz"))
     out = tmp_path / "cells"
-    done = subprocess.run([sys.executable, "-m", "maple.netlist", str(bad), str(out)], capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-m", "maple.cli", "render", "--design", str(bad), "--cells", str(out)], capture_output=True, text=True)
     assert done.returncode != 0
     assert len(done.stderr.strip().splitlines()) == 1
     assert not out.exists() or not any(out.iterdir())

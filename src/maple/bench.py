@@ -1,12 +1,7 @@
 # ------------------------------------------------------------------------------
 # bench.py: testbench decks rendered from the design file
 # ------------------------------------------------------------------------------
-import os
-import sys
 from pathlib import Path
-
-from . import MapleError
-from . import design as design_file
 
 TAP_LOAD = "5f"
 MAX_STEP = "5p"
@@ -85,26 +80,6 @@ def standalone(design, corner, points=VCTRL_POINTS, cells=None):
 
 
 def write(design, folder="benches"):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    target = folder / "tune.sp"
-    scratch = folder / "tune.sp.tmp"
-    scratch.write_text(tune(design))
-    os.replace(scratch, target)
-    return [target]
+    from .netlist import write_file
 
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    try:
-        design = design_file.load(argv[0] if argv else design_file.DEFAULT)
-        for path in write(design, argv[1] if len(argv) > 1 else "benches"):
-            print(path)
-    except MapleError as error:
-        print(f"maple.bench: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    return [write_file(Path(folder) / "tune.sp", tune(design))]

@@ -2,11 +2,8 @@
 # netlist.py: cell netlists rendered from the design file
 # ------------------------------------------------------------------------------
 import os
-import sys
 from pathlib import Path
 
-from . import MapleError
-from . import design as design_file
 from .taps import stage_nets, strings
 from .units import spice
 
@@ -103,28 +100,13 @@ def render(cell, design):
 
 
 def write(design, folder="cells", cells=CELLS):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    texts = {cell: render(cell, design) for cell in cells}
-    for cell, text in texts.items():
-        target = folder / f"{cell}.spice"
-        scratch = target.with_suffix(".spice.tmp")
-        scratch.write_text(text)
-        os.replace(scratch, target)
-    return [folder / f"{cell}.spice" for cell in cells]
+    return [write_file(Path(folder) / f"{cell}.spice", render(cell, design)) for cell in cells]
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    try:
-        design = design_file.load(argv[0] if argv else design_file.DEFAULT)
-        for path in write(design, argv[1] if len(argv) > 1 else "cells"):
-            print(path)
-    except MapleError as error:
-        print(f"maple.netlist: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+def write_file(target, text):
+    """Write beside the target and rename, so a failed run leaves no half file."""
+    target.parent.mkdir(parents=True, exist_ok=True)
+    scratch = target.with_name(target.name + ".tmp")
+    scratch.write_text(text)
+    os.replace(scratch, target)
+    return target
