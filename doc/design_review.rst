@@ -5,10 +5,11 @@ maple_ring design review: findings
 1 Findings
 ==========
 
-The plan of maple_ring was reviewed once before design work, against the requirements alone. The
-table below gives each finding with its failing case, its severity, the fix taken into the plan and
-the test or run that covers it in this repository. A finding whose cover belongs to a later step
-names that step, and the item stays in signoff/pending until it is built.
+The design review of the plan of maple_ring, made before design work and against the requirements
+alone, found the faults below. The table gives each finding with its failing case, its severity,
+the fix taken into the plan and the test or run that covers it in this repository. A finding whose
+cover belongs to a later step names that step, and the item stays in signoff/pending until it is
+built.
 
 .. list-table::
    :header-rows: 1

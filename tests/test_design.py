@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_design.py: units, design file, netlists and ring wiring
 # ------------------------------------------------------------------------------
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +13,7 @@ from maple import MapleError, design, kit, netlist, taps, units
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "maple_ring.yaml"
+HERE = {**os.environ, "PYTHONPATH": str(ROOT / "src")}
 
 
 def changed(tmp_path, edit):
@@ -116,7 +118,7 @@ def test_ring_wiring_straight_and_closed():
 def test_netlist_command_fails_cleanly(tmp_path):
     bad = changed(tmp_path, lambda d: d["delay"]["pair"].update(l="0.13pz"))
     out = tmp_path / "cells"
-    done = subprocess.run([sys.executable, "-m", "maple.cli", "render", "--design", str(bad), "--cells", str(out)], capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-m", "maple.cli", "render", "--design", str(bad), "--cells", str(out)], capture_output=True, text=True, env=HERE)
     assert done.returncode != 0
     assert len(done.stderr.strip().splitlines()) == 1
     assert not out.exists() or not any(out.iterdir())
@@ -131,7 +133,7 @@ def test_kit_name_checked():
 @pytest.mark.parametrize("arguments", [["lut", "--device", "sg13_lv_nmos"], ["render", "--design", "absent.yaml"], []])
 def test_cli_refuses_with_one_line(tmp_path, arguments):
     done = subprocess.run([sys.executable, "-m", "maple.cli", *arguments, "--cells", str(tmp_path / "c")] if arguments[:1] == ["render"]
-                          else [sys.executable, "-m", "maple.cli", *arguments], capture_output=True, text=True, cwd=tmp_path)
+                          else [sys.executable, "-m", "maple.cli", *arguments], capture_output=True, text=True, cwd=tmp_path, env=HERE)
     assert done.returncode != 0
     assert len(done.stderr.strip().splitlines()) == 1
     assert not (tmp_path / "c").exists()
@@ -140,7 +142,7 @@ def test_cli_refuses_with_one_line(tmp_path, arguments):
 def test_cli_render_matches_committed(tmp_path):
     done = subprocess.run([sys.executable, "-m", "maple.cli", "render", "--design", str(DESIGN),
                            "--cells", str(tmp_path / "cells"), "--benches", str(tmp_path / "benches")],
-                          capture_output=True, text=True)
+                          capture_output=True, text=True, env=HERE)
     assert done.returncode == 0, done.stderr
     for cell in netlist.CELLS:
         assert (tmp_path / "cells" / f"{cell}.spice").read_text() == (ROOT / "cells" / f"{cell}.spice").read_text()

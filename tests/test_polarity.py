@@ -36,7 +36,7 @@ def test_same_polarity_strings_fail():
     assert all("other way" in problem for problem in problems)
 
 
-@pytest.mark.parametrize("lag, passes", [(1.2, True), (1.3, False)])
+@pytest.mark.parametrize("lag, passes", [(1.0, True), (1.04, True), (1.06, False)])
 def test_lag_limit(lag, passes):
     start = 0.9 + 0.3 * np.tanh(4 * np.sin(2 * np.pi * TIME / PERIOD))
     end = 0.9 + 0.3 * np.tanh(4 * np.sin(2 * np.pi * (TIME - lag * DELAY) / PERIOD))

@@ -153,10 +153,10 @@ to the earlier one, and it also evens out the bins within a stage.
 5 Tune figures of the final design
 ==================================
 
-The figures below come from the ``signoff run signoff/maple_ring.toml`` of a CI run (.ci/run on a clean clone of commit
-1f9370c, limited to 2 cores), on the ring's schematic. idd_op_ma is the supply current of the ring and its bias at the
-operating point, which the tune post-processing interpolates between the two sweep points around
-it.
+The figures below come from the ``signoff run signoff/maple_ring.toml`` of one CI run (.ci/run on
+a clean clone of commit 1f9370c, limited to 2 cores), on the ring's schematic. idd_op_ma is the
+supply current of the ring and its bias at the operating point, which the tune post-processing
+interpolates between the two sweep points around it.
 
 .. list-table::
    :header-rows: 1

@@ -6,7 +6,9 @@ import numpy as np
 from . import MapleError
 from .tune import rising_crossings
 
-LIMIT_STAGES = 1.25
+# The end of a string follows its start by exactly one stage delay in a settled ring; 5 % covers
+# the interpolation of crossings on a 5 ps grid.
+LIMIT_STAGES = 1.05
 
 
 def crossings(time, wave):
