@@ -44,7 +44,7 @@ machine, which is why the two schematic runs differ.
    * - extracted_tune.py tt
      - extracted
      - sparse
-     - EXTSPARSE
+     - stopped unfinished after 31 min of CPU time
 
 A single 20 ns transient at Vctrl 0.6 V took 14.6 s on the schematic and 383 s on the extracted
 cells with the sparse solver, and 27 s with KLU. The two solvers gave the same period (2.17521 ns)

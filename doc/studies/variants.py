@@ -24,6 +24,7 @@ VARIANTS = {
     "unit l 1.7u":        {"interp.unit.l": "1.7u"},
     "load_bias w 6u":     {"delay.load_bias.w": "6u"},
     "load_diode w 1.5u":  {"delay.load_diode.w": "1.5u"},
+    "pair w 2.5u":        {"delay.pair.w": "2.5u"},
     "pair w 3u":          {"delay.pair.w": "3u"},
     "tail l 0.3u":        {"delay.tail.l": "0.3u"},
 }
