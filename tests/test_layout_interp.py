@@ -20,13 +20,16 @@ DESIGN = ROOT / "design" / "maple_ring.yaml"
 UNIT_LINE = re.compile(r"(?m)^  unit:.*$")
 
 
-def _run(tmp_path, unit):
-    """Draw maple_interp from a copy of the design file whose unit line is replaced."""
+def _run(tmp_path, unit, counts=None):
+    """Draw maple_interp from a copy of the design file whose unit line (and counts) are replaced."""
     klayout = shutil.which("klayout")
     assert klayout, "klayout is not on PATH, so the generator cannot be run"
     design = tmp_path / "design.yaml"
     text, count = UNIT_LINE.subn(f"  unit: {unit}", DESIGN.read_text())
     assert count == 1
+    for name, value in (counts or {}).items():
+        text, count = re.subn(rf"(?m)^(\s*{name}:)\s*\d+$", rf"\g<1> {value}", text)
+        assert count == 1
     design.write_text(text)
     out = tmp_path / "gds" / "maple_interp.gds"
     env = dict(os.environ)
@@ -60,11 +63,17 @@ def test_draws_every_port(tmp_path, unit):
     layout = db.Layout()
     layout.read(str(out))
     top = layout.top_cell()
-    labels = set()
+    labels = {}
     for index in layout.layer_indexes():
-        labels |= {shape.text_string for shape in top.shapes(index).each() if shape.is_text() and layout.get_info(index).datatype == 25}
+        if layout.get_info(index).datatype == 25:
+            labels.update({shape.text_string: shape.text_pos for shape in top.shapes(index).each() if shape.is_text()})
     middles = {f"{polarity}{letter}" for polarity in "PN" for letter in "ABCD"}
-    assert labels == set(PORTS["maple_interp"].split()) | middles
+    assert set(labels) == set(PORTS["maple_interp"].split()) | middles
+
+    # string pins in port order along the bottom edge
+    pins = [labels[name] for name in PORTS["maple_interp"].split() if name != "VSS"]
+    assert len({pin.y for pin in pins}) == 1 and pins[0].y < top.bbox().bottom + 500
+    assert [pin.x for pin in pins] == sorted(pin.x for pin in pins)
 
 
 # ------------------------------------------------------------------------------
@@ -87,6 +96,11 @@ def test_garbled_size(tmp_path, unit, words):
 def test_length_just_under_minimum(tmp_path):
     result, out = _run(tmp_path, "{w: 2u, l: 0.495u}")
     _assert_refused(result, out, "under the 0.5 um rppd minimum")
+
+
+def test_more_segments_than_tracks(tmp_path):
+    result, out = _run(tmp_path, "{w: 2u, l: 0.8u}", {"taps": 5, "segments": 5})
+    _assert_refused(result, out, "interp.segments 5 is more than the 4")
 
 
 def test_width_off_grid(tmp_path):

@@ -24,7 +24,7 @@ own ptap guard ring.
 2 Sizes
 =======
 
-The sizes below are those of design/maple_ring.yaml after attempt 5 (section 4). Widths are total
+The sizes below are those of design/maple_ring.yaml after attempt 6 (section 4). Widths are total
 widths.
 
 .. list-table::
@@ -36,7 +36,7 @@ widths.
      - Fingers or units
    * - maple_delay
      - pair MINP, MINN
-     - 2 / 0.13
+     - 2.5 / 0.13
      - 1
    * -
      - tail MTAIL
@@ -88,10 +88,10 @@ meet there, so the sampler loads alone put 5 + 2 x 15 / 2 = 20 fF on every outpu
 
 A symmetric-load stage moves its output by the single-ended swing Vsw with the tail current I, so
 its delay is about 0.69 C Vsw / I. The tune run of the final design at tt (section 5) gives a
-differential swing of 1.15 V at VCTRL 0.6 V, so Vsw is about 0.58 V, and a supply current of
-2.01 mA at the operating point, of which the bias takes about 0.07 mA, so I is about 176 uA a
-stage. With 90 ps this puts the effective load at C = 90 ps x 176 uA / (0.69 x 0.58 V) = 40 fF,
-so the samplers are half of the load and the devices and the strings the rest. The current a stage
+differential swing of about 1.15 V near the operating point, so Vsw is about 0.58 V, and a supply
+current of 2.07 mA there, of which the bias takes about 0.07 mA, so I is about 182 uA a stage.
+With 90 ps this puts the effective load at C = 90 ps x 182 uA / (0.69 x 0.58 V) = 41 fF, so the
+samplers are half of the load and the devices and the strings the rest. The current a stage
 needs therefore scales with the swing, which the pMOS threshold holds near 0.55 V, and not with
 the devices alone.
 
@@ -140,22 +140,29 @@ in name). The table gives the worst figure of each row and what the next attempt
      - Current 2.00 mA at tt. The slow end at ff_1v32 was 98 ps a stage, under the 100 ps budget.
    * - 5
      - RFLR 12 x 44 um
+     - 1.533 at ss_1v08
+     - 2.287 at ff_1v32
+     - 0
+     - Met with the budget margins and 2.01 mA at tt, but the ring stopped at VCTRL 0.8 and 0.9 V
+       at ff, 1.08 V and 85 C, one of the crossings of section 6.
+   * - 6
+     - pair 2.5 um
      - see section 5
      - see section 5
      - 0
-     - Final sizes.
+     - Final sizes. Live at every crossing, for 3 % more current at tt.
 
 The changes of attempt 4 were chosen from single changes of the attempt-3 design file at tt, run
-with doc/studies/variants.py (section 7 gives the same sweep around the final sizes). A lower string
+with doc/studies/variants.py (section 8 gives the same sweep around the final sizes). A lower string
 resistance speeds the ring at equal current, because each string couples the later of its two ends
 to the earlier one, and it also evens out the bins within a stage.
 
 5 Tune figures of the final design
 ==================================
 
-The figures below come from the ``signoff run signoff/maple_ring.toml`` of one CI run (.ci/run on
-a clean clone of commit 1f9370c, limited to 2 cores), on the ring's schematic. idd_op_ma is the
-supply current of the ring and its bias at the operating point, which the tune post-processing
+The figures below come from ``signoff sim signoff/maple_ring.toml tune --schematic`` on commit
+b850654, on the ring's schematic at the 7 corners of the specification. idd_op_ma is the supply
+current of the ring and its bias at the operating point, which the tune post-processing
 interpolates between the two sweep points around it.
 
 .. list-table::
@@ -168,61 +175,100 @@ interpolates between the two sweep points around it.
      - vctrl_op_v
      - idd_op_ma
    * - tt
-     - 1.166
-     - 3.289
+     - 1.152
+     - 3.358
      - 0
-     - 0.524
-     - 2.01
+     - 0.527
+     - 2.07
    * - tt_1v08
-     - 1.240
-     - 3.656
+     - 1.244
+     - 3.755
      - 0
-     - 0.569
-     - 1.99
+     - 0.571
+     - 2.05
    * - tt_1v32
-     - 1.102
-     - 2.981
+     - 1.086
+     - 3.028
      - 0
-     - 0.485
-     - 2.02
+     - 0.487
+     - 2.07
    * - ss_1v08
-     - 1.533
-     - 4.837
+     - 1.544
+     - 5.001
      - 0
-     - 0.711
-     - 2.13
+     - 0.715
+     - 2.23
    * - ss_1v32
-     - 1.339
-     - 3.897
+     - 1.323
+     - 3.996
      - 0
-     - 0.616
-     - 2.24
+     - 0.618
+     - 2.30
    * - ff_1v08
-     - 1.019
-     - 2.777
+     - 1.022
+     - 2.819
      - 0
-     - 0.443
-     - 1.84
+     - 0.446
+     - 1.89
    * - ff_1v32
-     - 0.922
-     - 2.287
+     - 0.906
+     - 2.306
      - 0
-     - 0.367
-     - 1.86
+     - 0.369
+     - 1.91
 
-At tt the mean bin at VCTRL 0.6 V (bin_nom_ps) is 19.41 ps against the 25 ps limit. The stage
-delay reaches 70 ps at ss_1v08 and 104 ps at ff_1v32, inside the budgets of 80 ps and 100 ps.
+At tt the mean bin at VCTRL 0.6 V (bin_nom_ps) is 19.42 ps against the 25 ps limit. The stage
+delay reaches 70 ps at ss_1v08 and 105 ps at ff_1v32, inside the budgets of 80 ps and 100 ps.
 
-The supply current at the operating point is 2.01 mA at tt, under the 2.2 mA aim. The supply
+The supply current at the operating point is 2.07 mA at tt, under the 2.2 mA aim. The supply
 bench and the counter-clock buffer, which may take up to 150 uA, are not built yet, so the current
 row stays open in signoff/pending.
 
-6 Stage gain
+6 Corner crossings
+==================
+
+The tune testbench was run once outside CI at the crossings that the specification's ranges allow,
+with ``signoff sim doc/studies/crossings.toml tune --schematic``. On the sizes of attempt 5 the
+ring stopped at VCTRL 0.8 and 0.9 V at ff, 1.08 V and 85 C: the largest tail current at the lowest
+supply left the pair too little headroom, the swing fell from 0.93 V to 0.78 V and decayed. A pair
+of 2.5 um (attempt 6) keeps it live there with a 1.0 V swing. The figures below are those of
+attempt 6, on commit b850654.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - period_min_ns
+     - period_max_ns
+     - dead_points
+     - idd_op_ma
+   * - ss, 1.08 V, -20 C, wcs
+     - 1.552
+     - 5.557
+     - 0
+     - 2.26
+   * - ff, 1.08 V, 85 C, bcs
+     - 1.031
+     - 2.448
+     - 0
+     - 1.81
+   * - ss, 1.08 V, 27 C, bcs resistors and capacitors
+     - 1.421
+     - 4.407
+     - 0
+     - 2.21
+   * - ff, 1.32 V, 27 C, wcs resistors and capacitors
+     - 0.980
+     - 2.523
+     - 0
+     - 1.90
+
+7 Stage gain
 ============
 
 The small-signal gain of one stage at balance was run with doc/studies/stage_gain.py on the final
-sizes. An 11-stage ring needs about 1.05, and the budget asks for more than 1.3 at ff_1v32 with
-VCTRL 0.3 V.
+sizes (commit b850654). An 11-stage ring needs about 1.05, and the budget asks for more than 1.3 at
+ff_1v32 with VCTRL 0.3 V.
 
 .. list-table::
    :header-rows: 1
@@ -231,36 +277,36 @@ VCTRL 0.3 V.
      - |gain| at VCTRL 0.3 V
      - |gain| at VCTRL 0.9 V
    * - tt
-     - 2.10
-     - 1.42
+     - 2.33
+     - 1.68
    * - tt_1v08
-     - 2.14
-     - 1.30
+     - 2.38
+     - 1.57
    * - tt_1v32
-     - 2.06
-     - 1.48
+     - 2.29
+     - 1.73
    * - ss_1v08
-     - 2.98
-     - 1.44
+     - 3.34
+     - 1.78
    * - ss_1v32
-     - 2.76
-     - 1.66
+     - 3.08
+     - 1.97
    * - ff_1v08
-     - 1.90
-     - 1.21
+     - 2.12
+     - 1.46
    * - ff_1v32
-     - 1.85
-     - 1.36
+     - 2.06
+     - 1.59
 
-The lowest gain, 1.21 at ff_1v08 and VCTRL 0.9 V, is where the tail current is largest, and the
-ring is live there in every tune run.
+The gain is lowest where the tail current is largest (VCTRL 0.9 V at ff_1v08). Note that this
+static figure at 27 C did not flag the stop at 85 C of section 6, which only the tune run found.
 
-7 Bins within a stage
+8 Bins within a stage
 =====================
 
 The four bins of stage 1 at tt and VCTRL 0.6 V were read from the differential crossings of its
-tap pairs with doc/studies/variants.py (``variants.py tt 0.5 0.6``), on the final sizes and on
-single changes of them.
+tap pairs with doc/studies/variants.py (``variants.py tt 0.5 0.6``, commit b850654), on the final
+sizes and on single changes of them.
 
 .. list-table::
    :header-rows: 1
@@ -270,42 +316,42 @@ single changes of them.
      - idd_op_ma
      - Bins (ps)
    * - design file
-     - 0.524
-     - 2.01
-     - 22.8, 21.0, 18.4, 15.5
+     - 0.527
+     - 2.07
+     - 23.0, 21.0, 18.3, 15.4
    * - string unit l 0.5 um
      - below 0.5
      - not bracketed
-     - 20.9, 19.7, 17.9, 15.8
+     - 21.1, 19.9, 17.9, 15.7
    * - string unit l 1.7 um
-     - 0.563
-     - 2.25
-     - 27.2, 23.5, 18.6, 13.9
+     - 0.562
+     - 2.30
+     - 27.4, 23.4, 18.4, 13.7
    * - biased load w 6 um
-     - 0.564
-     - 2.18
-     - 24.3, 22.5, 19.8, 16.9
+     - 0.569
+     - 2.26
+     - 24.6, 22.7, 19.9, 16.9
    * - diode load w 1.5 um
-     - 0.525
-     - 2.02
-     - 22.9, 21.1, 18.4, 15.6
+     - 0.529
+     - 2.09
+     - 23.1, 21.2, 18.4, 15.5
    * - pair w 3 um
      - 0.533
      - 2.15
      - 23.3, 21.3, 18.4, 15.5
    * - tail l 0.3 um
-     - 0.511
-     - 2.08
-     - 22.3, 20.6, 18.0, 15.1
+     - 0.514
+     - 2.14
+     - 22.6, 20.7, 17.9, 15.0
 
-The bins fall along each string from 22.8 ps to 15.5 ps, about +0.17 to -0.20 LSB of DNL. The
+The bins fall along each string from 23.0 ps to 15.4 ps, about +0.18 to -0.21 LSB of DNL. The
 pattern is the same in every stage, so it does not enter the systematic DNL row, which compares a
 bin with the mean of its own tap position, but it does enter DNL and INL. A lower string resistance
 flattens it. The density testbench of the next step will measure it over the whole ring, and
 ``maple size interp`` is expected to trade string resistance, or unequal segments, against the
 current.
 
-8 Open points
+9 Open points
 =============
 
 The tune rows are met on the schematic only. The ring's layout, and with it the extracted figures,
