@@ -46,50 +46,74 @@ machine, which is why the two schematic runs differ.
      - sparse
      - stopped unfinished after 31 min of CPU time
 
+The same two runs were repeated on commit 94b0244 (attempt 6 sizes and the second interpolator
+layout): 219 s on the schematic with the sparse solver and 438 s on the extracted cells with KLU.
+
 A single 20 ns transient at Vctrl 0.6 V took 14.6 s on the schematic and 383 s on the extracted
 cells with the sparse solver, and 27 s with KLU. The two solvers gave the same period (2.17521 ns)
 and supply current (2.47544 mA) on the extracted cells to the printed digits. The slow case comes
 from maple_interp alone: signoff's extraction holds the body of every rppd unit as a floating net
-tied to ground through 1e15 ohm with its coupling capacitors, and with those nets removed the same
-transient ran as fast as the schematic. The extracted benches of the next steps will therefore set
-``.options klu``.
+tied to ground through 1e15 ohm with its coupling capacitors. A 2 ns transient with only the
+extracted maple_interp took 28.1 s with those nets, 2.9 s with them removed and 1.9 s on the
+schematic. The extracted benches of the next steps will therefore set ``.options klu``. The
+single-transient figures of this section and of section 2 come from one-off runs of the same
+standalone tune deck with one Vctrl point, whose small driver scripts were not kept.
 
 2 Figures after extraction
 ==========================
 
-The tune figures at tt from the extracted run with KLU are given below beside the schematic run.
+The tune figures at tt on the extracted cells (KLU) are given below beside the schematic, for the
+two commits of section 1.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Schematic
-     - Extracted cells
+     - Schematic, 1f9370c
+     - Extracted, 1f9370c
+     - Schematic, 94b0244
+     - Extracted, 94b0244
    * - period_min_ns
      - 1.166
      - 1.474
+     - 1.152
+     - 1.447
    * - period_max_ns
      - 3.289
      - 4.216
+     - 3.358
+     - 4.278
    * - dead_points
+     - 0
+     - 0
      - 0
      - 0
    * - bin_nom_ps
      - 19.41
      - 24.72
+     - 19.42
+     - 24.57
    * - vctrl_op_v
      - 0.524
      - 0.662
+     - 0.527
+     - 0.657
    * - idd_op_ma
      - 2.01
      - 2.86
+     - 2.07
+     - 2.90
 
 The ring still tunes through 1.98 ns with every point live, but it is about 27 % slower at equal
-control voltage, so its current at the operating point rises to 2.86 mA, over the 2.5 mA limit of
-the current row. Replacing one cell at a time at Vctrl 0.6 V (period 1.708 ns on the schematic)
-gave 1.762 ns with the extracted maple_delay, 1.708 ns with the extracted maple_bias and 2.122 ns
-with the extracted maple_interp. The interpolator's wiring (about 42 fF a cell, against 40 fF of
-sampler load a stage) is therefore the first thing the next layout step must cut.
+control voltage, so its current at the operating point rises to 2.9 mA, over the 2.5 mA limit of
+the current row. Replacing one cell at a time at VCTRL 0.6 V on commit 94b0244 (period 1.709 ns on
+the schematic) gave 1.748 ns with the extracted maple_delay, 1.709 ns with the extracted maple_bias
+and 2.123 ns with the extracted maple_interp. The second interpolator layout cut its wiring from
+38.6 fF to 30.3 fF and evened the taps to within 3 %, but the ring only feels the capacitance to
+VSS, and most of that sits in the heads of the rppd units (0.32 fF to VSS a head in the extraction,
+two heads on every tap and middle node). With the heads alone and no wires the same transient ran
+at 1.94 ns. The next step must therefore cut the capacitance to VSS of the strings, by a narrower
+unit or fewer heads a string, and size the ring for the extracted load.
 
 3 CI
 ====
@@ -101,10 +125,10 @@ took 19 min 40 s in all. Of that, pytest took 237 s and ``signoff run`` ran the 
 4 Budget
 ========
 
-The plan of the design review allowed 90 s per tune run. The schematic run takes about twice that
-and the run on extracted cells, with KLU, four times, mostly because the slow points at 0.3 and
-0.4 V are run again for up to 90 ns. With 7 corners, a tune run on the extracted ring costs about
-46 core-minutes, about 23 minutes on 2 cores, before any density or Monte Carlo run. The next steps
+The plan of the design review allowed 90 s per tune run. On commit 94b0244 the schematic run takes
+2.4 times that and the run on extracted cells, with KLU, 4.9 times, mostly because the slow points
+at 0.3 and 0.4 V are run again for up to 90 ns. With 7 corners, a tune run on the extracted cells
+costs about 51 core-minutes, about 26 minutes on 2 cores, before any density or Monte Carlo run. The next steps
 must therefore shorten the tune points (a first run near 9 periods of the expected period from the
 design file's tuning slope, in place of a fixed 20 ns and a rerun) and set their counts from these
 figures before the density bench is added.

@@ -356,10 +356,11 @@ current.
 
 The tune rows are met on the schematic only. The ring's layout, and with it the extracted figures,
 the area and the ring's own wiring, belong to a later step. The extracted delay, bias and
-interpolator cells were run once with the tune deck at tt (doc/run_times.rst). There the ring still
+interpolator cells were run with the tune deck at tt (doc/run_times.rst). There the ring still
 tunes through 1.98 ns with every point live, but the operating point moves to 0.66 V and the supply
-current to 2.86 mA, over the 2.5 mA limit, almost all of it from the wiring capacitance of
-maple_interp. On the schematic the margin of the current row at ss_1v32 (2.24 mA before the
-counter-clock buffer, against 2.5 mA) is already the tightest figure. The next attempt therefore
-cuts the interpolator's wiring first, and then sizes for the extracted load rather than the
-schematic one.
+current to 2.90 mA, over the 2.5 mA limit, almost all of it from the capacitance to VSS of
+maple_interp, whose rppd heads alone cost more than half of the slowdown. On the schematic the
+margin of the current row at ss_1v32 (2.30 mA before the counter-clock buffer, against 2.5 mA) is
+already the tightest figure. The next attempt therefore cuts the strings' capacitance to VSS first
+(a narrower unit or fewer heads a string), and then sizes for the extracted load rather than the
+schematic one. A lower swing would cut the current in proportion, and is the other lever.
