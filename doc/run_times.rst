@@ -118,9 +118,10 @@ unit or fewer heads a string, and size the ring for the extracted load.
 3 CI
 ====
 
-.ci/run on a clean clone of commit 1f9370c, with an empty HOME and limited to 2 cores by taskset,
-took 19 min 40 s in all. Of that, pytest took 237 s and ``signoff run`` ran the 7 tune runs in
-897 s, with DRC, LVS, extraction and the tap_short fault beside them.
+.ci/run on a clean clone, with an empty HOME and limited to 2 cores by taskset, took 19 min 40 s
+on commit 1f9370c and 17 min 21 s on commit 47b702d. On the latter, pytest took 275 s and
+``signoff run`` ran the 7 tune runs in 720 s, with DRC, LVS, extraction and the tap_short fault
+beside them, and ended SIGNOFF OPEN.
 
 4 Budget
 ========
