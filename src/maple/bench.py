@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 from pathlib import Path
 
+from . import kit, netlist
+
 TAP_LOAD = "5f"
 MAX_STEP = "5p"
 VCTRL_POINTS = ("0.3", "0.4", "0.5", "0.6", "0.7", "0.8", "0.9")
@@ -71,8 +73,6 @@ def tune(design, cells_folder="../cells", points=VCTRL_POINTS):
 
 def standalone(design, corner, points=VCTRL_POINTS, cells=None):
     """The tune deck with the cells written in and the corner's models, for a plain ngspice run."""
-    from . import kit, netlist
-
     cells = cells or {cell: netlist.render(cell, design) for cell in netlist.CELLS}
     lines = tune(design, points=points).splitlines()
     body = [line for line in lines[2:] if not line.startswith(".include") and not line.startswith(".param vdd")]
@@ -80,6 +80,4 @@ def standalone(design, corner, points=VCTRL_POINTS, cells=None):
 
 
 def write(design, folder="benches"):
-    from .netlist import write_file
-
-    return [write_file(Path(folder) / "tune.sp", tune(design))]
+    return [netlist.write_file(Path(folder) / "tune.sp", tune(design))]
