@@ -21,12 +21,19 @@ SWEEP = (3.0, 2.6, 2.2, 1.9, 1.7, 1.5, 1.4)
 # ------------------------------------------------------------------------------
 # Synthetic waveforms
 # ------------------------------------------------------------------------------
-def ring(period_ns, swing_mv=400, cycles=12, late_swing_mv=None):
-    """A sine vd whose swing steps to late_swing_mv from the seventh cycle on."""
+def ring(period_ns, swing_mv=400, cycles=14, late_swing_mv=None, last_swing_mv=None, decay=1.0):
+    """A sine vd with rising zero crossings at 1 to cycles - 1 periods.
+
+    The last four of the eight measured periods carry late_swing_mv and the last one
+    last_swing_mv; decay scales the amplitude by that factor every period.
+    """
     period = period_ns * 1e-9
     time = np.arange(0, cycles * period, STEP)
+    cycle = np.floor(time / period + 1e-9)
     late = swing_mv if late_swing_mv is None else late_swing_mv
-    amplitude = np.where(time < 6 * period, swing_mv, late) * 1e-3 / 2
+    last = late if last_swing_mv is None else last_swing_mv
+    amplitude = np.where(cycle >= cycles - 2, last, np.where(cycle >= cycles - 5, late, swing_mv))
+    amplitude = amplitude * decay ** cycle * 1e-3 / 2
     return time, amplitude * np.sin(2 * np.pi * time / period)
 
 
@@ -38,10 +45,10 @@ def write_wrdata(path, time, vd, common=0.6, supply=None):
 
 
 def write_sweep(folder, periods_ns, dead=()):
-    """Supply current (1 + Vctrl) mA, 50 % higher in the first six cycles, which must not count."""
+    """Supply current (1 + Vctrl) mA, 50 % higher before the last four periods, which must not count."""
     for vctrl, period in zip(tune.VCTRL, periods_ns):
         time, vd = ring(period, swing_mv=100 if vctrl in dead else 400)
-        supply = (1 + vctrl) * 1e-3 * np.where(time < 6 * period * 1e-9, 1.5, 1.0)
+        supply = (1 + vctrl) * 1e-3 * np.where(time < 9 * period * 1e-9, 1.5, 1.0)
         write_wrdata(folder / f"tune_{vctrl:g}.dat", time, vd, supply=supply)
 
 
@@ -68,7 +75,7 @@ def figures(result):
 def test_crossings_of_a_sine():
     time, vd = ring(2.0)
     rising = tune.rising_crossings(time, vd)
-    assert np.allclose(rising, np.arange(1, 12) * 2e-9, atol=1e-15)
+    assert np.allclose(rising, np.arange(1, 14) * 2e-9, atol=1e-15)
 
 
 def test_crossing_is_the_last_zero_before_the_threshold():
@@ -86,9 +93,15 @@ def test_dip_inside_hysteresis_is_not_a_crossing():
 # ------------------------------------------------------------------------------
 # Liveness limits
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("swing_mv, reason", [(199, "under 200 mV"), (201, "")])
+@pytest.mark.parametrize("swing_mv, reason", [(199, "swing 199.0 mV under 200 mV"), (201, "")])
 def test_swing_limit(swing_mv, reason):
     point = tune.measure(*ring(2.0, swing_mv=swing_mv))
+    assert point.live == (not reason) and reason in point.reason
+
+
+@pytest.mark.parametrize("last_mv, reason", [(199, "last-period swing 199.0 mV under 200 mV"), (201, "")])
+def test_last_period_swing_limit(last_mv, reason):
+    point = tune.measure(*ring(2.0, swing_mv=210, last_swing_mv=last_mv))
     assert point.live == (not reason) and reason in point.reason
 
 
@@ -101,6 +114,31 @@ def test_swing_drift_limit(late_mv, reason):
     assert point.live == (not reason) and reason in point.reason
 
 
+def test_windows_do_not_overlap():
+    # a swing that changes only in the last four periods must show as drift
+    early = tune.measure(*ring(2.0, late_swing_mv=400 * 0.94))
+    assert not early.live and "drifts -6.0 %" in early.reason
+
+
+@pytest.mark.parametrize("kick_mv", [1200, 4000])
+def test_decaying_ring_is_dead(kick_mv):
+    # stage gain 1.03 against the 1.042 that 11 stages need: about 22 % less swing every period.
+    # The 4 V kick keeps 200 mV in the last period, so only the drift rule can catch it.
+    time, vd = ring(2.0, swing_mv=kick_mv, decay=0.78)
+    point = tune.measure(time, vd)
+    assert not point.live
+    if kick_mv == 4000:
+        assert tune.swing(time, vd, 12 * 2e-9, 13 * 2e-9) > 0.2
+        assert "drifts" in point.reason
+
+
+@pytest.mark.parametrize("decay, live", [(0.9875, True), (0.9870, False)])
+def test_slow_decay_just_past_the_drift_limit(decay, live):
+    # the 4-period windows are 4 periods apart, so the drift is decay ** 4 - 1
+    point = tune.measure(*ring(2.0, decay=decay))
+    assert point.live == live, point.reason
+
+
 @pytest.mark.parametrize("period_ns, reason", [
     (0.49, "period outside"), (0.51, ""), (9.9, ""), (10.1, "period outside"),
 ])
@@ -110,8 +148,8 @@ def test_period_limits(period_ns, reason):
     assert point.live == (not reason) and reason in point.reason
 
 
-@pytest.mark.parametrize("cycles, reason", [(8, "7 rising crossings"), (9, "")])
-def test_needs_eight_rising_crossings(cycles, reason):
+@pytest.mark.parametrize("cycles, reason", [(12, "11 rising crossings, needs 12"), (13, "")])
+def test_needs_twelve_rising_crossings(cycles, reason):
     point = tune.measure(*ring(2.0, cycles=cycles))
     assert point.live == (not reason) and reason in point.reason
 
@@ -125,7 +163,7 @@ def test_chatter_around_zero_is_dead():
     assert point.reason.startswith("0 rising crossings")
 
 
-def test_period_is_taken_over_the_last_four():
+def test_period_is_taken_over_the_eight_measured():
     time, vd = ring(2.0)
     slow = time > 10e-9
     time = np.where(slow, 10e-9 + (time - 10e-9) * 1.1, time)
@@ -166,9 +204,9 @@ def test_vctrl_equal_periods_on_target():
 
 def test_mean_supply_over_last_four_periods():
     time, vd = ring(2.0)
-    supply = np.where(time < 6e-9 * 2.0, 3e-3, 1e-3)
+    supply = np.where(time < 9 * 2e-9, 3e-3, 1e-3)
     assert tune.mean_supply(time, vd, supply) == pytest.approx(1e-3, rel=1e-3)
-    short_time, short_vd = ring(2.0, cycles=7)
+    short_time, short_vd = ring(2.0, cycles=12)
     assert np.isnan(tune.mean_supply(short_time, short_vd, np.ones_like(short_time)))
 
 

@@ -2,9 +2,12 @@
 # cli.py: the maple command
 # ------------------------------------------------------------------------------
 import argparse
+import math
 import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
 
-from . import MapleError, bench, netlist
+from . import MapleError, bench, compose, kit, netlist, probe, tune, units
 from . import design as design_file
 
 
@@ -17,11 +20,112 @@ def build_parser():
     parser = Parser(prog="maple", description="Sizing tool for ring delay lines with passive interpolation")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    render = commands.add_parser("render", help="write the cell netlists and the tune testbench from the design file")
+    render = commands.add_parser("render", help="write the cell netlists and the testbenches from the design file")
     render.add_argument("--design", default=str(design_file.DEFAULT))
     render.add_argument("--cells", default="cells")
     render.add_argument("--benches", default="benches")
+
+    sweep = commands.add_parser("tune", help="tune testbench at the specification's corners, with plain ngspice")
+    _netlist_options(sweep)
+    sweep.add_argument("--corners", default="all", help="corner names with commas between them, or all")
+    sweep.add_argument("--out", default="build/tune")
+
+    samples = commands.add_parser("probe", help="mismatch samples at one corner and a fixed Vctrl")
+    _netlist_options(samples)
+    samples.add_argument("--corner", default="ss_1v08")
+    samples.add_argument("--vctrl", required=True, help="control voltage, such as 0.715 or 715mV")
+    samples.add_argument("--samples", type=int, default=40)
+    samples.add_argument("--first-seed", type=int, default=1)
+    samples.add_argument("--mismatch", default="all", help=f"device group with mismatch on: {', '.join(probe.MISMATCH)}")
+    samples.add_argument("--out", default="build/probe")
     return parser
+
+
+def _netlist_options(command):
+    command.add_argument("--design", default=str(design_file.DEFAULT))
+    command.add_argument("--extracted", help="folder of signoff's extracted maple_delay, maple_bias and maple_interp")
+    command.add_argument("--wiring", default="none", choices=compose.WIRING, help="estimate of the ring's own wiring")
+    command.add_argument("--gds", default="build/gds", help="folder of the drawn cells, for the wiring estimate")
+    command.add_argument("--jobs", type=int, default=1, help="ngspice runs at a time, one thread each")
+
+
+# ------------------------------------------------------------------------------
+# Commands
+# ------------------------------------------------------------------------------
+def composed(arguments):
+    design = design_file.load(arguments.design)
+    plan = compose.wiring_plan(design, arguments.gds) if arguments.wiring == "estimate" else None
+    cells = compose.cells(design, arguments.extracted, plan)
+    netlists = "extracted " + ", ".join(compose.DRAWN) if arguments.extracted else "schematic"
+    lines = [f"netlist: {netlists}; ring wiring: {arguments.wiring}; solver: {'klu' if arguments.extracted else 'sparse'}"]
+    if plan:
+        lines.append(f"wiring estimate: pitch {plan.pitch:.2f} um, {plan.rows} string rows, stage output "
+                     f"{plan.output_length:.1f} um = {plan.output_ff:.2f} fF, inner tap {plan.tap_length:.1f} um = {plan.tap_ff:.2f} fF")
+    return design, cells, lines
+
+
+def _tune_corner(job):
+    design, corner, cells, klu, folder = job
+    kit.run_ngspice(bench.standalone(design, corner, cells=cells, klu=klu), folder)
+    return tune.report(folder)
+
+
+def run_tune(arguments):
+    design, cells, lines = composed(arguments)
+    known = kit.corners()
+    names = list(known) if arguments.corners == "all" else arguments.corners.split(",")
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise MapleError(f"unknown corner {unknown[0]!r}; the specification has {', '.join(known)}")
+    if arguments.jobs < 1:
+        raise MapleError("jobs must be at least 1")
+    print("\n".join(lines), flush=True)
+
+    out = Path(arguments.out)
+    jobs = [(design, known[name], cells, bool(arguments.extracted), out / name) for name in names]
+    results, failures = {}, []
+    with ProcessPoolExecutor(arguments.jobs) as pool:
+        for name, future in zip(names, [pool.submit(_tune_corner, job) for job in jobs]):
+            try:
+                table, figures = future.result()
+            except MapleError as error:
+                failures.append(f"{name}: {error}")
+                continue
+            results[name] = figures
+            print(f"\ncorner {name}")
+            print("\n".join(table + [f"{key} = {value:.6g}" for key, value in figures.items()]), flush=True)
+
+    columns = ("period_min_ns", "period_max_ns", "dead_points", "bin_nom_ps", "vctrl_op_v", "idd_op_ma")
+    print(f"\n{'corner':<9}" + "".join(f"{column:>15}" for column in columns))
+    for name, figures in results.items():
+        print(f"{name:<9}" + "".join(f"{figures[column]:15.4g}" if column in figures else f"{'-':>15}" for column in columns))
+    if failures:
+        raise MapleError("; ".join(failures))
+
+
+def run_probe(arguments):
+    design, cells, lines = composed(arguments)
+    known = kit.corners()
+    if arguments.corner not in known:
+        raise MapleError(f"unknown corner {arguments.corner!r}; the specification has {', '.join(known)}")
+    if arguments.samples < 1 or arguments.first_seed < 1:
+        raise MapleError("samples and the first seed must be at least 1")
+    vctrl = units.parse(arguments.vctrl, "V")
+    cells = probe.restrict(cells, arguments.mismatch)
+    seeds = range(arguments.first_seed, arguments.first_seed + arguments.samples)
+    print("\n".join(lines + [f"corner {arguments.corner}, Vctrl {vctrl:g} V, mismatch on {arguments.mismatch}, "
+                             f"seeds {seeds[0]} to {seeds[-1]}"]), flush=True)
+
+    samples = probe.run(design, known[arguments.corner], cells, vctrl, seeds, arguments.out,
+                        arguments.jobs, klu=bool(arguments.extracted))
+    print("\n".join(probe.table(samples)))
+    found = probe.summary(samples)
+    print(f"passing = {found['passing']} of {found['samples']}")
+    for key in ("yield", "half_mean_lsb", "half_sd_lsb", "dnl_worst_lsb", "inl_worst_lsb", "failed_runs"):
+        value = found[key]
+        print(f"{key} = {value:.4g}" if not (isinstance(value, float) and math.isnan(value)) else f"{key} = -")
+    if found["failed_runs"]:
+        raise MapleError(f"{found['failed_runs']} of {found['samples']} sample runs failed")
 
 
 def main(argv=None):
@@ -31,6 +135,10 @@ def main(argv=None):
             design = design_file.load(arguments.design)
             paths = netlist.write(design, arguments.cells) + bench.write(design, arguments.benches)
             print("\n".join(str(path) for path in paths))
+        elif arguments.command == "tune":
+            run_tune(arguments)
+        elif arguments.command == "probe":
+            run_probe(arguments)
     except MapleError as error:
         print(f"maple: {error}", file=sys.stderr)
         return 1

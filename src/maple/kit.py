@@ -41,13 +41,29 @@ def models():
     return pdk_root() / KIT / "libs.tech" / "ngspice" / "models"
 
 
-def corners(limits=LIMITS):
-    """The specification's corners, read from the locked limits file."""
+def _limits(limits):
     try:
         data = tomllib.loads(Path(limits).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise MapleError(f"{limits}: cannot read the corners ({error})") from None
+        raise MapleError(f"{limits}: cannot read the specification ({error})") from None
     check_kit(data.get("kit"))
+    return data
+
+
+def limit(row, bound="max", limits=LIMITS):
+    """One bound of a row of the specification, read from the locked limits file."""
+    for spec in _limits(limits).get("spec", []):
+        if spec.get("name") == row:
+            value = spec.get(bound)
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise MapleError(f"{limits}: row {row} has no numeric {bound}")
+            return float(value)
+    raise MapleError(f"{limits}: no row {row}")
+
+
+def corners(limits=LIMITS):
+    """The specification's corners, read from the locked limits file."""
+    data = _limits(limits)
     found = {}
     for entry in data.get("corner", []):
         found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
@@ -57,13 +73,17 @@ def corners(limits=LIMITS):
     return found
 
 
-def header(corner):
-    """Model libraries of one corner; resistors and capacitors follow the MOS corner."""
+def header(corner, mismatch=False):
+    """Model libraries of one corner; resistors and capacitors follow the MOS corner.
+
+    With mismatch, the kit's mismatch libraries draw every device that keeps mm_ok=1.
+    """
     folder = models()
+    suffix = "_mismatch" if mismatch else ""
     return "\n".join([
-        f".lib {folder}/cornerMOSlv.lib mos_{corner.process}",
-        f".lib {folder}/cornerRES.lib res_{corner.res}",
-        f".lib {folder}/cornerCAP.lib cap_{corner.cap}",
+        f".lib {folder}/cornerMOSlv.lib mos_{corner.process}{suffix}",
+        f".lib {folder}/cornerRES.lib res_{corner.res}{suffix}",
+        f".lib {folder}/cornerCAP.lib cap_{corner.cap}{suffix}",
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
     ])

@@ -1,22 +1,20 @@
 # ------------------------------------------------------------------------------
 # polarity.py: string ends must cross together
 # ------------------------------------------------------------------------------
-import numpy as np
-
-from . import MapleError
-from .tune import rising_crossings
+from . import MapleError, wave
+from .wave import falling_crossings, rising_crossings
 
 # The end of a string follows its start by exactly one stage delay in a settled ring; 5 % covers
 # the interpolation of crossings on a 5 ps grid.
 LIMIT_STAGES = 1.05
 
 
-def crossings(time, wave):
+def crossings(time, signal):
     """Rising and falling crossings of one output through its own mid level, sorted in time."""
-    tail = wave[len(wave) // 2:]
-    centred = wave - (tail.max() + tail.min()) / 2
+    tail = signal[len(signal) // 2:]
+    centred = signal - (tail.max() + tail.min()) / 2
     found = [(float(t), +1) for t in rising_crossings(time, centred)]
-    found += [(float(t), -1) for t in rising_crossings(time, -centred)]
+    found += [(float(t), -1) for t in falling_crossings(time, centred)]
     return sorted(found)
 
 
@@ -53,14 +51,7 @@ def check(time, waves, strings, stage_delay, limit=LIMIT_STAGES):
 
 
 def waves_from_wrdata(path):
-    """All vectors of a wrdata file with names, keyed by upper-case net (v(tp4) becomes TP4)."""
-    try:
-        lines = path.read_text().splitlines()
-        names = lines[0].split()
-        data = np.loadtxt(lines[1:], ndmin=2)
-    except (OSError, IndexError, ValueError) as error:
-        raise MapleError(f"{path}: missing or garbled ({error.__class__.__name__})") from None
-    if data.shape[1] != len(names) or "time" not in names:
-        raise MapleError(f"{path}: garbled columns")
-    waves = {name[2:-1].upper(): data[:, index] for index, name in enumerate(names) if name.startswith("v(")}
-    return data[:, names.index("time")], waves
+    """All node voltages of a wrdata file with names, keyed by upper-case net (v(tp4) becomes TP4)."""
+    columns = wave.read_wrdata(path)
+    waves = {name[2:-1].upper(): values for name, values in columns.items() if name.startswith("v(")}
+    return columns["time"], waves

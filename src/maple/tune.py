@@ -3,20 +3,22 @@
 # ------------------------------------------------------------------------------
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
-from . import MapleError
+from . import wave
 from .taps import codes_per_period
+from .wave import rising_crossings, swing
 
 # ------------------------------------------------------------------------------
 # Testbench conditions
 # ------------------------------------------------------------------------------
 VCTRL           = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
 VCTRL_NOMINAL   = 0.6
-HYSTERESIS      = 0.05
 SETTLE_PERIODS  = 3
-MEASURE_PERIODS = 4
+MEASURE_PERIODS = 8
+WINDOW_PERIODS  = 4
 MIN_SWING       = 0.2
 MAX_DRIFT       = 0.05
 MIN_PERIOD      = 0.5e-9
@@ -39,84 +41,36 @@ class Point:
 # ------------------------------------------------------------------------------
 def read_wrdata(path):
     """Time, vd = v(tp0) - v(tn0) and the supply current from an ngspice wrdata file with names."""
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MapleError(f"{path}: missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MapleError(f"{path}: cannot read ({error.__class__.__name__})") from None
-
-    lines = text.splitlines()
-    if not lines or not text.endswith("\n"):
-        raise MapleError(f"{path}: empty or cut off mid-row")
-    names = [name.lower() for name in lines[0].split()]
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise MapleError(f"{path}: header lacks {' '.join(missing)}")
-    if len(lines) < 2:
-        raise MapleError(f"{path}: no data rows")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MapleError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MapleError(f"{path}:{number}: not a number") from None
-    data = np.array(rows)
-
-    if not np.isfinite(data).all():
-        raise MapleError(f"{path}: NaN or infinite value")
-    time = data[:, names.index("time")]
-    if (np.diff(time) <= 0).any():
-        raise MapleError(f"{path}: time does not increase")
-    vd = data[:, names.index("v(tp0)")] - data[:, names.index("v(tn0)")]
-    return time, vd, -data[:, names.index("i(vsup)")]
+    columns = wave.read_wrdata(path, COLUMNS[1:])
+    return columns["time"], columns["v(tp0)"] - columns["v(tn0)"], -columns["i(vsup)"]
 
 
 # ------------------------------------------------------------------------------
-# Crossings and liveness
+# Liveness
 # ------------------------------------------------------------------------------
-def rising_crossings(time, vd, hysteresis=HYSTERESIS):
-    """Zero-crossing times of vd, each counted once vd has gone from below -h/2 to above +h/2."""
-    half = hysteresis / 2
-    level = np.where(vd > half, 1, np.where(vd < -half, -1, 0))
-    marked = np.flatnonzero(level)
-    states = level[marked]
-
-    # samples where vd first passes +h/2 after being below -h/2
-    turned = np.flatnonzero((states[1:] == 1) & (states[:-1] == -1)) + 1
-    passed = marked[turned]
-
-    # last upward zero crossing before each of those samples
-    upward = np.flatnonzero((vd[:-1] <= 0) & (vd[1:] > 0))
-    before = upward[np.searchsorted(upward, passed) - 1]
-    fraction = -vd[before] / (vd[before + 1] - vd[before])
-    return time[before] + fraction * (time[before + 1] - time[before])
-
-
-def swing(time, vd, start, end):
-    """Peak-to-peak of vd over the samples from start to end."""
-    window = vd[(time >= start) & (time <= end)]
-    return float(window.max() - window.min())
-
-
 def measure(time, vd):
-    """Period and swing over the last measured periods, and whether the ring counts as live."""
+    """Period and swing over the measured periods after settling, and whether the ring is live.
+
+    The first and the last WINDOW_PERIODS of the measured periods are compared without overlap,
+    so a ring that decays slowly shows as drift, and the last period alone must keep the swing.
+    """
     rising = rising_crossings(time, vd)
     needed = SETTLE_PERIODS + MEASURE_PERIODS + 1
     if len(rising) < needed:
         return Point(False, f"{len(rising)} rising crossings, needs {needed}")
 
-    period = float(rising[-1] - rising[-1 - MEASURE_PERIODS]) / MEASURE_PERIODS
-    last = swing(time, vd, rising[-1 - MEASURE_PERIODS], rising[-1])
-    first = swing(time, vd, rising[0], rising[MEASURE_PERIODS])
-    drift = last / first - 1
+    measured = rising[-1 - MEASURE_PERIODS:]
+    period = float(measured[-1] - measured[0]) / MEASURE_PERIODS
+    overall = swing(time, vd, measured[0], measured[-1])
+    last = swing(time, vd, measured[-2], measured[-1])
+    first_window = swing(time, vd, measured[0], measured[WINDOW_PERIODS])
+    last_window = swing(time, vd, measured[-1 - WINDOW_PERIODS], measured[-1])
+    drift = last_window / first_window - 1
 
-    if last < MIN_SWING:
-        reason = f"swing {last * 1e3:.1f} mV under {MIN_SWING * 1e3:.0f} mV"
+    if overall < MIN_SWING:
+        reason = f"swing {overall * 1e3:.1f} mV under {MIN_SWING * 1e3:.0f} mV"
+    elif last < MIN_SWING:
+        reason = f"last-period swing {last * 1e3:.1f} mV under {MIN_SWING * 1e3:.0f} mV"
     elif abs(drift) > MAX_DRIFT:
         reason = f"swing drifts {drift * 100:+.1f} %"
     elif not MIN_PERIOD <= period <= MAX_PERIOD:
@@ -127,11 +81,11 @@ def measure(time, vd):
 
 
 def mean_supply(time, vd, supply):
-    """Supply current averaged over the last measured periods, or NaN with too few crossings."""
+    """Supply current averaged over the last WINDOW_PERIODS, or NaN with too few crossings."""
     rising = rising_crossings(time, vd)
     if len(rising) < SETTLE_PERIODS + MEASURE_PERIODS + 1:
         return math.nan
-    start, end = rising[-1 - MEASURE_PERIODS], rising[-1]
+    start, end = rising[-1 - WINDOW_PERIODS], rising[-1]
     inside = (time >= start) & (time <= end)
     return float(np.trapezoid(supply[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
@@ -163,3 +117,45 @@ def value_at(vctrls, values, vctrl):
 
 def bin_ps(period):
     return period * 1e12 / CODES
+
+
+# ------------------------------------------------------------------------------
+# Report of one sweep
+# ------------------------------------------------------------------------------
+def _shown(value, decimals):
+    return "-" if math.isnan(value) else f"{value:.{decimals}f}"
+
+
+def report(folder, vctrls=VCTRL):
+    """Point table and figures of the sweep files in folder; every file is read first."""
+    points, currents = [], []
+    for vctrl in vctrls:
+        time, vd, supply = read_wrdata(Path(folder) / f"tune_{vctrl:g}.dat")
+        points.append(measure(time, vd))
+        currents.append(mean_supply(time, vd, supply) if points[-1].live else math.nan)
+
+    # point table
+    lines = [f"{'vctrl_v':>8} {'state':>5} {'period_ns':>10} {'swing_mv':>9} {'idd_ma':>7}  note"]
+    for vctrl, point, current in zip(vctrls, points, currents):
+        state = "live" if point.live else "dead"
+        lines.append(f"{vctrl:8.1f} {state:>5} {_shown(point.period * 1e9, 4):>10} "
+                     f"{_shown(point.swing * 1e3, 1):>9} {_shown(current * 1e3, 3):>7}  {point.reason}".rstrip())
+
+    # figures
+    live = {vctrl: point.period for vctrl, point in zip(vctrls, points) if point.live}
+    figures = {}
+    if live:
+        figures["period_min_ns"] = min(live.values()) * 1e9
+        figures["period_max_ns"] = max(live.values()) * 1e9
+    figures["dead_points"] = len(points) - len(live)
+    if VCTRL_NOMINAL in live:
+        figures["bin_nom_ps"] = bin_ps(live[VCTRL_NOMINAL])
+    vctrl_op = vctrl_at(vctrls, points)
+    if vctrl_op is not None:
+        figures["vctrl_op_v"] = vctrl_op
+
+        # supply current at the operating point, interpolated between the two live points around it
+        current = value_at(vctrls, currents, vctrl_op)
+        if current is not None:
+            figures["idd_op_ma"] = current * 1e3
+    return lines, figures

@@ -1,0 +1,61 @@
+# ------------------------------------------------------------------------------
+# compose.py: the ring's schematic over extracted cells and estimated wiring
+# ------------------------------------------------------------------------------
+import re
+from pathlib import Path
+
+from . import MapleError, netlist, wiring
+
+DRAWN = ("maple_delay", "maple_bias", "maple_interp")
+WIRING = ("none", "estimate")
+
+
+def subckt_ports(text, cell):
+    match = re.search(rf"^\s*\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise MapleError(f"no .subckt {cell}")
+    ports = match.group(1).split()
+    if not re.search(rf"^\s*\.ends\b", text[match.end():], re.M | re.I):
+        raise MapleError(f"no .ends after .subckt {cell}")
+    return [port.upper() for port in ports]
+
+
+def extracted_cells(design, folder):
+    """The drawn cells from signoff's extraction, each with the schematic's ports."""
+    found = {}
+    for cell in DRAWN:
+        path = Path(folder) / f"{cell}.spice"
+        try:
+            text = path.read_text()
+        except OSError:
+            raise MapleError(f"{path}: missing; run make extract first") from None
+        try:
+            ports = subckt_ports(text, cell)
+        except MapleError as error:
+            raise MapleError(f"{path}: {error}") from None
+        expected = subckt_ports(netlist.render(cell, design), cell)
+        if ports != expected:
+            raise MapleError(f"{path}: ports {' '.join(ports)} differ from the schematic's {' '.join(expected)}")
+        found[cell] = text
+    return found
+
+
+def wiring_plan(design, gds_folder="build/gds"):
+    """The wiring estimate from the drawn cells' sizes and the kit's metal capacitance."""
+    sizes = {cell: wiring.cell_size(Path(gds_folder) / f"{cell}.gds") for cell in ("maple_delay", "maple_interp")}
+    return wiring.plan(design.stages, sizes["maple_delay"], sizes["maple_interp"], wiring.metal())
+
+
+def cells(design, extracted=None, plan=None):
+    """Cell netlists keyed by name: schematics, the drawn cells from the extracted folder where
+    one is given, and the estimated wiring as capacitors inside maple_ring where a plan is."""
+    found = {cell: netlist.render(cell, design) for cell in netlist.CELLS}
+    if extracted:
+        found.update(extracted_cells(design, extracted))
+    if plan:
+        ring = found["maple_ring"]
+        end = ".ends maple_ring"
+        if ring.count(end) != 1:
+            raise MapleError("maple_ring netlist has no single .ends")
+        found["maple_ring"] = ring.replace(end, "\n".join(wiring.capacitors(design, plan) + [end]))
+    return found
