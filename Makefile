@@ -5,6 +5,11 @@ PYTHON   ?= python3
 KLAYOUT  ?= klayout
 DESIGN   ?= design/maple_ring.yaml
 CONFIG   ?= signoff/maple_ring.toml
+JOBS     ?= 2
+WIRING   ?= estimate
+CORNER   ?= ss_1v08
+SAMPLES  ?= 40
+MISMATCH ?= all
 
 export PDK_ROOT     ?= /opt/pdk
 export PDK          ?= ihp-sg13g2
@@ -15,7 +20,9 @@ CELLS    := $(DRAWN) maple_ring
 LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 SOURCES  := $(wildcard src/maple/*.py) $(wildcard src/maple/layout/*.py)
 
-.PHONY: ring install netlists layout signoff extract test clean
+MAPLE    := PYTHONPATH=src $(PYTHON) -m maple.cli
+
+.PHONY: ring install netlists layout signoff extract extracted-tune probe test clean
 
 # main job: the last line is signoff's verdict
 ring: install netlists layout signoff
@@ -26,10 +33,12 @@ install:
 # ------------------------------------------------------------------------------
 # views from the design file
 # ------------------------------------------------------------------------------
-netlists: $(CELLS:%=cells/%.spice) benches/tune.sp
+BENCHES  := benches/tune.sp benches/probe.sp
 
-$(CELLS:%=cells/%.spice) benches/tune.sp &: $(DESIGN) $(SOURCES)
-	PYTHONPATH=src $(PYTHON) -m maple.cli render --design $(DESIGN) --cells cells --benches benches
+netlists: $(CELLS:%=cells/%.spice) $(BENCHES)
+
+$(CELLS:%=cells/%.spice) $(BENCHES) &: $(DESIGN) $(SOURCES)
+	$(MAPLE) render --design $(DESIGN) --cells cells --benches benches
 
 layout: $(LAYOUTS)
 
@@ -44,6 +53,20 @@ signoff: netlists layout
 
 extract: netlists layout
 	signoff extract $(CONFIG) $(DRAWN)
+
+# ------------------------------------------------------------------------------
+# studies on the extracted cells, outside CI
+# ------------------------------------------------------------------------------
+# tune testbench at the 7 corners on the extracted cells; WIRING=none leaves out the estimate
+extracted-tune: extract
+	$(MAPLE) tune --extracted build/extracted --wiring $(WIRING) --jobs $(JOBS) --out build/tune/extracted-$(WIRING)
+
+# mismatch probe: make probe VCTRL=0.715 [NETLIST=extracted] [MISMATCH=pair] [CORNER=ss_1v08]
+probe: netlists $(if $(filter extracted,$(NETLIST)),extract)
+	$(if $(VCTRL),,$(error set VCTRL, the operating point of the chosen netlist at $(CORNER)))
+	$(MAPLE) probe --corner $(CORNER) --vctrl $(VCTRL) --samples $(SAMPLES) --mismatch $(MISMATCH) --jobs $(JOBS) \
+	    $(if $(filter extracted,$(NETLIST)),--extracted build/extracted --wiring $(WIRING)) \
+	    --out build/probe/$(CORNER)-$(or $(NETLIST),schematic)-$(MISMATCH)
 
 test: netlists layout
 	$(PYTHON) -m pytest -q

@@ -43,9 +43,9 @@ built.
      - A balanced, stopped ring chatters around zero, which gave crossings 7.2 ps apart and a
        period that met period_fast.
      - high
-     - Liveness needs 200 mV of differential swing, a steady swing (last 4 periods within 5 % of
-       the first 4) and a period from 0.5 to 10 ns, with crossings taken with 50 mV of hysteresis
-       after an .ic kick (``maple.tune``).
+     - Liveness needs 200 mV of differential swing, a steady swing (the last 4 of 8 measured
+       periods within 5 % of the first 4) and a period from 0.5 to 10 ns, with crossings armed by
+       50 mV of hysteresis after an .ic kick (``maple.tune``).
      - tests/test_tune.py (a case just past each limit and a 7 ps chatter);
        tests/test_tune_ring.py, test_tails_off_gives_every_point_dead (tune deck on the ring with
        VBN held at VSS prints dead_points = 7).
@@ -78,3 +78,101 @@ built.
      - About 200 periods in one run for jitter, at least 800 independent samples for the noise
        bench, and a 1.5 us check outside CI.
      - Later step: the noise and jitter testbenches, listed in signoff/pending.
+
+2 Second round
+==============
+
+The plan was changed after the central cells were drawn and measured. The findings below came
+from a second reading of the plan against the requirements (its cases 1 to 3 are findings 8 to
+10), from the measurements of the central cells, and from a reading of the changed sections. The
+table is laid out as in section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 8 24 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8 A dead counter clock passed sign-off
+     - A buffer whose CNT_CLK swings only from 0.6 V to 1.0 V, or stays high, leaves every row
+       met while the coarse counters never count.
+     - high
+     - The tune bench prints cnt_clk_fails, the live points where CNT_CLK with 20 fF does not
+       cross 20 % and 80 % of VDD once each way in every period, held at 0 by a row of the
+       project's own configuration.
+     - Later step: the counter-clock buffer and its cut-bias deck. Listed as
+       maple:review:cnt-clk.
+   * - 9 The steady-swing test compared a window with itself
+     - With 4 measured periods the first and last 4 are the same window, so a ring with stage
+       gain 1.03 that loses 22 % of its swing a period counted as live.
+     - high
+     - ``maple.tune.measure`` takes 8 periods after 3 settling periods, compares the first 4 with
+       the last 4 without overlap, and needs 200 mV over the whole 8 and over the last period
+       alone. The tune bench runs each point for 12 rising edges.
+     - tests/test_tune.py: test_decaying_ring_is_dead (22 % a period, with a 1.2 V kick and with a
+       4 V kick that keeps 200 mV to the end), test_windows_do_not_overlap,
+       test_last_period_swing_limit, test_slow_decay_just_past_the_drift_limit and
+       test_needs_twelve_rising_crossings.
+   * - 10 The interleaved floorplan did not give equal wires
+     - Two of the 11 stage-to-stage wires span one pitch, so their strings' tap wiring is about
+       half as long, and their bins come out about 0.13 LSB narrow, over the 0.1 LSB dnl_sys
+       limit.
+     - high
+     - The two short wires and their tap wiring are lengthened to two pitches, and the extracted
+       capacitance of every stage-to-stage and tap net is compared across the stages.
+     - Later step: the ring's layout. Listed as maple:review:wire-match. The wiring estimate of
+       doc/studies/extracted_load.rst already gives every stage output two pitches.
+   * - 11 The cells missed the current limit after extraction
+     - The ring of extracted cells needed 2.62 to 3.24 mA at 1.98 ns, and more with the ring's
+       own wiring, against the 2.2 mA budget.
+     - high
+     - Every sizing is judged on extracted cells with an estimate of the ring's wiring, and the
+       design meets signoff's extraction as it stands.
+     - ``make extracted-tune`` (``maple tune --extracted``) at all 7 corners, with and without the
+       wiring estimate, in doc/studies/extracted_load.rst. The rework is the next step; listed as
+       maple:budget:extracted-current and maple_ring:spec:current.
+   * - 12 INL failed under mismatch while DNL was far inside its limit
+     - 4 of 30 schematic samples at ss_1v08 had INL over 1.5 LSB from half periods that differ by
+       1.6 LSB standard deviation.
+     - high
+     - A budget of 1.0 LSB standard deviation on the half-period difference at ss_1v08, reached by
+       the device shapes of the pair and the biased load.
+     - ``maple probe`` (``make probe``): 40 samples at ss_1v08 on the schematic and on the
+       extracted cells, and one device group at a time, in doc/studies/extracted_load.rst;
+       tests/test_probe.py, test_mismatch_follows_the_group. The rework is the next step; listed
+       as maple:budget:inl-halfperiod.
+   * - 13 The counter-clock rule would have emptied the no_cnt_buffer fault
+     - A CNT_CLK rule inside liveness makes every point dead when CNT_CLK hangs on a CML tap, so
+       the DNL rows fail with no value and the fault counts as caught.
+     - high
+     - CNT_CLK is judged beside liveness and gates neither liveness nor the operating point.
+       ``maple.tune.measure`` reads TP0-TN0 alone.
+     - Later step: the counter-clock buffer, whose cut-bias deck must stay live. Listed as
+       maple:review:cnt-clk.
+   * - 14 The tune bench's period count was not the liveness rule's
+     - Section 6 measured 4 periods where section 2 needs 8, so a bench built to section 6 marks
+       every point dead.
+     - high
+     - The tune bench runs every point to 12 rising edges and measures 8 periods.
+     - tests/test_tune.py, test_needs_twelve_rising_crossings; the schematic and extracted run
+       times in doc/run_times.rst. The CI total on the drawn ring belongs to the ring's layout
+       step.
+   * - 15 ``maple size`` could only check its edges before extraction
+     - Extraction moved the current at the operating point by 27 to 41 %, more than the margin of
+       the 80 ps edge, so a sizing that met its edges in the tables missed period_fast.
+     - medium
+     - The design file carries the extracted load of every output and tap net, and each edge is
+       checked at both supplies and again on the extracted ring.
+     - Later step: ``maple size ring``. Listed as maple:cli:size-ring. The extracted loads it will
+       use are measured by ``maple tune --extracted``.
+   * - 16 Crossing times taken at the hysteresis threshold would bias code density
+     - Times taken where the signal passes 25 mV move rising and falling crossings apart by about
+       0.6 LSB at a 1 V swing.
+     - medium
+     - The hysteresis only arms a crossing, and its time is taken where the signal passes zero
+       (``maple.wave``), in the tune bench and in ``maple.density`` alike.
+     - tests/test_density.py, test_sine_crossings_are_half_a_period_apart (four phases, exactly
+       half a period) and test_hand_calculation.

@@ -146,4 +146,25 @@ def test_cli_render_matches_committed(tmp_path):
     assert done.returncode == 0, done.stderr
     for cell in netlist.CELLS:
         assert (tmp_path / "cells" / f"{cell}.spice").read_text() == (ROOT / "cells" / f"{cell}.spice").read_text()
-    assert (tmp_path / "benches" / "tune.sp").read_text() == (ROOT / "benches" / "tune.sp").read_text()
+    for deck in ("tune.sp", "probe.sp"):
+        assert (tmp_path / "benches" / deck).read_text() == (ROOT / "benches" / deck).read_text()
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (["tune", "--corners", "tt,nokit"], "unknown corner 'nokit'"),
+    (["tune", "--extracted", "absent"], "run make extract first"),
+    (["tune", "--jobs", "0"], "jobs must be at least 1"),
+    (["tune", "--wiring", "guess"], "invalid choice"),
+    (["probe", "--vctrl", "0.7q"], "bad unit"),
+    (["probe", "--vctrl", "1.5"], "outside 0 to 1.08 V"),
+    (["probe", "--vctrl", "0.7", "--mismatch", "nokit"], "unknown device group"),
+    (["probe", "--vctrl", "0.7", "--corner", "nokit"], "unknown corner"),
+    (["probe", "--vctrl", "0.7", "--samples", "0"], "at least 1"),
+    (["probe"], "required"),
+])
+def test_tune_and_probe_refuse_with_one_line(tmp_path, arguments, words):
+    done = subprocess.run([sys.executable, "-m", "maple.cli", *arguments, "--out", str(tmp_path / "out")],
+                          capture_output=True, text=True, cwd=ROOT, env=HERE)
+    assert done.returncode == 1
+    assert len(done.stderr.strip().splitlines()) == 1 and words in done.stderr
+    assert not (tmp_path / "out").exists()

@@ -124,6 +124,9 @@ def run_probe(arguments):
     for key in ("yield", "half_mean_lsb", "half_sd_lsb", "dnl_worst_lsb", "inl_worst_lsb", "failed_runs"):
         value = found[key]
         print(f"{key} = {value:.4g}" if not (isinstance(value, float) and math.isnan(value)) else f"{key} = -")
+    if found["positions_ps"]:
+        print("bins by tap position, mean over stages and samples (ps) = "
+              + " ".join(f"{value:.2f}" for value in found["positions_ps"]))
     if found["failed_runs"]:
         raise MapleError(f"{found['failed_runs']} of {found['samples']} sample runs failed")
 

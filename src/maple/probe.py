@@ -12,7 +12,7 @@ import numpy as np
 from . import MapleError, bench, density, kit
 
 GROUPS = ("pair", "load_bias", "load_diode", "tail", "bias", "interp")
-MISMATCH = ("all", *GROUPS)
+MISMATCH = ("all", "none", *GROUPS)
 
 # devices of maple_delay told apart by their gate net, in schematic and extracted netlists alike
 DELAY_GATES = {
@@ -34,6 +34,8 @@ class Sample:
     current: float = math.nan
     ok: bool = False
     note: str = ""
+    dnl_sys: float = math.nan
+    positions: tuple = ()
 
 
 # ------------------------------------------------------------------------------
@@ -58,7 +60,8 @@ def group_of(cell, line):
 
 
 def restrict(cells, keep):
-    """Cell netlists where every device outside the kept group has the kit's mismatch off."""
+    """Cell netlists where every device outside the kept group has the kit's mismatch off;
+    keep is a group, all or none."""
     if keep not in MISMATCH:
         raise MapleError(f"unknown device group {keep!r}; choose from {', '.join(MISMATCH)}")
     if keep == "all":
@@ -68,9 +71,9 @@ def restrict(cells, keep):
         lines = []
         for line in cells[cell].splitlines():
             group = None if line.lstrip().startswith((".", "*", "+")) else group_of(cell, line)
+            if group is not None and "mm_ok" in line.lower():
+                raise MapleError(f"{cell}: mm_ok already set on {line.strip()!r}")
             if group is not None and group != keep:
-                if "mm_ok" in line.lower():
-                    raise MapleError(f"{cell}: mm_ok already set on {line.strip()!r}")
                 line = f"{line} mm_ok=0"
             lines.append(line)
         found[cell] = "\n".join(lines) + "\n"
@@ -111,7 +114,7 @@ def _run(job):
     finally:
         (folder / "probe.dat").unlink(missing_ok=True)
     return Sample(seed, period, found.dnl_max, found.inl_max, found.inl_fit_max, found.half_difference,
-                  current, ok)
+                  current, ok, dnl_sys=found.dnl_sys, positions=tuple(found.stage_bins.mean(axis=0)))
 
 
 def run(design, corner, cells, vctrl, seeds, folder, jobs=1, klu=False):
@@ -144,16 +147,18 @@ def summary(samples):
         "half_sd_lsb": float(halves.std(ddof=1)) if len(ran) > 1 else math.nan,
         "dnl_worst_lsb": max((sample.dnl_max for sample in ran), default=math.nan),
         "inl_worst_lsb": max((sample.inl_max for sample in ran), default=math.nan),
+        "positions_ps": tuple(np.mean([sample.positions for sample in ran], axis=0) * 1e12) if ran else (),
     }
 
 
 def table(samples):
-    lines = [f"{'seed':>6} {'period_ns':>10} {'idd_ma':>7} {'dnl_lsb':>8} {'inl_lsb':>8} {'inl_fit':>8} {'half_lsb':>9}  ok"]
+    lines = [f"{'seed':>6} {'period_ns':>10} {'idd_ma':>7} {'dnl_lsb':>8} {'inl_lsb':>8} {'inl_fit':>8} "
+             f"{'half_lsb':>9} {'dnl_sys':>8}  ok"]
     for sample in samples:
         if sample.note:
             lines.append(f"{sample.seed:6d}  run failed: {sample.note}")
             continue
         lines.append(f"{sample.seed:6d} {sample.period * 1e9:10.4f} {sample.current * 1e3:7.3f} {sample.dnl_max:8.3f} "
-                     f"{sample.inl_max:8.3f} {sample.inl_fit_max:8.3f} {sample.half_difference:+9.3f}  "
+                     f"{sample.inl_max:8.3f} {sample.inl_fit_max:8.3f} {sample.half_difference:+9.3f} {sample.dnl_sys:8.3f}  "
                      f"{'yes' if sample.ok else 'no'}")
     return lines
