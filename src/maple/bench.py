@@ -17,6 +17,16 @@ PROBE_SETTLE_NS = 12
 PROBE_RECORD_NS = 8
 
 
+# rising edges of TP0-TN0 in the last transient, counted at 25 mV
+RISES = (
+    "  let vd = v(tp0) - v(tn0)",
+    "  let up = vd gt 0.025",
+    "  let count = length(up)",
+    "  let edges = up[1,count-1] gt up[0,count-2]",
+    "  let rises = mean(edges) * (count - 1)",
+)
+
+
 def ring_instance(design, name="xdut"):
     count = design.stages * design.taps
     taps = [f"tp{index}" for index in range(count)] + [f"tn{index}" for index in range(count)]
@@ -53,11 +63,7 @@ def tune(design, cells_folder="../cells", points=VCTRL_POINTS):
         "",
         f"  * A point with fewer than {RISES_NEEDED} rising edges is run again for {RUN_PERIODS} periods of the",
         "  * period seen. One edge or none means a period over 10 ns or a stopped ring, so it is not rerun.",
-        "  let vd = v(tp0) - v(tn0)",
-        "  let up = vd gt 0.025",
-        "  let count = length(up)",
-        "  let edges = up[1,count-1] gt up[0,count-2]",
-        "  let rises = mean(edges) * (count - 1)",
+        *RISES,
         f"  if rises < {RISES_NEEDED}",
         "    if rises > 1",
         f"      let stop = {RUN_PERIODS} * time[count-1] / (rises - 1)",
@@ -70,11 +76,7 @@ def tune(design, cells_folder="../cells", points=VCTRL_POINTS):
         f"  wrdata tune_{{$point}}.dat {outputs} i(vsup)",
         "",
         "  * the next, faster point starts from this one's period; a slower one is caught by the rerun",
-        "  let vd = v(tp0) - v(tn0)",
-        "  let up = vd gt 0.025",
-        "  let count = length(up)",
-        "  let edges = up[1,count-1] gt up[0,count-2]",
-        "  let rises = mean(edges) * (count - 1)",
+        *RISES,
         f"  let next = {FIRST_RUN_NS}n",
         "  if rises > 1",
         f"    let next = {RUN_PERIODS} * time[count-1] / (rises - 1)",

@@ -103,7 +103,9 @@ def run_ngspice(deck, folder):
         raise MapleError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit() + "\nset num_threads=1\n")
+    # ten digits, because wrdata prints six by default and two time points at the end of a
+    # transient then print alike
+    (folder / ".spiceinit").write_text(spiceinit() + "\nset num_threads=1\nset numdgt=10\n")
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK=KIT, OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
