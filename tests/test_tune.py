@@ -328,6 +328,20 @@ def test_post_bad_file(tmp_path, spoil):
     assert "tune_0.7.dat" in result.stderr
 
 
+def test_repeated_time_keeps_the_later_row(tmp_path):
+    # ngspice ends some transients with a step below the printed resolution
+    time, vd = ring(2.0)
+    write_wrdata(tmp_path / "tune_0.7.dat", time, vd)
+    path = tmp_path / "tune_0.7.dat"
+    lines = path.read_text().splitlines()
+    fields = lines[-1].split()
+    fields[1] = f"{float(fields[1]) + 0.001:.8e}"
+    path.write_text("\n".join(lines + [" " + "  ".join(fields)]) + "\n")
+    read_time, read_vd, _ = tune.read_wrdata(path)
+    assert len(read_time) == len(time)
+    assert read_vd[-1] == pytest.approx(vd[-1] + 0.001, abs=1e-9)
+
+
 def test_post_without_folder():
     env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     result = subprocess.run([sys.executable, "benches/tune_post.py"], cwd=ROOT, env=env,

@@ -50,6 +50,11 @@ def read_wrdata(path, required=()):
 
     if not np.isfinite(data).all():
         raise MapleError(f"{path}: NaN or infinite value")
+
+    # ngspice ends some transients with a step below the printed resolution, so the last time is
+    # written twice; of rows with equal times the later is kept, and a time that falls still fails
+    repeated = np.flatnonzero(data[1:, names.index("time")] == data[:-1, names.index("time")])
+    data = np.delete(data, repeated, axis=0)
     columns = {name: data[:, index] for index, name in enumerate(names)}
     if (np.diff(columns["time"]) <= 0).any():
         raise MapleError(f"{path}: time does not increase")
