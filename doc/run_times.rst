@@ -5,15 +5,17 @@ maple_ring testbench run times
 1 Tune testbench
 ================
 
-The tune testbench runs one transient per Vctrl point, 0.3 to 0.9 V by 0.1 V. Each point first
-runs 20 ns with a 5 ps maximum step. A point with fewer than 9 rising edges of TP0-TN0 in that run
-is run again, long enough for about 9 periods and at most 90 ns, unless it has fewer than 2, in
+Until commit 7209b64 the tune testbench ran one transient per Vctrl point, 0.3 to 0.9 V by 0.1 V,
+and measured 4 periods after 3 settling periods. Each point first ran 20 ns with a 5 ps maximum
+step. A point with fewer than 9 rising edges of TP0-TN0 in that run
+was run again, long enough for about 9 periods and at most 90 ns, unless it had fewer than 2, in
 which case its period is over 10 ns or the ring has stopped. At tt on the final sizes every point
-is live, and the 0.3 and 0.4 V points are run again.
+was live, and the 0.3 and 0.4 V points were run again. Section 2 gives the run times of the
+testbench as it is now.
 
 The runs below were made on commit 1f9370c (design file of attempt 5) on the 8-core machine, with
-one ngspice process on one thread per run, and with doc/studies/extracted_tune.py unless the table
-says otherwise. The ring's own netlist is its schematic in every run, because its layout is not
+one ngspice process on one thread per run, and with doc/studies/extracted_tune.py of commit
+7209b64 (since replaced by ``maple tune``) unless the table says otherwise. The ring's own netlist is its schematic in every run, because its layout is not
 drawn yet. "Extracted" means that maple_delay, maple_bias and maple_interp are the netlists of
 ``signoff extract`` (build/extracted/, wiring capacitance only). Other single-thread runs shared the
 machine, which is why the two schematic runs differ.
@@ -59,7 +61,44 @@ schematic. The extracted benches of the next steps will therefore set ``.options
 single-transient figures of this section and of section 2 come from one-off runs of the same
 standalone tune deck with one Vctrl point, whose small driver scripts were not kept.
 
-2 Figures after extraction
+2 Tune testbench with 8 measured periods
+========================================
+
+From commit 30af412 the testbench measures 8 periods after 3 settling periods, so a point needs
+12 rising edges. The first point runs 30 ns, every later point 12.5 periods of the period seen
+at the point before it (20 to 130 ns), and a point with too few edges is run again for 12.5 of
+its own periods. The run times below are those of the runs of doc/studies/extracted_load.rst
+(``maple tune``), with 7 or 8 runs at a time on the 8-core machine, so each is slower than a run
+alone by the sharing of memory bandwidth.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Commit
+     - Wall time a corner (s)
+   * - schematic
+     - 87fba98
+     - 161 (ff_1v32) to 296 (ss_1v08), 212 at tt
+   * - extracted cells, KLU
+     - 30af412
+     - 422 (ff_1v32) to 871 (ss_1v08), 599 at tt
+   * - extracted cells and wiring estimate, KLU
+     - 30af412
+     - 409 (ff_1v32) to 1063 (ss_1v08), 704 at tt
+
+Alone on the machine, the schematic run at tt took 164 s on commit 30af412, as long as the run
+of section 1 with 4 measured periods: every point of that run except 0.3 V now needs only one
+transient. The extracted runs are slowest at ss_1v08, whose slow points are run for up to 80 ns.
+
+3 Mismatch probe
+================
+
+A probe sample is one 20 ns transient that records every tap pair from 12 ns on. With 8 samples
+at a time on the 8-core machine, 40 samples took 3 min 25 s on the extracted cells (commit
+0499b9d), about 40 s a sample, and about 15 s a sample on the schematic.
+
+4 Figures after extraction
 ==========================
 
 The tune figures at tt on the extracted cells (KLU) are given below beside the schematic, for the
@@ -115,7 +154,7 @@ two heads on every tap and middle node). With the heads alone and no wires the s
 at 1.94 ns. The next step must therefore cut the capacitance to VSS of the strings, by a narrower
 unit or fewer heads a string, and size the ring for the extracted load.
 
-3 CI
+5 CI
 ====
 
 .ci/run on a clean clone, with an empty HOME and limited to 2 cores by taskset, took 19 min 40 s
@@ -123,7 +162,7 @@ on commit 1f9370c and 17 min 21 s on commit 47b702d. On the latter, pytest took 
 ``signoff run`` ran the 7 tune runs in 720 s, with DRC, LVS, extraction and the tap_short fault
 beside them, and ended SIGNOFF OPEN.
 
-4 Budget
+6 Budget
 ========
 
 The plan of the design review allowed 90 s per tune run. On commit 94b0244 the schematic run takes
