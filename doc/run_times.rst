@@ -160,15 +160,18 @@ unit or fewer heads a string, and size the ring for the extracted load.
 .ci/run on a clean clone, with an empty HOME and limited to 2 cores by taskset, took 19 min 40 s
 on commit 1f9370c and 17 min 21 s on commit 47b702d. On the latter, pytest took 275 s and
 ``signoff run`` ran the 7 tune runs in 720 s, with DRC, LVS, extraction and the tap_short fault
-beside them, and ended SIGNOFF OPEN.
+beside them, and ended SIGNOFF OPEN. With the tune bench of 8 measured periods, the run took
+16 min 17 s on commit 85d818f: pytest took 304 s, and the specification rows of ``signoff run``
+(the 7 tune runs on the schematic) 635 s against 720 s before. In the schematic runs of section 2
+every point but the first needed a single transient.
 
 6 Budget
 ========
 
-The plan of the design review allowed 90 s per tune run. On commit 94b0244 the schematic run takes
-2.4 times that and the run on extracted cells, with KLU, 4.9 times, mostly because the slow points
-at 0.3 and 0.4 V are run again for up to 90 ns. With 7 corners, a tune run on the extracted cells
-costs about 51 core-minutes, about 26 minutes on 2 cores, before any density or Monte Carlo run. The next steps
-must therefore shorten the tune points (a first run near 9 periods of the expected period from the
-design file's tuning slope, in place of a fixed 20 ns and a rerun) and set their counts from these
-figures before the density bench is added.
+The plan of the design review allowed 90 s per tune run. On the schematic the run now takes 161
+to 296 s a corner, and on the extracted cells 422 to 871 s with KLU (section 2, 8 runs at a time).
+The 7 corners on the extracted cells add up to 71 core-minutes, about 36 minutes on 2 cores,
+before any density or Monte Carlo run. Once the ring is drawn, signoff runs the tune bench on its
+extraction, so the ring's layout step must measure that run alone and set the tune counts from
+it before the density bench is added. A 40-sample probe of the extracted cells costs about
+27 core-minutes (section 3), which is the order of the lin_yield row's Monte Carlo.

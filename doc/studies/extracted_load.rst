@@ -85,13 +85,18 @@ libraries (cornerMOSlv mos_ss_mismatch, cornerRES res_wcs_mismatch and cornerCAP
 at ss_1v08) and ``.option seed`` equal to the sample number, 1 to 40. It records every tap pair
 from 12 ns on, and ``maple.density`` takes the crossing times of all 44 tap pairs, armed by
 50 mV of hysteresis and timed where each difference passes zero. The 88 code widths start at the
-rising crossing of TP0-TN0 and are averaged over the whole periods of the record (3 periods at
+rising crossing of TP0-TN0 and are averaged over the whole periods of the record (3 or 4 at
 1.98 ns). DNL(k) is w(k)/mean(w) - 1 and INL(k) the sum of DNL(0) to DNL(k). The half-period
 difference is the time from the rising to the falling crossing of TP0-TN0 less the time back, in
 LSB, so the INL at mid-period is half of it. A sample passes with |DNL| at most 0.6 LSB and |INL|
 at most 1.5 LSB, the limits of the specification's dnl and inl rows. With ``--mismatch GROUP``
 every device outside that group gets mm_ok=0, so only the group is drawn. Devices of maple_delay
 are told apart by their gate net, which holds for the schematic and the extraction alike.
+
+The probe's period and current were compared with the tune bench once. Without mismatch
+(``--mismatch none``) at ss_1v08 and VCTRL 0.8889 V the probe gave 1.979 ns and 3.000 mA on the
+extracted cells, where the tune bench of section 3.2 interpolates 1.98 ns and 3.00 mA, and
+1.977 ns and 2.233 mA on the schematic at 0.7146 V, against 1.98 ns and 2.234 mA.
 
 The same deck runs under signoff with doc/studies/probe.toml, whose sample k also has seed k.
 On the ring's schematic at ss_1v08 and VCTRL 0.7146 V (``signoff sim doc/studies/probe.toml probe
@@ -168,7 +173,7 @@ the last printed digit.
 3.2 Extracted cells
 -------------------
 
-The composed extracted cells without the wiring estimate (``make extracted-tune WIRING=none``)
+The composed extracted cells without the wiring estimate (``maple tune --extracted build/extracted --wiring none``, which ``make extracted-tune WIRING=none`` runs)
 gave the figures below on commit 30af412. The figures of tt_1v32 and ff_1v08 were read again on
 commit 0499b9d from the same run's files. Every figure is within 1 % of the measurements that
 opened this step (tt_1v08 and tt_1v32 were not among them).
@@ -239,7 +244,7 @@ buffer is added, and ss_1v08 reaches 1.98 ns only 11 mV below the top of the con
 3.3 Extracted cells with the wiring estimate
 --------------------------------------------
 
-With the wiring estimate (``make extracted-tune``, commit 30af412; ff_1v08 and ff_1v32 read again
+With the wiring estimate (``maple tune --extracted build/extracted --wiring estimate``, commit 30af412; ff_1v08 and ff_1v32 read again
 on commit 0499b9d) the ring is about 22 % slower again at equal VCTRL, and neither ss corner
 reaches 1.98 ns.
 
@@ -370,7 +375,7 @@ reach 1.98 ns at ss_1v08.
      - Mean period (ns)
      - Mean current (mA)
    * - schematic
-     - ``make probe VCTRL=0.7146``, commit 0499b9d
+     - ``maple probe --vctrl 0.7146``, commit 0499b9d
      - 36 of 40 (seeds 9, 11, 18, 23)
      - 1.52
      - 0.38
@@ -378,7 +383,7 @@ reach 1.98 ns at ss_1v08.
      - 1.981
      - 2.24
    * - extracted cells
-     - ``make probe VCTRL=0.8889 NETLIST=extracted WIRING=none``, commit 0499b9d
+     - ``maple probe --vctrl 0.8889 --extracted build/extracted``, commit 0499b9d
      - 38 of 40 (seeds 13, 14)
      - 1.47
      - 0.41
@@ -398,8 +403,8 @@ within that spread, so 38 of 40 is luck of the draw rather than a margin: seed 1
 5.2 Share of each device group
 ------------------------------
 
-The probe was run again with the kit's mismatch on one device group at a time (``make probe
-NETLIST=extracted WIRING=none VCTRL=0.8889 MISMATCH=GROUP``, 40 samples, seeds 1 to 40, commit
+The probe was run again with the kit's mismatch on one device group at a time (``maple probe
+--vctrl 0.8889 --extracted build/extracted --mismatch GROUP``, 40 samples, seeds 1 to 40, commit
 0499b9d). The pair and the biased load were also run on the schematic at 0.7146 V, to compare
 like with like with the 60 schematic samples that opened this step.
 
