@@ -103,8 +103,8 @@ def run_ngspice(deck, folder):
         raise MapleError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    # ten digits, because wrdata prints six by default and two time points at the end of a
-    # transient then print alike
+    # ten digits, as in signoff's runs: the default six leave crossing times late in a record
+    # on a 0.1 ps grid, which is 0.4 % of a bin
     (folder / ".spiceinit").write_text(spiceinit() + "\nset num_threads=1\nset numdgt=10\n")
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, PDK_ROOT=str(pdk_root()), PDK=KIT, OMP_NUM_THREADS="1")
