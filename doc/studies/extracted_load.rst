@@ -87,8 +87,10 @@ from 12 ns on, and ``maple.density`` takes the crossing times of all 44 tap pair
 50 mV of hysteresis and timed where each difference passes zero. The 88 code widths start at the
 rising crossing of TP0-TN0 and are averaged over the whole periods of the record (3 or 4 at
 1.98 ns). DNL(k) is w(k)/mean(w) - 1 and INL(k) the sum of DNL(0) to DNL(k). The half-period
-difference is the time from the rising to the falling crossing of TP0-TN0 less the time back, in
-LSB, so the INL at mid-period is half of it. A sample passes with |DNL| at most 0.6 LSB and |INL|
+difference is the first 44 codes less the last 44, in LSB, so the INL at mid-period is half of
+it. It equals the time from the rising to the falling crossing of TP0-TN0 less the time back
+while the tap pairs cross in order, which held in every sample here (no code narrower than
+0.59 LSB). A sample passes with |DNL| at most 0.6 LSB and |INL|
 at most 1.5 LSB, the limits of the specification's dnl and inl rows. With ``--mismatch GROUP``
 every device outside that group gets mm_ok=0, so only the group is drawn. Devices of maple_delay
 are told apart by their gate net, which holds for the schematic and the extraction alike.

@@ -104,8 +104,10 @@ def linearity(widths, stages, taps):
     """DNL, INL and their companions of one ring period of code widths.
 
     INL(k) is the sum of DNL(0) to DNL(k), with no mean removed; inl_fit has the mean removed.
-    The half-period difference is the time from the rising to the falling crossing of tap pair
-    0 less the time back, in LSB, so INL at mid-period is half of it. stage_bins holds the
+    The half-period difference is the first half of the codes less the second half, in LSB, so
+    INL at mid-period is half of it. It is the time from the rising to the falling crossing of
+    tap pair 0 less the time back only while no tap pair crosses out of order around that
+    falling crossing; a swap there leaves a code of zero width, a DNL of -1 LSB. stage_bins holds the
     widths as one row per half stage and one column per tap position, and dnl_sys is the
     largest distance of a width from the mean of its column, in LSB.
     """
