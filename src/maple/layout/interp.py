@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # interp.py: rppd interpolator strings with guard rings
 # ------------------------------------------------------------------------------
+from dataclasses import dataclass
+
 import klayout.db as db
 
 from maple import MapleError
@@ -64,14 +66,14 @@ def draw(layout, top, design):
     if unit is None:
         raise MapleError("the kit's SG13_dev library has no rppd PCell (is KLAYOUT_PATH set to the kit?)")
     layers = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+    geometry = _geometry(unit, layers["Metal1"], width, design.segments, design.dummies)
 
     # P string on the left, N string beside it
-    string = _String(layout, top, layers, unit, width, design.segments, design.dummies)
     rings = []
     left = 0
     for polarity in "PN":
-        rings.append(string.place(polarity, left))
-        left += string.ring_box.width() + STRING_SPACE
+        rings.append(_draw_string(top, layers, unit, geometry, polarity, left))
+        left += geometry.outline.width() + STRING_SPACE
 
     # VSS bridges in Metal1 at top and bottom, with the Activ rings kept apart
     for first, second in zip(rings, rings[1:]):
@@ -107,210 +109,288 @@ def _square(x, y, size):
     return db.Box(x - half, y - half, x + half, y + half)
 
 
-class _String:
-    """One row of units in its own guard ring. Positions 1 to 2S hold the segments.
+# ------------------------------------------------------------------------------
+# String geometry
+# ------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class _Geometry:
+    """One row of units in its own guard ring, with position 0 at x = 0.
 
-    Middle nodes are wired above the row on the high heads, taps below it on the low heads,
-    and the tap pins run down in Metal4 to the bottom edge.
+    Positions 1 to 2S hold the segments, and the dummies stand beyond both ends. Middle nodes
+    are wired above the row on the high heads, taps below it on the low heads, and the tap pins
+    run down in Metal4 to the bottom edge.
     """
+    segments:    int
+    dummies:     int
+    pitch:       int
+    first:       int       # leftmost position, a dummy if there are any
+    last:        int
+    centre:      int       # x of the heads within a unit
+    low_head:    db.Box
+    high_head:   db.Box
+    activ_inner: db.Box    # ring Activ
+    activ_outer: db.Box
+    metal_inner: db.Box    # ring Metal1
+    metal_outer: db.Box
+    outline:     db.Box    # ring pSD
 
-    def __init__(self, layout, top, layers, unit, width, segments, dummies):
-        self.top, self.layers, self.unit = top, layers, unit
-        self.segments, self.dummies = segments, dummies
-        self.pitch = width + UNIT_GAP
-        self.first, self.last = 1 - dummies, 2 * segments + dummies
+    @property
+    def low_y(self):
+        return self.low_head.center().y
 
-        # unit heads from the PCell
-        metal = layout.layer(*LAYERS["Metal1"])
-        heads = sorted((shape.bbox() for shape in unit.shapes(metal).each()), key=lambda box: box.center().y)
-        if len(heads) != 2:
-            raise MapleError(f"the rppd PCell drew {len(heads)} Metal1 heads, not 2")
-        self.low_head, self.high_head = heads
-        self.low_y, self.high_y = heads[0].center().y, heads[1].center().y
-        self.centre = _snap(heads[0].center().x)
+    @property
+    def high_y(self):
+        return self.high_head.center().y
 
-        # ring around the units and both routing channels
-        rows = {row for _, row in SLOTS[:segments - 1]}
-        reach = ROW_OFFSET + max(rows, default=0) * ROW_PITCH + PAD // 2
-        outline = unit.bbox()
-        margin = RING_SPACE + RING_IMPLANT
-        inner = db.Box(self.first * self.pitch + outline.left - margin,
-                       min(outline.bottom - margin, self.low_y - reach - RING_CLEAR),
-                       self.last * self.pitch + outline.right + margin,
-                       max(outline.top + margin, self.high_y + reach + RING_CLEAR))
-        self.ring_active = (inner, inner.enlarged(RING_WIDTH, RING_WIDTH))
-        self.ring_box = self.ring_active[1].enlarged(RING_IMPLANT, RING_IMPLANT)
 
-    # ------------------------------------------------------------------------------
-    # Placement
-    # ------------------------------------------------------------------------------
-    def place(self, polarity, left):
-        self.offset = left - self.ring_box.left
-        for position in range(self.first, self.last + 1):
-            self.top.insert(db.CellInstArray(self.unit.cell_index(), db.Trans(self.x(position), 0)))
-        self._ring(polarity)
-        self._dummies()
-        self._middles(polarity)
-        self._taps(polarity)
-        return self.ring_metal[1]
+def _geometry(unit, metal, width, segments, dummies):
+    pitch = width + UNIT_GAP
+    first, last = 1 - dummies, 2 * segments + dummies
+
+    # unit heads from the PCell
+    heads = sorted((shape.bbox() for shape in unit.shapes(metal).each()), key=lambda box: box.center().y)
+    if len(heads) != 2:
+        raise MapleError(f"the rppd PCell drew {len(heads)} Metal1 heads, not 2")
+    low_head, high_head = heads
+
+    # ring around the units and both routing channels
+    rows = {row for _, row in SLOTS[:segments - 1]}
+    reach = ROW_OFFSET + max(rows, default=0) * ROW_PITCH + PAD // 2
+    bounds = unit.bbox()
+    margin = RING_SPACE + RING_IMPLANT
+    inner = db.Box(first * pitch + bounds.left - margin,
+                   min(bounds.bottom - margin, low_head.center().y - reach - RING_CLEAR),
+                   last * pitch + bounds.right + margin,
+                   max(bounds.top + margin, high_head.center().y + reach + RING_CLEAR))
+    outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
+    trim = (RING_WIDTH - RING_METAL) // 2
+
+    return _Geometry(segments=segments, dummies=dummies, pitch=pitch, first=first, last=last,
+                     centre=_snap(low_head.center().x), low_head=low_head, high_head=high_head,
+                     activ_inner=inner, activ_outer=outer,
+                     metal_inner=inner.enlarged(trim, trim), metal_outer=outer.enlarged(-trim, -trim),
+                     outline=outer.enlarged(RING_IMPLANT, RING_IMPLANT))
+
+
+# ------------------------------------------------------------------------------
+# Canvas
+# ------------------------------------------------------------------------------
+class _Canvas:
+    """The top cell as one string sees it: unit positions as x, layers by name."""
+
+    def __init__(self, top, layers, geometry, left):
+        self.top, self.layers, self.geometry = top, layers, geometry
+        self.offset = left - geometry.outline.left
 
     def x(self, position):
-        return self.offset + position * self.pitch
+        return self.offset + position * self.geometry.pitch
 
     def xc(self, position):
-        return self.x(position) + self.centre
+        return self.x(position) + self.geometry.centre
 
-    def box(self, layer, box):
-        self.top.shapes(self.layers[layer]).insert(box)
+    def moved(self, box):
+        return box.moved(self.offset, 0)
+
+    def draw(self, layer, shape):
+        self.top.shapes(self.layers[layer]).insert(shape)
 
     def wire(self, metal, x1, y1, x2, y2):
         """A straight wire between two via centres, with an endcap past each."""
         half = WIRE // 2
         if y1 == y2:
-            self.box(metal, db.Box(min(x1, x2) - ENDCAP, y1 - half, max(x1, x2) + ENDCAP, y1 + half))
+            self.draw(metal, db.Box(min(x1, x2) - ENDCAP, y1 - half, max(x1, x2) + ENDCAP, y1 + half))
         else:
-            self.box(metal, db.Box(x1 - half, min(y1, y2) - ENDCAP, x1 + half, max(y1, y2) + ENDCAP))
+            self.draw(metal, db.Box(x1 - half, min(y1, y2) - ENDCAP, x1 + half, max(y1, y2) + ENDCAP))
 
     def stack(self, x, y, low, high):
         """Vias from metal low up to metal high, with a pad on each metal between."""
         first, last = METALS.index(low), METALS.index(high)
         for level in range(first, last):
-            self.box(VIAS[level], _square(x, y, VIA))
+            self.draw(VIAS[level], _square(x, y, VIA))
             if level > first:
-                self.box(METALS[level], _square(x, y, PAD))
+                self.draw(METALS[level], _square(x, y, PAD))
 
-    # ------------------------------------------------------------------------------
-    # Guard ring
-    # ------------------------------------------------------------------------------
-    def _ring(self, polarity):
-        inner, outer = (box.moved(self.offset, 0) for box in self.ring_active)
-        active = db.Region(outer) - db.Region(inner)
-        self.top.shapes(self.layers["Activ"]).insert(active)
-        self.top.shapes(self.layers["pSD"]).insert(active.sized(RING_IMPLANT))
-        trim = (RING_WIDTH - RING_METAL) // 2
-        metal = db.Region(outer.enlarged(-trim, -trim)) - db.Region(inner.enlarged(trim, trim))
-        self.top.shapes(self.layers["Metal1"]).insert(metal)
-        self.ring_metal = (inner.enlarged(trim, trim), outer.enlarged(-trim, -trim))
+    def label(self, metal, box, name):
+        self.draw(f"{metal}.pin", box)
+        self.text(metal, box.center().x, box.center().y, name)
 
-        # contacts on the centre line, corners included
-        middle = RING_WIDTH // 2
-        left, right = outer.left + middle, outer.right - middle
-        bottom, top = outer.bottom + middle, outer.top - middle
-        for y in (bottom, top):
-            for x in _spread(left, right):
-                self.box("Cont", _square(x, y, CONTACT))
-        for x in (left, right):
-            for y in _spread(bottom, top)[1:-1]:
-                self.box("Cont", _square(x, y, CONTACT))
-
-        pin = db.Box(outer.left + trim, outer.bottom + trim, outer.left + trim + 2 * RING_METAL, outer.bottom + trim + RING_METAL)
-        self._label("Metal1", pin, "VSS")
-
-    def _dummies(self):
-        if not self.dummies:
-            return
-        inner = self.ring_metal[0]
-        for head in (self.low_head, self.high_head):
-            left = db.Box(inner.left - RING_METAL, head.bottom, self.x(0) + head.right, head.top)
-            right = db.Box(self.x(self.last - self.dummies + 1) + head.left, head.bottom, inner.right + RING_METAL, head.top)
-            self.box("Metal1", left)
-            self.box("Metal1", right)
-
-    # ------------------------------------------------------------------------------
-    # Channels
-    # ------------------------------------------------------------------------------
-    def _route(self, nets, head_y, direction, extents):
-        """Tracks for nets (name, first position, second position), outermost first."""
-        tracks = {}
-        for (name, a, b), (metal, row) in zip(nets, SLOTS):
-            y = head_y + direction * (ROW_OFFSET + row * ROW_PITCH)
-            for position in (a, b):
-                x = self.xc(position)
-                self.box("Via1", _square(x, head_y, VIA))
-                self.wire("Metal2", x, head_y, x, y)
-                self.stack(x, y, "Metal2", metal)
-            low, high = extents.get(name, (self.xc(a), self.xc(b)))
-            self.wire(metal, low, y, high, y)
-            tracks[name] = (metal, row, y, low, high)
-        return tracks
-
-    def _middles(self, polarity):
-        count = self.segments
-        nets = [(f"{polarity}{SEGMENTS[segment]}", segment + 1, 2 * count - segment) for segment in range(count)]
-        *crossing, (name, a, b) = nets
-
-        # the innermost units are neighbours, so their heads are bridged in Metal1
-        head = self.high_head
-        bridge = db.Box(self.x(a) + head.right, head.bottom, self.x(b) + head.left, head.top)
-        self.box("Metal1", bridge)
-        self._text("Metal1", bridge.center().x, bridge.center().y, name)
-
-        # named as in the schematic, without a pin, so the extracted net keeps the name
-        for net, (metal, _, y, low, high) in self._route(crossing, self.high_y, 1, {}).items():
-            self._text(metal, (low + high) // 2, y, net)
-
-    def _taps(self, polarity):
-        count = self.segments
-        taps = [(f"{polarity}{tap}", tap + 1, 2 * count - tap + 1) for tap in range(1, count)]
-        tracks = self._route(taps, self.low_y, -1, self._padding(taps))
-
-        # pins: Metal4 down from each tap's near unit and from both ends of the string
-        edge = self.ring_box.bottom
-        for tap in range(count + 1):
-            name = f"{polarity}{tap}"
-            x = self.xc(tap + 1)
-            if name in tracks:
-                metal, _, start = tracks[name][:3]
-                if METALS.index(metal) < METALS.index("Metal4"):
-                    self.stack(x, start, metal, "Metal4")
-            else:
-                start = self.low_y
-                self.stack(x, start, "Metal1", "Metal4")
-            self.box("Metal4", db.Box(x - WIRE // 2, edge, x + WIRE // 2, start + ENDCAP))
-            self._label("Metal4", db.Box(x - WIRE // 2, edge, x + WIRE // 2, edge + PIN_LENGTH), name)
-
-    def _padding(self, taps):
-        """Track ends that give every tap the wiring of the heaviest one.
-
-        The taps carry equal samplers, so unequal wiring would show as systematic DNL. Each
-        tap's own wire is estimated from WIRE_CAP, and the lighter ones get longer tracks,
-        centred on their span, up to the stacks of the tracks around them. A via pad counts as
-        wire twice its side long, because both are mostly edge.
-        """
-        def pads(low, high):
-            return sum(2 * PAD * WIRE_CAP[METALS[level]] for level in range(METALS.index(low) + 1, METALS.index(high)))
-
-        edge = self.ring_box.bottom
-        costs = {}
-        for (name, a, b), (metal, row) in zip(taps, SLOTS):
-            start = self.low_y - ROW_OFFSET - row * ROW_PITCH
-            cost = (self.xc(b) - self.xc(a) + 2 * ENDCAP) * WIRE_CAP[metal]
-            cost += 2 * (self.low_y - start) * WIRE_CAP["Metal2"] + 2 * pads("Metal2", metal)
-            cost += (start - edge) * WIRE_CAP["Metal4"] + pads(metal, "Metal4")
-            costs[name] = cost
-        heaviest = max(costs.values(), default=0)
-
-        extents = {}
-        for (name, a, b), (metal, row) in zip(taps, SLOTS):
-            extra = (heaviest - costs[name]) / WIRE_CAP[metal] / 2
-            if extra < GRID:
-                continue
-            left, right = self.xc(1), self.xc(2 * self.segments)
-            for (_, *positions), (other, other_row) in zip(taps, SLOTS):
-                if other_row == row and METALS.index(other) > METALS.index(metal):
-                    clear = PAD // 2 + STACK_CLEAR + ENDCAP
-                    left, right = max(left, self.xc(positions[0]) + clear), min(right, self.xc(positions[1]) - clear)
-            extents[name] = (max(left, _snap(self.xc(a) - extra)), min(right, _snap(self.xc(b) + extra)))
-        return extents
-
-    def _label(self, metal, box, name):
-        self.box(f"{metal}.pin", box)
-        self._text(metal, box.center().x, box.center().y, name)
-
-    def _text(self, metal, x, y, name):
+    def text(self, metal, x, y, name):
         text = db.Text(name, db.Trans(x, y))
         text.size = LABEL_SIZE
-        self.top.shapes(self.layers[f"{metal}.text"]).insert(text)
+        self.draw(f"{metal}.text", text)
+
+
+# ------------------------------------------------------------------------------
+# One string
+# ------------------------------------------------------------------------------
+def _draw_string(top, layers, unit, geometry, polarity, left):
+    """Draws a string with its outline's left edge at left; returns the outer edge of its ring metal."""
+    canvas = _Canvas(top, layers, geometry, left)
+    _place_units(canvas, unit)
+    _draw_ring(canvas)
+    _draw_dummies(canvas)
+    names = _draw_middles(canvas, polarity)
+    taps = _tap_nets(polarity, geometry.segments)
+    extents = _padding(canvas, taps)
+    pins = _draw_taps(canvas, polarity, taps, extents)
+    _draw_labels(canvas, names, pins)
+    return canvas.moved(geometry.metal_outer)
+
+
+def _place_units(canvas, unit):
+    for position in range(canvas.geometry.first, canvas.geometry.last + 1):
+        canvas.top.insert(db.CellInstArray(unit.cell_index(), db.Trans(canvas.x(position), 0)))
+
+
+# ------------------------------------------------------------------------------
+# Guard ring
+# ------------------------------------------------------------------------------
+def _draw_ring(canvas):
+    geometry = canvas.geometry
+    inner, outer = canvas.moved(geometry.activ_inner), canvas.moved(geometry.activ_outer)
+    active = db.Region(outer) - db.Region(inner)
+    canvas.draw("Activ", active)
+    canvas.draw("pSD", active.sized(RING_IMPLANT))
+    canvas.draw("Metal1", db.Region(canvas.moved(geometry.metal_outer)) - db.Region(canvas.moved(geometry.metal_inner)))
+
+    # contacts on the centre line, corners included
+    middle = RING_WIDTH // 2
+    left, right = outer.left + middle, outer.right - middle
+    bottom, top = outer.bottom + middle, outer.top - middle
+    for y in (bottom, top):
+        for x in _spread(left, right):
+            canvas.draw("Cont", _square(x, y, CONTACT))
+    for x in (left, right):
+        for y in _spread(bottom, top)[1:-1]:
+            canvas.draw("Cont", _square(x, y, CONTACT))
+
+
+def _draw_dummies(canvas):
+    geometry = canvas.geometry
+    if not geometry.dummies:
+        return
+    inner = canvas.moved(geometry.metal_inner)
+    inside = canvas.x(geometry.last - geometry.dummies + 1)
+    for head in (geometry.low_head, geometry.high_head):
+        canvas.draw("Metal1", db.Box(inner.left - RING_METAL, head.bottom, canvas.x(0) + head.right, head.top))
+        canvas.draw("Metal1", db.Box(inside + head.left, head.bottom, inner.right + RING_METAL, head.top))
+
+
+# ------------------------------------------------------------------------------
+# Channels
+# ------------------------------------------------------------------------------
+def _route(canvas, nets, head_y, direction, extents):
+    """Tracks for nets (name, first position, second position), outermost first."""
+    tracks = {}
+    for (name, a, b), (metal, row) in zip(nets, SLOTS):
+        y = head_y + direction * (ROW_OFFSET + row * ROW_PITCH)
+        for position in (a, b):
+            x = canvas.xc(position)
+            canvas.draw("Via1", _square(x, head_y, VIA))
+            canvas.wire("Metal2", x, head_y, x, y)
+            canvas.stack(x, y, "Metal2", metal)
+        low, high = extents.get(name, (canvas.xc(a), canvas.xc(b)))
+        canvas.wire(metal, low, y, high, y)
+        tracks[name] = (metal, row, y, low, high)
+    return tracks
+
+
+def _draw_middles(canvas, polarity):
+    """Middle nodes above the row; returns where each one's name goes."""
+    geometry = canvas.geometry
+    count = geometry.segments
+    nets = [(f"{polarity}{SEGMENTS[segment]}", segment + 1, 2 * count - segment) for segment in range(count)]
+    *crossing, (name, a, b) = nets
+
+    # the innermost units are neighbours, so their heads are bridged in Metal1
+    head = geometry.high_head
+    bridge = db.Box(canvas.x(a) + head.right, head.bottom, canvas.x(b) + head.left, head.top)
+    canvas.draw("Metal1", bridge)
+    names = [("Metal1", bridge.center().x, bridge.center().y, name)]
+
+    for net, (metal, _, y, low, high) in _route(canvas, crossing, geometry.high_y, 1, {}).items():
+        names.append((metal, (low + high) // 2, y, net))
+    return names
+
+
+def _tap_nets(polarity, count):
+    return [(f"{polarity}{tap}", tap + 1, 2 * count - tap + 1) for tap in range(1, count)]
+
+
+def _draw_taps(canvas, polarity, taps, extents):
+    """Taps below the row, run down in Metal4 to the bottom edge; returns the pin boxes."""
+    geometry = canvas.geometry
+    tracks = _route(canvas, taps, geometry.low_y, -1, extents)
+
+    # Metal4 down from each tap's near unit and from both ends of the string
+    edge = geometry.outline.bottom
+    pins = []
+    for tap in range(geometry.segments + 1):
+        name = f"{polarity}{tap}"
+        x = canvas.xc(tap + 1)
+        if name in tracks:
+            metal, _, start = tracks[name][:3]
+            if METALS.index(metal) < METALS.index("Metal4"):
+                canvas.stack(x, start, metal, "Metal4")
+        else:
+            start = geometry.low_y
+            canvas.stack(x, start, "Metal1", "Metal4")
+        canvas.draw("Metal4", db.Box(x - WIRE // 2, edge, x + WIRE // 2, start + ENDCAP))
+        pins.append((name, db.Box(x - WIRE // 2, edge, x + WIRE // 2, edge + PIN_LENGTH)))
+    return pins
+
+
+def _padding(canvas, taps):
+    """Track ends that give every tap the wiring of the heaviest one.
+
+    The taps carry equal samplers, so unequal wiring would show as systematic DNL. Each
+    tap's own wire is estimated from WIRE_CAP, and the lighter ones get longer tracks,
+    centred on their span, up to the stacks of the tracks around them. A via pad counts as
+    wire twice its side long, because both are mostly edge.
+    """
+    def pads(low, high):
+        return sum(2 * PAD * WIRE_CAP[METALS[level]] for level in range(METALS.index(low) + 1, METALS.index(high)))
+
+    geometry = canvas.geometry
+    edge = geometry.outline.bottom
+    costs = {}
+    for (name, a, b), (metal, row) in zip(taps, SLOTS):
+        start = geometry.low_y - ROW_OFFSET - row * ROW_PITCH
+        cost = (canvas.xc(b) - canvas.xc(a) + 2 * ENDCAP) * WIRE_CAP[metal]
+        cost += 2 * (geometry.low_y - start) * WIRE_CAP["Metal2"] + 2 * pads("Metal2", metal)
+        cost += (start - edge) * WIRE_CAP["Metal4"] + pads(metal, "Metal4")
+        costs[name] = cost
+    heaviest = max(costs.values(), default=0)
+
+    extents = {}
+    for (name, a, b), (metal, row) in zip(taps, SLOTS):
+        extra = (heaviest - costs[name]) / WIRE_CAP[metal] / 2
+        if extra < GRID:
+            continue
+        left, right = canvas.xc(1), canvas.xc(2 * geometry.segments)
+        for (_, *positions), (other, other_row) in zip(taps, SLOTS):
+            if other_row == row and METALS.index(other) > METALS.index(metal):
+                clear = PAD // 2 + STACK_CLEAR + ENDCAP
+                left, right = max(left, canvas.xc(positions[0]) + clear), min(right, canvas.xc(positions[1]) - clear)
+        extents[name] = (max(left, _snap(canvas.xc(a) - extra)), min(right, _snap(canvas.xc(b) + extra)))
+    return extents
+
+
+# ------------------------------------------------------------------------------
+# Labels
+# ------------------------------------------------------------------------------
+def _draw_labels(canvas, names, pins):
+    # VSS pin on the ring's lower left corner
+    ring = canvas.moved(canvas.geometry.metal_outer)
+    canvas.label("Metal1", db.Box(ring.left, ring.bottom, ring.left + 2 * RING_METAL, ring.bottom + RING_METAL), "VSS")
+
+    # Middle nodes are named as in the schematic, without a pin, so the extracted net keeps the name.
+    for metal, x, y, name in names:
+        canvas.text(metal, x, y, name)
+
+    # tap pins on the bottom edge
+    for name, box in pins:
+        canvas.label("Metal4", box, name)
 
 
 def _spread(start, end):
