@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import MapleError, bench, compose, kit, netlist, probe, tune, units
+from . import MapleError, bench, compose, kit, netlist, oppoint, probe, tune, units
 from . import design as design_file
 
 
@@ -38,6 +38,12 @@ def build_parser():
     samples.add_argument("--first-seed", type=int, default=1)
     samples.add_argument("--mismatch", default="all", help=f"device group with mismatch on: {', '.join(probe.MISMATCH)}")
     samples.add_argument("--out", default="build/probe")
+
+    search = commands.add_parser("op", help="Vctrl, current and bins at the 1.98 ns point, by secant search")
+    _netlist_options(search)
+    search.add_argument("--corners", default="all", help="corner names with commas between them, or all")
+    search.add_argument("--start", default="0.6,0.7", help="the two first Vctrl points, such as 0.6,0.7")
+    search.add_argument("--out", default="build/op")
     return parser
 
 
@@ -70,13 +76,18 @@ def _tune_corner(job):
     return tune.report(folder)
 
 
-def run_tune(arguments):
-    design, cells, lines = composed(arguments)
+def chosen_corners(text):
     known = kit.corners()
-    names = list(known) if arguments.corners == "all" else arguments.corners.split(",")
+    names = list(known) if text == "all" else text.split(",")
     unknown = [name for name in names if name not in known]
     if unknown:
         raise MapleError(f"unknown corner {unknown[0]!r}; the specification has {', '.join(known)}")
+    return known, names
+
+
+def run_tune(arguments):
+    design, cells, lines = composed(arguments)
+    known, names = chosen_corners(arguments.corners)
     if arguments.jobs < 1:
         raise MapleError("jobs must be at least 1")
     print("\n".join(lines), flush=True)
@@ -131,6 +142,23 @@ def run_probe(arguments):
         raise MapleError(f"{found['failed_runs']} of {found['samples']} sample runs failed")
 
 
+def run_op(arguments):
+    design, cells, lines = composed(arguments)
+    known, names = chosen_corners(arguments.corners)
+    start = [units.parse(value, "V") for value in arguments.start.split(",")]
+    if len(start) != 2:
+        raise MapleError(f"--start {arguments.start!r} must give two Vctrl points")
+    print("\n".join(lines), flush=True)
+    found = oppoint.run(design, [known[name] for name in names], cells, arguments.out, arguments.jobs,
+                        klu=bool(arguments.extracted), first=start[0], second=start[1])
+    print(oppoint.HEADER)
+    for name in names:
+        print(oppoint.line(name, found[name]))
+    failed = [name for name in names if isinstance(found[name], Exception)]
+    if failed:
+        raise MapleError(f"no operating point at {', '.join(failed)}")
+
+
 def main(argv=None):
     try:
         arguments = build_parser().parse_args(sys.argv[1:] if argv is None else argv)
@@ -142,6 +170,8 @@ def main(argv=None):
             run_tune(arguments)
         elif arguments.command == "probe":
             run_probe(arguments)
+        elif arguments.command == "op":
+            run_op(arguments)
     except MapleError as error:
         print(f"maple: {error}", file=sys.stderr)
         return 1

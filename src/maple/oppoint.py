@@ -1,0 +1,169 @@
+# ------------------------------------------------------------------------------
+# oppoint.py: operating point of the ring by secant search
+# ------------------------------------------------------------------------------
+import math
+import shutil
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import MapleError, bench, density, kit, probe, wave
+
+TARGET    = 1.98e-9
+TOLERANCE = 0.002     # of the target period
+RUNS      = 6
+FIRST     = 0.6
+SECOND    = 0.7
+
+
+@dataclass(frozen=True)
+class Point:
+    vctrl: float
+    period: float
+    current: float
+    swing: float
+    slope: float
+    positions: tuple = ()
+
+
+@dataclass(frozen=True)
+class Result:
+    points: tuple
+    vctrl: float
+    current: float
+    swing: float
+    slope: float
+    positions: tuple
+
+
+# ------------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------------
+def _next_vctrl(points, target):
+    """Vctrl of the next run: false position inside a bracket, else a secant through the two
+    points nearest the target, both on the logarithm of the period, which falls about
+    exponentially as Vctrl rises."""
+    below = [point for point in points if point.period <= target]
+    above = [point for point in points if point.period > target]
+    if below and above:
+        fast = max(below, key=lambda point: point.period)
+        slow = min(above, key=lambda point: point.period)
+    else:
+        slow, fast = sorted(points, key=lambda point: abs(point.period - target))[:2]
+    if slow.period == fast.period:
+        raise MapleError(f"the period is {slow.period * 1e9:.4g} ns at Vctrl {slow.vctrl:g} and {fast.vctrl:g} V alike")
+    share = math.log(slow.period / target) / math.log(slow.period / fast.period)
+    return slow.vctrl + (fast.vctrl - slow.vctrl) * share
+
+
+def _interpolated(points, target, name):
+    """A figure at the target period, between the two points nearest it."""
+    first, second = sorted(points, key=lambda point: abs(point.period - target))[:2]
+    if first.period == second.period:
+        return getattr(first, name)
+    share = (target - first.period) / (second.period - first.period)
+    return getattr(first, name) + share * (getattr(second, name) - getattr(first, name))
+
+
+def secant(evaluate, low, high, first=FIRST, second=SECOND, target=TARGET, tolerance=TOLERANCE, runs=RUNS):
+    """Runs evaluate(vctrl), which returns a Point, until a period lies within tolerance of the
+    target; the Vctrl and the current there are interpolated between the two nearest points."""
+    if not low < high:
+        raise MapleError(f"empty Vctrl range {low:g} to {high:g} V")
+    if runs < 2:
+        raise MapleError("the search needs at least 2 runs")
+    points = []
+    for vctrl in (first, second):
+        if not low <= vctrl <= high:
+            raise MapleError(f"start Vctrl {vctrl:g} V is outside {low:g} to {high:g} V")
+        points.append(evaluate(vctrl))
+    while abs(points[-1].period - target) > tolerance * target:
+        if len(points) >= runs:
+            best = min(points, key=lambda point: abs(point.period - target))
+            raise MapleError(f"no period within {tolerance:.1%} of {target * 1e9:g} ns after {runs} runs "
+                             f"(nearest {best.period * 1e9:.4g} ns at {best.vctrl:.4g} V)")
+        vctrl = min(max(_next_vctrl(points, target), low), high)
+        seen = [point for point in points if point.vctrl == vctrl]
+        if seen:
+            raise MapleError(f"{target * 1e9:g} ns is not reached in {low:g} to {high:g} V "
+                             f"(period {seen[0].period * 1e9:.4g} ns at {vctrl:g} V)")
+        points.append(evaluate(vctrl))
+    return Result(tuple(points), *(_interpolated(points, target, name) for name in ("vctrl", "current", "swing", "slope")),
+                  points[-1].positions)
+
+
+# ------------------------------------------------------------------------------
+# One run
+# ------------------------------------------------------------------------------
+def slope_at_zero(time, vd, hysteresis=wave.HYSTERESIS):
+    """Mean magnitude of dvd/dt at the zero crossings, from the samples on either side."""
+    slopes = []
+    for sense in (1, -1):
+        signal = sense * vd
+        crossings = wave.rising_crossings(time, signal, hysteresis)
+        index = np.clip(np.searchsorted(time, crossings) - 1, 0, len(time) - 2)
+        slopes.extend((signal[index + 1] - signal[index]) / (time[index + 1] - time[index]))
+    if not slopes:
+        raise MapleError("TP0-TN0 never crosses zero")
+    return float(np.mean(slopes))
+
+
+def measure(folder, design, vctrl):
+    """Period, current, swing and crossing slope of TP0-TN0, and the bins by tap position."""
+    found, period, current, _ = probe.measure(folder, design)
+    time, differentials, _ = density.read_taps(Path(folder) / "probe.dat", design.stages * design.taps)
+    start, end = time[0], time[-1]
+    return Point(vctrl, period, current, wave.swing(time, differentials[0], start, end),
+                 slope_at_zero(time, differentials[0]), tuple(found.stage_bins.mean(axis=0)))
+
+
+def _evaluator(design, corner, cells, klu, folder):
+    def evaluate(vctrl):
+        run = Path(folder) / f"vctrl_{vctrl:.4f}"
+        deck = bench.standalone(design, corner, cells=cells, deck=bench.probe(design, vctrl=vctrl), klu=klu)
+        kit.run_ngspice(deck, run)
+        try:
+            return measure(run, design, vctrl)
+        except MapleError as error:
+            raise MapleError(f"Vctrl {vctrl:g} V: {error}") from None
+        finally:
+            (run / "probe.dat").unlink(missing_ok=True)
+    return evaluate
+
+
+def _search(job):
+    design, corner, cells, klu, folder, first, second = job
+    return secant(_evaluator(design, corner, cells, klu, folder), 0.3, 0.9, first, second)
+
+
+def run(design, corners, cells, folder, jobs=1, klu=False, first=FIRST, second=SECOND):
+    """One search a corner, each in its own folder on one thread, jobs corners at a time;
+    returns a Result or a MapleError for each corner."""
+    if jobs < 1:
+        raise MapleError("jobs must be at least 1")
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    work = [(design, corner, cells, klu, folder / corner.name, first, second) for corner in corners]
+    found = {}
+    with ProcessPoolExecutor(jobs) as pool:
+        futures = [pool.submit(_search, job) for job in work]
+        for corner, future in zip(corners, futures):
+            try:
+                found[corner.name] = future.result()
+            except MapleError as error:
+                found[corner.name] = error
+    return found
+
+
+def line(name, result):
+    if isinstance(result, Exception):
+        return f"{name:<9} {result}"
+    bins = " ".join(f"{value * 1e12:.2f}" for value in result.positions)
+    return (f"{name:<9} {result.vctrl:10.4f} {result.current * 1e3:9.3f} {result.swing:8.3f} "
+            f"{result.slope * 1e-9:9.3f} {len(result.points):5d}   {bins}")
+
+
+HEADER = f"{'corner':<9} {'vctrl_v':>10} {'idd_ma':>9} {'swing_v':>8} {'v_per_ns':>9} {'runs':>5}   bins by tap position (ps)"
