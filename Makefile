@@ -22,7 +22,7 @@ SOURCES  := $(wildcard src/maple/*.py) $(wildcard src/maple/layout/*.py)
 
 MAPLE    := PYTHONPATH=src $(PYTHON) -m maple.cli
 
-.PHONY: ring install netlists layout signoff extract extracted-tune probe test clean
+.PHONY: ring install netlists layout signoff extract extracted-tune op probe test clean
 
 # main job: the last line is signoff's verdict
 ring: install netlists layout signoff
@@ -60,6 +60,13 @@ extract: netlists layout
 # tune testbench at the 7 corners on the extracted cells; WIRING=none leaves out the estimate
 extracted-tune: extract
 	$(MAPLE) tune --extracted build/extracted --wiring $(WIRING) --jobs $(JOBS) --out build/tune/extracted-$(WIRING)
+
+# operating point by secant search: make op [CORNERS=tt,ss_1v08] [NETLIST=extracted]
+CORNERS  ?= all
+op: netlists $(if $(filter extracted,$(NETLIST)),extract)
+	$(MAPLE) op --corners $(CORNERS) --jobs $(JOBS) \
+	    $(if $(filter extracted,$(NETLIST)),--extracted build/extracted --wiring $(WIRING)) \
+	    --out build/op/$(or $(NETLIST),schematic)-$(WIRING)
 
 # mismatch probe: make probe VCTRL=0.715 [NETLIST=extracted] [MISMATCH=pair] [CORNER=ss_1v08]
 probe: netlists $(if $(filter extracted,$(NETLIST)),extract)

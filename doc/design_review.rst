@@ -132,18 +132,26 @@ table is laid out as in section 1.
      - Every sizing is judged on extracted cells with an estimate of the ring's wiring, and the
        design meets signoff's extraction as it stands.
      - ``make extracted-tune`` (``maple tune --extracted``) at all 7 corners, with and without the
-       wiring estimate, in doc/studies/extracted_load.rst. The rework is the next step; listed as
+       wiring estimate, in doc/studies/extracted_load.rst, and for each attempt of the rework with
+       the wiring estimate in doc/studies/rework.rst (section 4; the design file's attempt 2 needs
+       3.80 to 4.69 mA, the lowest attempt 3.05 to 3.74 mA). The trade with matching is put in
+       numbers by ``maple.size.trade`` and ``maple.size.offset`` (tests/test_trade.py) and
+       ``python3 doc/studies/trade.py``. Not met: out of reach together with the half-period budget
+       after three attempts (doc/studies/rework.rst, section 9); listed as
        maple:budget:extracted-current and maple_ring:spec:current.
    * - 12 INL failed under mismatch while DNL was far inside its limit
      - 4 of 30 schematic samples at ss_1v08 had INL over 1.5 LSB from half periods that differ by
        1.6 LSB standard deviation.
      - high
      - A budget of 1.0 LSB standard deviation on the half-period difference at ss_1v08, reached by
-       the device shapes of the pair and the biased load.
+       the device shapes of the pair and the biased load: pair L 0.2 um, biased load L 0.26 um.
      - ``maple probe`` (``make probe``): 40 samples at ss_1v08 on the schematic and on the
        extracted cells, and one device group at a time, in doc/studies/extracted_load.rst;
-       tests/test_probe.py, test_mismatch_follows_the_group. The rework is the next step; listed
-       as maple:budget:inl-halfperiod.
+       tests/test_probe.py, test_mismatch_follows_the_group. On the reworked cells (attempt 2 of
+       doc/studies/rework.rst, section 6) the 40-sample probe on the extracted cells with the
+       wiring estimate gave 0.82 LSB and 39 of 40 samples passing, on commit a664a3c with that
+       design file. The lin_yield row on the drawn ring remains, listed as
+       maple_ring:spec:lin_yield.
    * - 13 The counter-clock rule would have emptied the no_cnt_buffer fault
      - A CNT_CLK rule inside liveness makes every point dead when CNT_CLK hangs on a CML tap, so
        the DNL rows fail with no value and the fault counts as caught.

@@ -175,3 +175,16 @@ before any density or Monte Carlo run. Once the ring is drawn, signoff runs the 
 extraction, so the ring's layout step must measure that run alone and set the tune counts from
 it before the density bench is added. A 40-sample probe of the extracted cells costs about
 27 core-minutes (section 3), which is the order of the lin_yield row's Monte Carlo.
+
+7 Reworked cells
+================
+
+The attempts of doc/studies/rework.rst were run with the tune testbench at the 7 corners on the
+composed extracted cells with the wiring estimate, 8 runs at a time on the 8-core machine (two
+attempts side by side, 4 runs each, for attempts 1 and 2). A corner took 372 to 944 s for attempt
+2 (ss_1v08 the longest, tt 586 s), about 70 core-minutes in all, as before the rework. Its
+40-sample probe at ss_1v08 took 6 min 5 s with 4 samples at a time, about 37 s a sample.
+
+``maple op`` needs 3 to 6 probe transients a corner to come within 0.2 % of 1.98 ns, each about
+40 s on the extracted cells, so an operating point costs 2 to 4 core-minutes against the tune
+testbench's 6 to 16.

@@ -48,7 +48,9 @@ def test_length_positive():
 def test_design_loads():
     loaded = design.load(DESIGN)
     assert loaded.stages == 11 and loaded.taps == 4
-    assert loaded.mos["delay.pair"].l == pytest.approx(0.13)
+    case = design.load(ROOT / "tests" / "cases" / "central_cells.yaml")
+    assert case.mos["delay.pair"].l == pytest.approx(0.13)
+    assert case.mos["delay.load_bias"].ng == 2 and case.unit.w == pytest.approx(2.0)
 
 
 @pytest.mark.parametrize("edit, words", [

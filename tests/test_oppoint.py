@@ -133,6 +133,7 @@ def test_no_crossing_fails():
     (["op", "--corners", "tt", "--start", "0.6,0.7z"], "not a value|bad unit"),
     (["op", "--corners", "tt", "--jobs", "0"], "at least 1"),
     (["op", "--design", "nosuch.yaml"], "nosuch.yaml"),
+    (["op", "--corner-file", "nosuch.toml"], "nosuch.toml"),
 ])
 def test_command_refuses(arguments, message, capsys, tmp_path):
     assert cli.main([*arguments, "--out", str(tmp_path / "op")]) == 1

@@ -44,7 +44,7 @@ def test_schematic_groups():
     assert groups["tail"] == ["XMTAIL"]
     assert sorted(groups["load_diode"]) == ["XMLDN", "XMLDP"]
     assert sorted(groups["load_bias"]) == ["XMLBN", "XMLBP"]
-    assert len(groups["bias"]) == 7 + 4 + 12
+    assert len(groups["bias"]) == 7 + DESIGN.res["bias.degeneration"].units + DESIGN.res["bias.floor"].units
     assert len(groups["interp"]) == 20
 
 
@@ -172,12 +172,14 @@ def test_summary_of_nothing():
 # The mismatch switch on the ring's schematic
 # ------------------------------------------------------------------------------
 def test_mismatch_follows_the_group(tmp_path):
-    # seed 9 at ss_1v08 is a sample whose half periods differ by about 3 LSB with every device
-    # drawn; with only the string resistors drawn the difference must all but vanish
+    # seed 9 at ss_1v08 on the central cells before their rework is a sample whose half periods
+    # differ by about 3 LSB with every device drawn; with only the string resistors drawn the
+    # difference must all but vanish
+    case = design.load(ROOT / "tests" / "cases" / "central_cells.yaml")
     corner = kit.corners()["ss_1v08"]
-    cells = schematic_cells()
-    everything = probe.run(DESIGN, corner, probe.restrict(cells, "all"), 0.715, [9], tmp_path / "all")[0]
-    strings = probe.run(DESIGN, corner, probe.restrict(cells, "interp"), 0.715, [9], tmp_path / "interp")[0]
+    cells = {cell: netlist.render(cell, case) for cell in netlist.CELLS}
+    everything = probe.run(case, corner, probe.restrict(cells, "all"), 0.715, [9], tmp_path / "all")[0]
+    strings = probe.run(case, corner, probe.restrict(cells, "interp"), 0.715, [9], tmp_path / "interp")[0]
     assert not everything.note and not strings.note, everything.note or strings.note
     assert abs(everything.half_difference) > 1.5
     assert abs(strings.half_difference) < 0.1

@@ -117,16 +117,14 @@ def test_garbled_or_missing_mismatch_fails(tmp_path):
 def test_device_sd_by_hand():
     # vt 1.8 x 3.9 mV / sqrt(0.325) = 12.31 mV, l 2.5 mV, w 0.3 x sqrt(0.0016 %^2 + 0.5 %^2 / 0.325) = 2.674 mV
     mismatch = offset.Mismatch(0.0039, 0.005, 4e-9, 2e-9)
-    size = DESIGN.mos["delay.pair"]
-    assert (size.w, size.l, size.ng) == (2.5, 0.13, 1)
+    size = design.Mos("pair", {"w": "2.5u", "l": "0.13u", "ng": 1})
     sensitivity = {"vt": 1.8e-3, "l": 2.5e-3, "w": 3e-3}
     assert offset.device_sd(sensitivity, size, mismatch) == pytest.approx(12.841e-3, rel=1e-3)
 
 
 def test_fingers_apart_average_the_length_draw():
     mismatch = offset.Mismatch(0.0, 0.0, 0.0, 2e-9)
-    size = DESIGN.mos["delay.load_bias"]
-    assert size.ng == 2
+    size = design.Mos("load", {"w": "8u", "l": "0.13u", "ng": 2})
     sensitivity = {"vt": 0.0, "l": 2e-3, "w": 0.0}
     assert offset.device_sd(sensitivity, size, mismatch, fingers_apart=False) == pytest.approx(2e-3)
     assert offset.device_sd(sensitivity, size, mismatch, fingers_apart=True) == pytest.approx(2e-3 / math.sqrt(2))
@@ -137,10 +135,12 @@ def test_perturbed_copies():
     assert "VSHIFT INP_SHIFT INP -0.001" in vt and "XMINP OUTP INP_SHIFT TAIL" in vt
     _, vt = offset._perturbed(DESIGN, "MLBN", "vt")
     assert "VSHIFT VBP_SHIFT VBP 0.001" in vt
+    diode, tail = DESIGN.mos["delay.load_diode"], DESIGN.mos["delay.tail"]
     _, length = offset._perturbed(DESIGN, "MLDP", "l")
-    assert "XMLDP OUTP OUTP VDD VDD sg13_lv_pmos w=2u l=1.32e-07 ng=1" in length
+    assert f"XMLDP OUTP OUTP VDD VDD sg13_lv_pmos w=" in length
+    assert f"l={(diode.l * 1e-6 + 2e-9):.6g} ng={diode.ng}" in length
     _, width = offset._perturbed(DESIGN, "MTAIL", "w")
-    assert "w=1.616e-05" in width
+    assert f"w={tail.w * 1e-6 * 1.01:.6g}" in width
 
 
 def values_for(gain=-1.8, pair=1.8e-3):
@@ -159,8 +159,9 @@ def test_pair_offset_from_values():
     mismatch = offset.kit_mismatch()
     found = offset.from_values(DESIGN, values_for(), mismatch)
     assert found.gain == pytest.approx(-1.8)
-    # MINP alone moved: 1.8 mV out a mV over a gain of 1.8 is 3.9 mV / sqrt(0.325) at the input
-    assert found.groups["pair"] == pytest.approx(0.0039 / math.sqrt(0.325), rel=1e-6)
+    # MINP alone moved: 1.8 mV out a mV over a gain of 1.8 is 3.9 mV / sqrt(W L) at the input
+    pair = DESIGN.mos["delay.pair"]
+    assert found.groups["pair"] == pytest.approx(0.0039 / math.sqrt(pair.w * pair.l), rel=1e-6)
     assert found.groups["load_bias"] == 0.0
 
 

@@ -13,6 +13,9 @@ from maple import bench, design, kit, netlist, polarity, taps, tune
 
 ROOT = Path(__file__).resolve().parents[1]
 
+# the central cells before their rework, whose tt operating point lies between 0.5 and 0.6 V
+CASE = ROOT / "tests" / "cases" / "central_cells.yaml"
+
 
 def run_post(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
@@ -62,7 +65,7 @@ def test_string_ends_cross_together_on_tune_transient(tmp_path):
 
 
 def test_current_at_operating_point_matches_a_direct_run(tmp_path):
-    loaded = design.load(ROOT / "design" / "maple_ring.yaml")
+    loaded = design.load(CASE)
     corner = kit.corners()["tt"]
     sweep = ("0.5", "0.6")
     kit.run_ngspice(bench.standalone(loaded, corner, points=sweep), tmp_path / "sweep")

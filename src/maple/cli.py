@@ -28,6 +28,7 @@ def build_parser():
     sweep = commands.add_parser("tune", help="tune testbench at the specification's corners, with plain ngspice")
     _netlist_options(sweep)
     sweep.add_argument("--corners", default="all", help="corner names with commas between them, or all")
+    sweep.add_argument("--corner-file", help="TOML file whose [[corner]] tables replace the specification's corners")
     sweep.add_argument("--out", default="build/tune")
 
     samples = commands.add_parser("probe", help="mismatch samples at one corner and a fixed Vctrl")
@@ -42,6 +43,7 @@ def build_parser():
     search = commands.add_parser("op", help="Vctrl, current and bins at the 1.98 ns point, by secant search")
     _netlist_options(search)
     search.add_argument("--corners", default="all", help="corner names with commas between them, or all")
+    search.add_argument("--corner-file", help="TOML file whose [[corner]] tables replace the specification's corners")
     search.add_argument("--start", default="0.6,0.7", help="the two first Vctrl points, such as 0.6,0.7")
     search.add_argument("--out", default="build/op")
     return parser
@@ -76,8 +78,8 @@ def _tune_corner(job):
     return tune.report(folder)
 
 
-def chosen_corners(text):
-    known = kit.corners()
+def chosen_corners(text, corner_file=None):
+    known = kit.corners(corner_file) if corner_file else kit.corners()
     names = list(known) if text == "all" else text.split(",")
     unknown = [name for name in names if name not in known]
     if unknown:
@@ -87,7 +89,7 @@ def chosen_corners(text):
 
 def run_tune(arguments):
     design, cells, lines = composed(arguments)
-    known, names = chosen_corners(arguments.corners)
+    known, names = chosen_corners(arguments.corners, arguments.corner_file)
     if arguments.jobs < 1:
         raise MapleError("jobs must be at least 1")
     print("\n".join(lines), flush=True)
@@ -144,7 +146,7 @@ def run_probe(arguments):
 
 def run_op(arguments):
     design, cells, lines = composed(arguments)
-    known, names = chosen_corners(arguments.corners)
+    known, names = chosen_corners(arguments.corners, arguments.corner_file)
     start = [units.parse(value, "V") for value in arguments.start.split(",")]
     if len(start) != 2:
         raise MapleError(f"--start {arguments.start!r} must give two Vctrl points")

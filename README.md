@@ -47,14 +47,15 @@ The last line of `make ring` is signoff's verdict. Only SIGNOFF PASS is signed o
 means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
 Other targets are `make install`, `make netlists`, `make layout`, `make signoff` and
-`make extract`. Two more run studies outside CI on the drawn cells.
+`make extract`. Three more run studies outside CI on the drawn cells.
 
 | command | result |
 |---|---|
 | `make extracted-tune [WIRING=none]` | the tune testbench at the 7 corners on the ring's schematic over the extracted cells, with an estimate of the ring's own wiring |
 | `make probe VCTRL=0.715 [NETLIST=extracted] [MISMATCH=pair]` | 40 mismatch samples at ss_1v08 and a fixed VCTRL, with DNL, INL, the half-period difference and the yield |
+| `make op [CORNERS=tt,ss_1v08] [NETLIST=extracted]` | the VCTRL, current, swing, crossing slope and bins at the 1.98 ns point of each corner, found by a secant search on the mismatch probe's deck |
 
-Both call the package's own commands, `maple tune` and `maple probe`, which run plain ngspice
+They call the package's own commands, `maple tune`, `maple probe` and `maple op`, which run plain ngspice
 with one thread a run and take `--jobs` for the number of runs at a time. The extracted cells
 are simulated with ngspice's KLU solver, because the floating rppd bodies of the extraction
 make the default solver about 14 times slower.
@@ -73,8 +74,11 @@ The project needs the tools below. They are on the machine, except the Python pa
 | IHP SG13G2 kit | under $PDK_ROOT (default /opt/pdk) |
 | Python 3.11 | the `maple` package, with NumPy, PyYAML and pytest |
 
-The package `maple` has the console script `maple`, with the commands `render`, `tune` and
-`probe`. The commands `maple lut`, `maple size`, `maple cace`, `maple mc` and `maple cal` are not
+The package `maple` has the console script `maple`, with the commands `render`, `tune`, `probe`
+and `op`; `tune` and `op` take `--corner-file` for corners outside the specification, such as
+the crossings of doc/studies/crossings.toml. `maple.size.trade` and `maple.size.offset` hold the arithmetic of the trade between the
+ring's current and its half-period spread, and the stage offset from the kit's mismatch, which
+`maple size ring` will use. The commands `maple lut`, `maple size`, `maple cace`, `maple mc` and `maple cal` are not
 built yet and are listed in signoff/pending.
 
 ## 4 Specification and open items
@@ -83,5 +87,6 @@ The specification is the locked file signoff/maple_ring.limits.toml, which
 signoff/maple_ring.toml includes. Every row, cell, view, command and fault that is not met or not
 built yet is a row of signoff/pending, with its reason. The design study of the central cells is
 doc/studies/central_cells.rst, the measurements of those cells after extraction and under
-mismatch are in doc/studies/extracted_load.rst, the measured run times are in doc/run_times.rst, and
+mismatch are in doc/studies/extracted_load.rst, their rework for the extracted load and for
+matching is in doc/studies/rework.rst, the measured run times are in doc/run_times.rst, and
 doc/design_review.rst lists each design-review finding and the test or run that covers it.
