@@ -547,7 +547,7 @@ than the last, which the interpolator's generator cannot draw yet (section 10).
 The tune testbench was run once outside CI at the crossings of the specification's ranges, on
 the composed extracted cells of attempt 2 with the wiring estimate, with ``maple tune --extracted
 build/extracted --wiring estimate --corner-file doc/studies/crossings.toml --corners
-ss_1v08_m20,ff_1v08_85,ss_1v08_bcs,ff_1v32_wcs`` on commit a664a3c with the design file of
+ss_1v08_m20,ff_1v08_85,ss_1v08_bcs,ff_1v32_wcs`` on commit a3e48e5, whose design file is that of
 attempt 2. Every point is live at every crossing, and each reaches 1.98 ns inside the control
 range.
 
