@@ -24,8 +24,9 @@ own ptap guard ring.
 2 Sizes
 =======
 
-The sizes below are those of design/maple_ring.yaml after attempt 6 (section 4). Widths are total
-widths.
+The sizes below are those of the design file after attempt 6 (section 4), as it stood on commit
+b850654 and until the rework of doc/studies/rework.rst, which keeps a copy as
+tests/cases/central_cells.yaml. Widths are total widths.
 
 .. list-table::
    :header-rows: 1

@@ -6,7 +6,7 @@ Central cells of maple_ring: extracted load and matching
 ========
 
 The central cells of doc/studies/central_cells.rst (design file of commit b850654, unchanged
-since) were measured after extraction and under mismatch. The ring's layout is not drawn yet, so
+until the rework of doc/studies/rework.rst) were measured after extraction and under mismatch. The ring's layout is not drawn yet, so
 the ring is its schematic composed with signoff's extraction of maple_delay, maple_bias and
 maple_interp (``make extract``), with or without an estimate of the ring's own wiring. Every run
 below was made on the 8-core machine with one ngspice thread a run, from the commit that each
