@@ -163,7 +163,8 @@ on commit 1f9370c and 17 min 21 s on commit 47b702d. On the latter, pytest took 
 beside them, and ended SIGNOFF OPEN. With the tune bench of 8 measured periods, the run took
 16 min 17 s on commit 85d818f: pytest took 304 s, and the specification rows of ``signoff run``
 (the 7 tune runs on the schematic) 635 s against 720 s before. In the schematic runs of section 2
-every point but the first needed a single transient.
+every point but the first needed a single transient. On the reworked cells (commit d6b4b57) the
+run took 14 min 55 s: pytest took 250 s for 239 tests, and the specification rows 614 s.
 
 6 Budget
 ========
