@@ -15,14 +15,14 @@ export PDK_ROOT     ?= /opt/pdk
 export PDK          ?= ihp-sg13g2
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-DRAWN    := maple_delay maple_bias maple_interp
+DRAWN    := maple_delay maple_bias maple_interp maple_cntbuf
 CELLS    := $(DRAWN) maple_ring
 LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 SOURCES  := $(wildcard src/maple/*.py) $(wildcard src/maple/layout/*.py)
 
 MAPLE    := PYTHONPATH=src $(PYTHON) -m maple.cli
 
-.PHONY: ring install netlists layout signoff extract extracted-tune op probe test clean
+.PHONY: ring install netlists layout signoff extract check-guard extracted-tune extracted-supply op probe test clean
 
 # main job: the last line is signoff's verdict
 ring: install netlists layout signoff
@@ -33,7 +33,7 @@ install:
 # ------------------------------------------------------------------------------
 # views from the design file
 # ------------------------------------------------------------------------------
-BENCHES  := benches/tune.sp benches/probe.sp
+BENCHES  := benches/tune.sp benches/probe.sp benches/supply.sp
 
 netlists: $(CELLS:%=cells/%.spice) $(BENCHES)
 
@@ -54,12 +54,20 @@ signoff: netlists layout
 extract: netlists layout
 	signoff extract $(CONFIG) $(DRAWN)
 
+# ptap guard ring round each interpolator string
+check-guard: build/gds/maple_interp.gds
+	PYTHONPATH=src $(PYTHON) -m maple.checks.guard_ring --design $(DESIGN) --cell maple_interp $<
+
 # ------------------------------------------------------------------------------
 # studies on the extracted cells, outside CI
 # ------------------------------------------------------------------------------
 # tune testbench at the 7 corners on the extracted cells; WIRING=none leaves out the estimate
 extracted-tune: extract
 	$(MAPLE) tune --extracted build/extracted --wiring $(WIRING) --jobs $(JOBS) --out build/tune/extracted-$(WIRING)
+
+# supply current at the 1.98 ns point at the 7 corners, with the counter-clock buffer's share
+extracted-supply: extract
+	$(MAPLE) supply --extracted build/extracted --wiring $(WIRING) --jobs $(JOBS) --out build/supply/extracted-$(WIRING)
 
 # operating point by secant search: make op [CORNERS=tt,ss_1v08] [NETLIST=extracted]
 CORNERS  ?= all

@@ -62,8 +62,13 @@ built.
      - high
      - Rings are matched one to one to strings. The innermost closed ring round each string must
        enclose that string alone and touch VSS.
-     - maple_interp draws one closed ptap ring per string (layout generator). The check and its
-       failing test layouts belong to a later step, listed as maple:check:guard-ring.
+     - ``maple.checks.guard_ring`` (``make check-guard``) passes on the drawn maple_interp.
+       tests/test_guard_ring.py fails a ring with a 0.2 um gap and one with a 5 nm gap, one ring
+       round two strings, a ring not tied to VSS, a group ring that still encloses a string whose
+       own ring was removed, and missing or garbled GDS and design files. The planted fault
+       no_guard_ring (the N string drawn without its ring) is caught by the faults check of
+       ``signoff run``. Two listed misses (xfail): rings tied to separate VSS islands pass, and a
+       device other than a MOS gate or a poly resistor inside a ring is not seen.
    * - 6 The run-time budget could not fit CI
      - 83 simulations of about 90 s took 62 minutes on 2 cores before DRC, LVS and extraction.
      - high
@@ -103,8 +108,12 @@ table is laid out as in section 1.
      - The tune bench prints cnt_clk_fails, the live points where CNT_CLK with 20 fF does not
        cross 20 % and 80 % of VDD once each way in every period, held at 0 by a row of the
        project's own configuration.
-     - Later step: the counter-clock buffer and its cut-bias deck. Listed as
-       maple:review:cnt-clk.
+     - ``maple.tune.clock_fault`` and the cnt_clk row of signoff/maple_ring.toml at all 7
+       corners on the ring's schematic. tests/test_tune.py: a clock just past 20 % and 80 % of
+       VDD on either side, a clock stuck high, one swinging from 0.6 V to 1.0 V, a glitch and
+       half the ring frequency. tests/test_tune_ring.py,
+       test_cut_buffer_bias_fails_the_clock_not_the_ring: the buffer's tail gate on VSS in a copy
+       of the netlist gives cnt_clk_fails 7 with dead_points 0.
    * - 9 The steady-swing test compared a window with itself
      - With 4 measured periods the first and last 4 are the same window, so a ring with stage
        gain 1.03 that loses 22 % of its swing a period counted as live.
@@ -158,8 +167,9 @@ table is laid out as in section 1.
      - high
      - CNT_CLK is judged beside liveness and gates neither liveness nor the operating point.
        ``maple.tune.measure`` reads TP0-TN0 alone.
-     - Later step: the counter-clock buffer, whose cut-bias deck must stay live. Listed as
-       maple:review:cnt-clk.
+     - The same cut-bias deck: every point stays live and the operating point is found.
+       tests/test_tune.py, test_post_ignores_the_clock_of_a_dead_point. The no_cnt_buffer fault
+       itself needs the density bench and is listed as maple_ring:faults:no_cnt_buffer.
    * - 14 The tune bench's period count was not the liveness rule's
      - Section 6 measured 4 periods where section 2 needs 8, so a bench built to section 6 marks
        every point dead.

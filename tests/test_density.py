@@ -182,3 +182,43 @@ def test_garbled_number(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MapleError, match=":101: not a number"):
         density.from_wrdata(path, STAGES, TAPS)
+
+
+# ------------------------------------------------------------------------------
+# Load on one tap pair
+# ------------------------------------------------------------------------------
+def _moved(widths, code, delta):
+    """Widths with the crossing that starts code moved later by delta."""
+    moved = np.array(widths, dtype=float)
+    moved[code - 1] += delta
+    moved[code] -= delta
+    return moved
+
+
+@pytest.mark.parametrize("tap, codes", [(0, [0, 43, 44, 87]), (5, [4, 5, 48, 49])])
+def test_neighbour_shift_by_hand(tap, codes):
+    bare = np.full(88, 22.5e-12)
+    loaded = _moved(bare, tap, 0.1 * 22.5e-12)
+    shift = density.neighbour_shift(loaded, bare, 11, 4, tap)
+    assert sorted(shift) == codes
+    assert shift[(tap - 1) % 88] == pytest.approx(0.1) and shift[tap] == pytest.approx(-0.1)
+    assert shift[tap + 43] == pytest.approx(0.0) and shift[tap + 44] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("first, second", [(0.02, 0.06), (0.06, 0.02)])
+def test_neighbour_shift_both_crossings_and_orders(first, second):
+    bare = np.full(88, 22.5e-12)
+    # the rising crossing moved by first, the falling one by second; code -1 is code 87
+    loaded = _moved(_moved(bare, 0, first * 22.5e-12), 44, second * 22.5e-12)
+    shift = density.neighbour_shift(loaded, bare, 11, 4)
+    assert max(abs(value) for value in shift.values()) == pytest.approx(max(first, second))
+    reverse = density.neighbour_shift(bare, loaded, 11, 4)
+    assert all(reverse[code] == pytest.approx(-shift[code]) for code in shift)
+
+
+def test_neighbour_shift_refuses_bad_input():
+    bare = np.full(88, 22.5e-12)
+    with pytest.raises(MapleError, match="outside"):
+        density.neighbour_shift(bare, bare, 11, 4, tap=44)
+    with pytest.raises(MapleError, match="87 code widths"):
+        density.neighbour_shift(bare[:87], bare, 11, 4)

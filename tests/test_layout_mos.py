@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_layout_mos.py: maple_delay and maple_bias generators run through KLayout
+# test_layout_mos.py: MOS cell generators run through KLayout
 # ------------------------------------------------------------------------------
 import os
 import re
@@ -73,6 +73,8 @@ def _contents(out):
     ("maple_delay", {"tail": "{w: 12u, l: 0.3u, ng: 2}", "pair": "{w: 2.01u, l: 0.13u, ng: 1}"}),
     ("maple_bias", {}),
     ("maple_bias", {"floor": "{w: 1u, l: 25u, units: 6}", "degeneration": "{w: 1u, l: 6.005u, units: 7}"}),
+    ("maple_cntbuf", {}),
+    ("maple_cntbuf", {"driver_p": "{w: 4u, l: 0.13u, ng: 2}", "input": "{w: 1u, l: 0.13u, ng: 1}"}),
 ])
 def test_draws_every_port_and_device(tmp_path, cell, entries):
     result, out, design = _run(tmp_path, cell, **entries)
@@ -83,6 +85,8 @@ def test_draws_every_port_and_device(tmp_path, cell, entries):
     assert labels == set(PORTS[cell].split())
     if cell == "maple_delay":
         assert (kinds["nmos"], kinds["pmos"]) == (3, 4)
+    elif cell == "maple_cntbuf":
+        assert (kinds["nmos"], kinds["pmos"]) == (5, 4)
     else:
         sizes = design_file.load(design)
         units = sizes.res["bias.degeneration"].units + sizes.res["bias.floor"].units
@@ -95,6 +99,7 @@ def test_draws_every_port_and_device(tmp_path, cell, entries):
 @pytest.mark.parametrize("cell, key, value, words", [
     ("maple_delay", "pair", "{l: 0.13u, ng: 1}", "delay.pair: missing size 'w'"),
     ("maple_bias", "floor", "{w: 1u, units: 8}", "bias.floor: missing size 'l'"),
+    ("maple_cntbuf", "input", "{l: 0.13u, ng: 1}", "cntbuf.input: missing size 'w'"),
 ])
 def test_missing_size(tmp_path, cell, key, value, words):
     result, out, _ = _run(tmp_path, cell, **{key: value})
@@ -117,6 +122,7 @@ def test_garbled_size(tmp_path, cell, key, value, words):
     ("maple_delay", "tail", "{w: 12.02u, l: 0.3u, ng: 4}", "finger width 3.005 um is not a multiple of 10 nm"),
     ("maple_delay", "load_diode", "{w: 2u, l: 0.1325u, ng: 1}", "l 0.1325 um is off the 5 nm grid"),
     ("maple_bias", "floor", "{w: 1u, l: 25.0025u, units: 8}", "l 25.0025 um is off the 5 nm grid"),
+    ("maple_cntbuf", "driver_p", "{w: 4.01u, l: 0.13u, ng: 2}", "finger width 2.005 um is not a multiple of 10 nm"),
 ])
 def test_size_off_grid(tmp_path, cell, key, value, words):
     result, out, _ = _run(tmp_path, cell, **{key: value})

@@ -36,7 +36,7 @@ def schematic_cells():
 def test_schematic_groups():
     cells = schematic_cells()
     groups = {}
-    for cell in ("maple_delay", "maple_bias", "maple_interp"):
+    for cell in ("maple_delay", "maple_bias", "maple_interp", "maple_cntbuf"):
         for line in cells[cell].splitlines():
             if line.startswith("X"):
                 groups.setdefault(probe.group_of(cell, line), []).append(line.split()[0])
@@ -46,6 +46,7 @@ def test_schematic_groups():
     assert sorted(groups["load_bias"]) == ["XMLBN", "XMLBP"]
     assert len(groups["bias"]) == 7 + DESIGN.res["bias.degeneration"].units + DESIGN.res["bias.floor"].units
     assert len(groups["interp"]) == 20
+    assert len(groups["cntbuf"]) == 9
 
 
 def test_extracted_groups():
@@ -57,6 +58,7 @@ def test_extracted_groups():
     ("maple_delay", "X9 OUTP TAIL VSS VSS sg13_lv_nmos w=1u l=0.13u"),
     ("maple_delay", "X9 OUTP INP TAIL VSS rppd w=1u l=1u"),
     ("maple_interp", "X9 P0 PA VSS sg13_lv_nmos w=1u l=0.13u"),
+    ("maple_cntbuf", "X9 OUT INV VSS rppd w=1u l=1u"),
     ("nokit_cell", "X9 A B VSS rppd w=1u l=1u"),
 ])
 def test_unknown_device_fails(cell, line):
@@ -67,7 +69,7 @@ def test_unknown_device_fails(cell, line):
 @pytest.mark.parametrize("keep", probe.GROUPS)
 def test_restrict_keeps_one_group(keep):
     restricted = probe.restrict(schematic_cells(), keep)
-    for cell in ("maple_delay", "maple_bias", "maple_interp"):
+    for cell in ("maple_delay", "maple_bias", "maple_interp", "maple_cntbuf"):
         for line in restricted[cell].splitlines():
             if line.startswith("X"):
                 kept = probe.group_of(cell, line.replace(" mm_ok=0", "")) == keep

@@ -16,6 +16,7 @@ from maple import tune  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 STEP = 5e-12
 SWEEP = (3.0, 2.6, 2.2, 1.9, 1.7, 1.5, 1.4)
+VDD = 1.2
 
 
 # ------------------------------------------------------------------------------
@@ -37,19 +38,30 @@ def ring(period_ns, swing_mv=400, cycles=14, late_swing_mv=None, last_swing_mv=N
     return time, amplitude * np.sin(2 * np.pi * time / period)
 
 
-def write_wrdata(path, time, vd, common=0.6, supply=None):
+def counter_clock(time, vd, vdd=VDD, high=1.0, low=0.0, delay=100e-12):
+    """CNT_CLK as the buffer drives it: vd's sign, delayed, with 50 ps edges, between low and high of vdd."""
+    shifted = np.interp(time - delay, time, vd, left=vd[0])
+    share = np.clip(shifted / 0.05 + 0.5, 0.0, 1.0)
+    return vdd * (low + (high - low) * share)
+
+
+def write_wrdata(path, time, vd, common=0.6, supply=None, clock=None, vdd=VDD):
     supply = np.full_like(time, 1e-3) if supply is None else supply
-    rows = [" time            v(tp0)          v(tn0)          i(vsup)         "]
-    rows += [f" {t:.8e}  {common + v / 2:.8e}  {common - v / 2:.8e}  {-i:.8e} " for t, v, i in zip(time, vd, supply)]
+    clock = counter_clock(time, vd, vdd) if clock is None else clock
+    rows = [" time            v(tp0)          v(tn0)          v(cnt_clk)      v(vdd)          i(vsup)         "]
+    rows += [f" {t:.8e}  {common + v / 2:.8e}  {common - v / 2:.8e}  {c:.8e}  {vdd:.8e}  {-i:.8e} "
+             for t, v, c, i in zip(time, vd, clock, supply)]
     path.write_text("\n".join(rows) + "\n")
 
 
-def write_sweep(folder, periods_ns, dead=()):
-    """Supply current (1 + Vctrl) mA, 50 % higher before the last four periods, which must not count."""
+def write_sweep(folder, periods_ns, dead=(), stuck=()):
+    """Supply current (1 + Vctrl) mA, 50 % higher before the last four periods, which must not count;
+    CNT_CLK stays at VDD at the points in stuck."""
     for vctrl, period in zip(tune.VCTRL, periods_ns):
         time, vd = ring(period, swing_mv=100 if vctrl in dead else 400)
         supply = (1 + vctrl) * 1e-3 * np.where(time < 9 * period * 1e-9, 1.5, 1.0)
-        write_wrdata(folder / f"tune_{vctrl:g}.dat", time, vd, supply=supply)
+        clock = np.full_like(time, VDD) if vctrl in stuck else None
+        write_wrdata(folder / f"tune_{vctrl:g}.dat", time, vd, supply=supply, clock=clock)
 
 
 def run_post(folder):
@@ -222,6 +234,78 @@ def test_bin_by_hand():
 
 
 # ------------------------------------------------------------------------------
+# Counter clock
+# ------------------------------------------------------------------------------
+def clock_fault(clock=None, **levels):
+    time, vd = ring(2.0)
+    clock = counter_clock(time, vd, **levels) if clock is None else clock
+    return tune.clock_fault(time, vd, clock, VDD)
+
+
+def test_full_swing_clock_passes():
+    assert clock_fault() == ""
+
+
+@pytest.mark.parametrize("high, low, passes", [
+    (0.81, 0.0, True), (0.79, 0.0, False),
+    (1.0, 0.19, True), (1.0, 0.21, False),
+])
+def test_clock_just_past_each_threshold(high, low, passes):
+    assert (clock_fault(high=high, low=low) == "") == passes
+
+
+def test_clock_stuck_high_fails():
+    time, _ = ring(2.0)
+    assert "0 rises and 0 falls" in clock_fault(clock=np.full_like(time, VDD))
+
+
+def test_clock_between_the_thresholds_fails():
+    # a buffer that swings from 0.6 V to 1.0 V at 1.2 V, as in the case of the design review
+    assert "0 rises and 0 falls" in clock_fault(high=1.0 / 1.2, low=0.6 / 1.2)
+
+
+def test_clock_glitch_in_one_period_fails():
+    time, vd = ring(2.0)
+    clock = counter_clock(time, vd)
+    low = np.flatnonzero(clock < 0.1)
+    middle = low[np.searchsorted(low, int(len(time) * 0.8))]
+    clock[middle:middle + 4] = VDD
+    assert "2 rises and 2 falls" in tune.clock_fault(time, vd, clock, VDD)
+
+
+def test_clock_at_half_the_ring_frequency_fails():
+    time, vd = ring(2.0)
+    halved = np.sin(np.pi * time / 2e-9)
+    assert "0 rises" in tune.clock_fault(time, vd, counter_clock(time, halved), VDD)
+
+
+def test_clock_edges_by_hand():
+    time = np.arange(0, 10e-9, 1e-12)
+    clock = VDD * np.clip(np.sin(2 * np.pi * time / 4e-9) + 0.5, 0, 1)
+    rises, falls = tune.clock_edges(time, clock, VDD)
+    # under 0.24 V where sin passes -0.3, above 0.96 V where it passes 0.3; the first high
+    # stretch follows no low one, so it is no rise
+    assert rises[0] == pytest.approx((1 + np.arcsin(0.3) / (2 * np.pi)) * 4e-9, abs=2e-12)
+    assert falls[0] == pytest.approx((0.5 + np.arcsin(0.3) / (2 * np.pi)) * 4e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("stuck", [(0.3,), (0.9,), tune.VCTRL])
+def test_post_counts_clock_fails_at_live_points(tmp_path, stuck):
+    write_sweep(tmp_path, SWEEP, stuck=stuck)
+    result = run_post(tmp_path)
+    found = figures(result)
+    assert found["cnt_clk_fails"] == len(stuck)
+    assert found["dead_points"] == 0 and "vctrl_op_v" in found
+
+
+def test_post_ignores_the_clock_of_a_dead_point(tmp_path):
+    write_sweep(tmp_path, SWEEP, dead=(0.3,), stuck=(0.3, 0.5))
+    found = figures(run_post(tmp_path))
+    assert found["dead_points"] == 1
+    assert found["cnt_clk_fails"] == 1
+
+
+# ------------------------------------------------------------------------------
 # Entry script
 # ------------------------------------------------------------------------------
 @pytest.mark.parametrize("order", [SWEEP, SWEEP[::-1]])
@@ -231,6 +315,7 @@ def test_post_figures(tmp_path, order):
     assert found["period_min_ns"] == pytest.approx(1.4, rel=1e-5)
     assert found["period_max_ns"] == pytest.approx(3.0, rel=1e-5)
     assert found["dead_points"] == 0
+    assert found["cnt_clk_fails"] == 0
     assert found["bin_nom_ps"] == pytest.approx(1.9e3 / 88, rel=1e-5)
     expected = 0.5 + 0.1 * 0.22 / 0.3 if order == SWEEP else 0.6 + 0.1 * 0.08 / 0.3
     assert found["vctrl_op_v"] == pytest.approx(expected, rel=1e-5)
@@ -264,7 +349,7 @@ def test_post_dead_nominal(tmp_path):
 def test_post_all_dead(tmp_path):
     write_sweep(tmp_path, SWEEP, dead=tune.VCTRL)
     found = figures(run_post(tmp_path))
-    assert found == {"dead_points": 7}
+    assert found == {"dead_points": 7, "cnt_clk_fails": 0}
 
 
 # ------------------------------------------------------------------------------
@@ -306,7 +391,20 @@ def spoil_nan(path):
 
 
 def spoil_no_current(path):
-    lines = [" ".join(line.split()[:3]) for line in path.read_text().splitlines()]
+    lines = [" ".join(line.split()[:5]) for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def spoil_no_clock(path):
+    lines = [" ".join(line.split()[:3] + line.split()[4:]) for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def spoil_supply_voltage(path):
+    lines = path.read_text().splitlines()
+    fields = lines[40].split()
+    fields[4] = f"{VDD * 0.9:.8e}"
+    lines[40] = " " + "  ".join(fields)
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -317,7 +415,8 @@ def spoil_time(path):
 
 
 @pytest.mark.parametrize("spoil", [spoil_missing, spoil_empty, spoil_header_only, spoil_garbled,
-                                   spoil_short_row, spoil_cut_off, spoil_nan, spoil_time, spoil_no_current])
+                                   spoil_short_row, spoil_cut_off, spoil_nan, spoil_time, spoil_no_current,
+                                   spoil_no_clock, spoil_supply_voltage])
 def test_post_bad_file(tmp_path, spoil):
     write_sweep(tmp_path, SWEEP)
     spoil(tmp_path / "tune_0.7.dat")

@@ -3,8 +3,10 @@
 # ------------------------------------------------------------------------------
 import os
 import re
+import shutil
 import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -39,6 +41,36 @@ def test_tails_off_gives_every_point_dead(tmp_path):
     figures = run_post(tmp_path)
     assert figures["dead_points"] == "7"
     assert "period_min_ns" not in figures and "vctrl_op_v" not in figures
+
+
+def _one_point(job):
+    loaded, cells, point, folder = job
+    kit.run_ngspice(bench.standalone(loaded, kit.corners()["tt"], cells=cells, points=(point,)), folder)
+    return folder / f"tune_{point}.dat"
+
+
+def test_cut_buffer_bias_fails_the_clock_not_the_ring(tmp_path):
+    loaded = design.load(ROOT / "design" / "maple_ring.yaml")
+    cells = {cell: netlist.render(cell, loaded) for cell in netlist.CELLS}
+
+    # the buffer's tail gate on VSS instead of VBN, in a copy of the netlist
+    buffer = cells["maple_cntbuf"]
+    assert buffer.count("XMTAIL TAIL VBN VSS VSS") == 1
+    cells["maple_cntbuf"] = buffer.replace("XMTAIL TAIL VBN VSS VSS", "XMTAIL TAIL VSS VSS VSS")
+
+    # one deck a point, two at a time, gathered into one sweep folder for the post script
+    jobs = [(loaded, cells, point, tmp_path / f"run_{point}") for point in bench.VCTRL_POINTS]
+    with ProcessPoolExecutor(2) as pool:
+        files = list(pool.map(_one_point, jobs))
+    sweep = tmp_path / "sweep"
+    sweep.mkdir()
+    for path in files:
+        shutil.copy(path, sweep / path.name)
+
+    figures = run_post(sweep)
+    assert figures["dead_points"] == "0"
+    assert figures["cnt_clk_fails"] == "7"
+    assert "vctrl_op_v" in figures
 
 
 def test_string_ends_cross_together_on_tune_transient(tmp_path):

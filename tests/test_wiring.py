@@ -71,6 +71,7 @@ def test_plan_by_hand():
     assert plan.tap_length == pytest.approx(10.515)
     assert plan.output_ff == pytest.approx(62.645 * 0.1156115, rel=1e-5)
     assert plan.tap_ff == pytest.approx(10.515 * 0.1156115, rel=1e-5)
+    assert plan.buffer_ff == pytest.approx(5.0 * 0.1156115, rel=1e-5)
 
 
 def test_wide_stage_sets_the_pitch():
@@ -103,14 +104,15 @@ def test_cell_size(tmp_path):
 # ------------------------------------------------------------------------------
 # Composition
 # ------------------------------------------------------------------------------
-def plan_of(output_ff, tap_ff):
-    return wiring.Plan(12.5, 5, 7.0, 10.0, 60.0, 10.0, output_ff, tap_ff)
+def plan_of(output_ff, tap_ff, buffer_ff=0.0):
+    return wiring.Plan(12.5, 5, 7.0, 10.0, 60.0, 10.0, output_ff, tap_ff, buffer_ff)
 
 
 def test_capacitors_on_every_tap_net():
-    lines = wiring.capacitors(DESIGN, plan_of(7.5, 1.25))
+    lines = wiring.capacitors(DESIGN, plan_of(7.5, 1.25, 0.25))
     assert len(lines) == 88
-    assert "CWP0 TP0 VSS 7.5f" in lines and "CWN40 TN40 VSS 7.5f" in lines
+    assert "CWP0 TP0 VSS 7.75f" in lines and "CWN0 TN0 VSS 7.75f" in lines
+    assert "CWP40 TP40 VSS 7.5f" in lines and "CWN40 TN40 VSS 7.5f" in lines
     assert "CWP1 TP1 VSS 1.25f" in lines and "CWN43 TN43 VSS 1.25f" in lines
 
 

@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import MapleError, bench, compose, kit, netlist, oppoint, probe, tune, units
+from . import MapleError, bench, compose, kit, netlist, oppoint, probe, supply, tune, units, wiring
 from . import design as design_file
 
 
@@ -46,12 +46,18 @@ def build_parser():
     search.add_argument("--corner-file", help="TOML file whose [[corner]] tables replace the specification's corners")
     search.add_argument("--start", default="0.6,0.7", help="the two first Vctrl points, such as 0.6,0.7")
     search.add_argument("--out", default="build/op")
+
+    current = commands.add_parser("supply", help="supply current at the 1.98 ns point, with the buffer's share")
+    _netlist_options(current)
+    current.add_argument("--corners", default="all", help="corner names with commas between them, or all")
+    current.add_argument("--corner-file", help="TOML file whose [[corner]] tables replace the specification's corners")
+    current.add_argument("--out", default="build/supply")
     return parser
 
 
 def _netlist_options(command):
     command.add_argument("--design", default=str(design_file.DEFAULT))
-    command.add_argument("--extracted", help="folder of signoff's extracted maple_delay, maple_bias and maple_interp")
+    command.add_argument("--extracted", help="folder of signoff's extracted drawn cells")
     command.add_argument("--wiring", default="none", choices=compose.WIRING, help="estimate of the ring's own wiring")
     command.add_argument("--gds", default="build/gds", help="folder of the drawn cells, for the wiring estimate")
     command.add_argument("--jobs", type=int, default=1, help="ngspice runs at a time, one thread each")
@@ -68,7 +74,8 @@ def composed(arguments):
     lines = [f"netlist: {netlists}; ring wiring: {arguments.wiring}; solver: {'klu' if arguments.extracted else 'sparse'}"]
     if plan:
         lines.append(f"wiring estimate: pitch {plan.pitch:.2f} um, {plan.rows} string rows, stage output "
-                     f"{plan.output_length:.1f} um = {plan.output_ff:.2f} fF, inner tap {plan.tap_length:.1f} um = {plan.tap_ff:.2f} fF")
+                     f"{plan.output_length:.1f} um = {plan.output_ff:.2f} fF, inner tap {plan.tap_length:.1f} um = {plan.tap_ff:.2f} fF, "
+                     f"buffer stub on TP0 and TN0 {wiring.BUFFER_STUB_UM:g} um = {plan.buffer_ff:.2f} fF")
     return design, cells, lines
 
 
@@ -161,6 +168,24 @@ def run_op(arguments):
         raise MapleError(f"no operating point at {', '.join(failed)}")
 
 
+def run_supply(arguments):
+    design, cells, lines = composed(arguments)
+    known, names = chosen_corners(arguments.corners, arguments.corner_file)
+    print("\n".join(lines), flush=True)
+    found = supply.run(design, [known[name] for name in names], cells, arguments.out, arguments.jobs)
+    for name in names:
+        if not isinstance(found[name], Exception):
+            print(f"\ncorner {name}")
+            print("\n".join(supply.runs_table(found[name])))
+    print()
+    print(supply.HEADER)
+    for name in names:
+        print(supply.line(name, found[name]))
+    failed = [name for name in names if isinstance(found[name], Exception)]
+    if failed:
+        raise MapleError(f"no supply figure at {', '.join(failed)}")
+
+
 def main(argv=None):
     try:
         arguments = build_parser().parse_args(sys.argv[1:] if argv is None else argv)
@@ -174,6 +199,8 @@ def main(argv=None):
             run_probe(arguments)
         elif arguments.command == "op":
             run_op(arguments)
+        elif arguments.command == "supply":
+            run_supply(arguments)
     except MapleError as error:
         print(f"maple: {error}", file=sys.stderr)
         return 1

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import MapleError, netlist, wiring
 
-DRAWN = ("maple_delay", "maple_bias", "maple_interp")
+DRAWN = ("maple_delay", "maple_bias", "maple_interp", "maple_cntbuf")
 WIRING = ("none", "estimate")
 
 

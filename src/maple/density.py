@@ -142,3 +142,16 @@ def from_wrdata(path, stages, taps):
     time, differentials, _ = read_taps(path, stages * taps)
     widths, _ = code_widths(tap_crossings(time, differentials), stages * taps)
     return linearity(widths, stages, taps)
+
+
+def neighbour_shift(loaded, bare, stages, taps, tap=0):
+    """DNL change, in LSB, of the codes on either side of both crossings of one tap pair, from the
+    bare to the loaded code widths, keyed by code; code k starts at a crossing of tap pair k mod
+    (stages x taps)."""
+    count = stages * taps
+    if not 0 <= tap < count:
+        raise MapleError(f"tap pair {tap} is outside 0 to {count - 1}")
+    after, before = linearity(loaded, stages, taps).dnl, linearity(bare, stages, taps).dnl
+    codes = 2 * count
+    neighbours = sorted({(tap - 1) % codes, tap, (tap + count - 1) % codes, (tap + count) % codes})
+    return {code: float(after[code] - before[code]) for code in neighbours}

@@ -6,7 +6,7 @@ from pathlib import Path
 import yaml
 
 from . import MapleError
-from .units import length_um
+from .units import length_um, parse
 
 DEFAULT = Path("design/maple_ring.yaml")
 
@@ -14,6 +14,7 @@ DEFAULT = Path("design/maple_ring.yaml")
 MOS = {
     "delay": ("pair", "tail", "load_diode", "load_bias"),
     "bias": ("ctrl_input", "ctrl_mirror", "tail_diode", "replica_tail", "replica_diode", "replica_bias"),
+    "cntbuf": ("input", "current", "mirror", "inverter_n", "inverter_p", "driver_n", "driver_p"),
 }
 RESISTORS = {
     "bias": ("degeneration", "floor"),
@@ -42,6 +43,22 @@ class Resistor:
             raise MapleError(f"{where}: rppd width {self.w:.3g} um is under 1 um")
 
 
+class Tuning:
+    """Where the ring meets 1.98 ns at tt, and d ln(period) / d Vctrl there, from which the
+    operating-point searches start."""
+
+    def __init__(self, where, entry):
+        try:
+            self.vctrl = parse(entry.get("vctrl"), "V")
+            self.slope = parse(entry.get("slope"))
+        except MapleError as error:
+            raise MapleError(f"{where}: {error}") from None
+        if not 0.3 <= self.vctrl <= 0.9:
+            raise MapleError(f"{where}: vctrl {self.vctrl:g} V is outside the 0.3 to 0.9 V control range")
+        if not self.slope < 0:
+            raise MapleError(f"{where}: slope {self.slope:g} per V must be negative, because the period falls as Vctrl rises")
+
+
 class Design:
     def __init__(self, data, source="design"):
         if not isinstance(data, dict):
@@ -63,6 +80,7 @@ class Design:
             block = _block(source, data, group)
             for name in names:
                 self.res[f"{group}.{name}"] = Resistor(f"{source}: {group}.{name}", _block(f"{source}: {group}", block, name))
+        self.tuning = Tuning(f"{source}: tuning", _block(source, data, "tuning"))
         interp = _block(source, data, "interp")
         self.unit = Resistor(f"{source}: interp.unit", dict(_block(f"{source}: interp", interp, "unit"), units=1))
         self.segments = _count(f"{source}: interp", interp, "segments")

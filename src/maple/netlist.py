@@ -7,18 +7,20 @@ from pathlib import Path
 from .taps import stage_nets, strings
 from .units import spice
 
-CELLS = ("maple_delay", "maple_bias", "maple_interp", "maple_ring")
+CELLS = ("maple_delay", "maple_bias", "maple_interp", "maple_cntbuf", "maple_ring")
 PORTS = {
     "maple_delay": "INP INN OUTP OUTN VBN VBP VDD VSS",
     "maple_bias": "VCTRL VBN VBP VDD VSS",
     "maple_interp": "P0 P1 P2 P3 P4 N0 N1 N2 N3 N4 VSS",
+    "maple_cntbuf": "INP INN OUT VBN VDD VSS",
 }
 PLACEMENT = "ABCDDCBA"
 
 
 def ring_ports(design):
     count = design.stages * design.taps
-    return " ".join(["VDD", "VSS", "VCTRL"] + [f"TP{index}" for index in range(count)] + [f"TN{index}" for index in range(count)])
+    return " ".join(["VDD", "VSS", "VCTRL"] + [f"TP{index}" for index in range(count)] + [f"TN{index}" for index in range(count)]
+                    + ["CNT_CLK"])
 
 
 def _mos(name, drain, gate, source, bulk, kind, device):
@@ -62,6 +64,22 @@ def bias(design):
     ]
 
 
+def cntbuf(design):
+    """Differential pair with a mirror load, then two inverters; OUT rises when INP passes INN."""
+    m = design.mos
+    return [
+        _mos("MINP", "MIR", "INP", "TAIL", "VSS", "nmos", m["cntbuf.input"]),
+        _mos("MINN", "AMP", "INN", "TAIL", "VSS", "nmos", m["cntbuf.input"]),
+        _mos("MTAIL", "TAIL", "VBN", "VSS", "VSS", "nmos", m["cntbuf.current"]),
+        _mos("MMIRA", "MIR", "MIR", "VDD", "VDD", "pmos", m["cntbuf.mirror"]),
+        _mos("MMIRB", "AMP", "MIR", "VDD", "VDD", "pmos", m["cntbuf.mirror"]),
+        _mos("MINVN", "INV", "AMP", "VSS", "VSS", "nmos", m["cntbuf.inverter_n"]),
+        _mos("MINVP", "INV", "AMP", "VDD", "VDD", "pmos", m["cntbuf.inverter_p"]),
+        _mos("MDRVN", "OUT", "INV", "VSS", "VSS", "nmos", m["cntbuf.driver_n"]),
+        _mos("MDRVP", "OUT", "INV", "VDD", "VDD", "pmos", m["cntbuf.driver_p"]),
+    ]
+
+
 def interp(design):
     """Two strings, each segment two units placed A B C D D C B A, with a dummy at each end."""
     lines = []
@@ -85,11 +103,13 @@ def ring(design):
         lines.append(f"XD{stage} {inp} {inn} {outp} {outn} VBN VBP VDD VSS maple_delay")
     for string_p, string_n in zip(*[iter(strings(design.stages, design.taps))] * 2):
         lines.append(f"XI{string_p.stage} {' '.join(string_p.nodes)} {' '.join(string_n.nodes)} VSS maple_interp")
+    lines.append("XCNT TP0 TN0 CNT_CLK VBN VDD VSS maple_cntbuf")
     return lines
 
 
 def render(cell, design):
-    body = {"maple_delay": delay, "maple_bias": bias, "maple_interp": interp, "maple_ring": ring}[cell](design)
+    body = {"maple_delay": delay, "maple_bias": bias, "maple_interp": interp, "maple_cntbuf": cntbuf,
+            "maple_ring": ring}[cell](design)
     ports = ring_ports(design) if cell == "maple_ring" else PORTS[cell]
     head = [
         f"* {cell}",

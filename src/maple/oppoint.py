@@ -58,7 +58,7 @@ def _next_vctrl(points, target):
     return slow.vctrl + (fast.vctrl - slow.vctrl) * share
 
 
-def _interpolated(points, target, name):
+def interpolated(points, target, name):
     """A figure at the target period, between the two points nearest it."""
     first, second = sorted(points, key=lambda point: abs(point.period - target))[:2]
     if first.period == second.period:
@@ -67,18 +67,30 @@ def _interpolated(points, target, name):
     return getattr(first, name) + share * (getattr(second, name) - getattr(first, name))
 
 
-def secant(evaluate, low, high, first=FIRST, second=SECOND, target=TARGET, tolerance=TOLERANCE, runs=RUNS):
+def secant(evaluate, low, high, first=FIRST, second=SECOND, target=TARGET, tolerance=TOLERANCE, runs=RUNS,
+           slope=None):
     """Runs evaluate(vctrl), which returns a Point, until a period lies within tolerance of the
-    target; the Vctrl and the current there are interpolated between the two nearest points."""
+    target; the Vctrl and the current there are interpolated between the two nearest points.
+
+    With a slope (d ln(period) / d Vctrl), the second point is the Newton step from the first
+    rather than second.
+    """
     if not low < high:
         raise MapleError(f"empty Vctrl range {low:g} to {high:g} V")
     if runs < 2:
         raise MapleError("the search needs at least 2 runs")
-    points = []
-    for vctrl in (first, second):
-        if not low <= vctrl <= high:
-            raise MapleError(f"start Vctrl {vctrl:g} V is outside {low:g} to {high:g} V")
-        points.append(evaluate(vctrl))
+    if not low <= first <= high:
+        raise MapleError(f"start Vctrl {first:g} V is outside {low:g} to {high:g} V")
+    points = [evaluate(first)]
+    if slope is not None:
+        if not slope < 0:
+            raise MapleError(f"tuning slope {slope:g} per V must be negative")
+        second = min(max(first + math.log(target / points[0].period) / slope, low), high)
+        if second == first:
+            second = first + (0.01 if first < high else -0.01)
+    if not low <= second <= high:
+        raise MapleError(f"start Vctrl {second:g} V is outside {low:g} to {high:g} V")
+    points.append(evaluate(second))
     while abs(points[-1].period - target) > tolerance * target:
         if len(points) >= runs:
             best = min(points, key=lambda point: abs(point.period - target))
@@ -90,7 +102,7 @@ def secant(evaluate, low, high, first=FIRST, second=SECOND, target=TARGET, toler
             raise MapleError(f"{target * 1e9:g} ns is not reached in {low:g} to {high:g} V "
                              f"(period {seen[0].period * 1e9:.4g} ns at {vctrl:g} V)")
         points.append(evaluate(vctrl))
-    return Result(tuple(points), *(_interpolated(points, target, name) for name in ("vctrl", "current", "swing", "slope")),
+    return Result(tuple(points), *(interpolated(points, target, name) for name in ("vctrl", "current", "swing", "slope")),
                   points[-1].positions)
 
 

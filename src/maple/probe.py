@@ -11,7 +11,7 @@ import numpy as np
 
 from . import MapleError, bench, density, kit
 
-GROUPS = ("pair", "load_bias", "load_diode", "tail", "bias", "interp")
+GROUPS = ("pair", "load_bias", "load_diode", "tail", "bias", "interp", "cntbuf")
 MISMATCH = ("all", "none", *GROUPS)
 
 # devices of maple_delay told apart by their gate net, in schematic and extracted netlists alike
@@ -52,6 +52,8 @@ def group_of(cell, line):
         return "interp"
     if cell == "maple_bias" and model in ("rppd", "sg13_lv_nmos", "sg13_lv_pmos"):
         return "bias"
+    if cell == "maple_cntbuf" and model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        return "cntbuf"
     if cell == "maple_delay" and model in ("sg13_lv_nmos", "sg13_lv_pmos") and len(models) == 5:
         gate = models[1].upper()
         if gate in DELAY_GATES:
@@ -67,7 +69,7 @@ def restrict(cells, keep):
     if keep == "all":
         return dict(cells)
     found = dict(cells)
-    for cell in ("maple_delay", "maple_bias", "maple_interp"):
+    for cell in ("maple_delay", "maple_bias", "maple_interp", "maple_cntbuf"):
         lines = []
         for line in cells[cell].splitlines():
             group = None if line.lstrip().startswith((".", "*", "+")) else group_of(cell, line)

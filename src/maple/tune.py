@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import wave
+from . import MapleError, wave
 from .taps import codes_per_period
 from .wave import rising_crossings, swing
 
@@ -24,8 +24,10 @@ MAX_DRIFT       = 0.05
 MIN_PERIOD      = 0.5e-9
 MAX_PERIOD      = 10e-9
 TARGET_PERIOD   = 1.98e-9
+CLOCK_LOW       = 0.2
+CLOCK_HIGH      = 0.8
 CODES           = codes_per_period(11, 4)
-COLUMNS         = ("time", "v(tp0)", "v(tn0)", "i(vsup)")
+COLUMNS         = ("time", "v(tp0)", "v(tn0)", "v(cnt_clk)", "v(vdd)", "i(vsup)")
 
 
 @dataclass(frozen=True)
@@ -36,13 +38,33 @@ class Point:
     swing: float = math.nan
 
 
+@dataclass(frozen=True)
+class Record:
+    time: np.ndarray
+    vd: np.ndarray
+    supply: np.ndarray
+    clock: np.ndarray
+    vdd: float
+
+
 # ------------------------------------------------------------------------------
 # Waveform files
 # ------------------------------------------------------------------------------
-def read_wrdata(path):
-    """Time, vd = v(tp0) - v(tn0) and the supply current from an ngspice wrdata file with names."""
+def read_point(path):
+    """One tune point's file: vd = v(tp0) - v(tn0), supply current, CNT_CLK and the supply voltage."""
     columns = wave.read_wrdata(path, COLUMNS[1:])
-    return columns["time"], columns["v(tp0)"] - columns["v(tn0)"], -columns["i(vsup)"]
+    supply = columns["v(vdd)"]
+    vdd = float(np.median(supply))
+    if vdd <= 0 or np.ptp(supply) > 1e-3 * vdd:
+        raise MapleError(f"{path}: v(vdd) is not a steady positive supply")
+    return Record(columns["time"], columns["v(tp0)"] - columns["v(tn0)"], -columns["i(vsup)"],
+                  columns["v(cnt_clk)"], vdd)
+
+
+def read_wrdata(path):
+    """Time, vd = v(tp0) - v(tn0) and the supply current of one tune point's file."""
+    record = read_point(path)
+    return record.time, record.vd, record.supply
 
 
 # ------------------------------------------------------------------------------
@@ -78,6 +100,37 @@ def measure(time, vd):
     else:
         reason = ""
     return Point(not reason, reason, period, last)
+
+
+# ------------------------------------------------------------------------------
+# Counter clock
+# ------------------------------------------------------------------------------
+def clock_edges(time, clock, vdd):
+    """Times at which CNT_CLK completes a rise (above CLOCK_HIGH of vdd after being under
+    CLOCK_LOW) and a fall (the reverse)."""
+    level = np.where(clock > CLOCK_HIGH * vdd, 1, np.where(clock < CLOCK_LOW * vdd, -1, 0))
+    marked = np.flatnonzero(level)
+    states = level[marked]
+    turned = np.flatnonzero(states[1:] != states[:-1]) + 1
+    done = time[marked[turned]]
+    return done[states[turned] == 1], done[states[turned] == -1]
+
+
+def clock_fault(time, vd, clock, vdd):
+    """Why CNT_CLK fails over the measured periods of a live point, or '' when it completes
+    exactly one rise and one fall in each of them."""
+    rising = rising_crossings(time, vd)
+    if len(rising) < MEASURE_PERIODS + 1:
+        return f"{len(rising)} rising crossings, too few to judge CNT_CLK"
+    measured = rising[-1 - MEASURE_PERIODS:]
+    rises, falls = clock_edges(time, clock, vdd)
+    for start, end in zip(measured[:-1], measured[1:]):
+        up = np.count_nonzero((rises >= start) & (rises < end))
+        down = np.count_nonzero((falls >= start) & (falls < end))
+        if up != 1 or down != 1:
+            return (f"CNT_CLK makes {up} rises and {down} falls through {CLOCK_LOW:.0%} and {CLOCK_HIGH:.0%} "
+                    f"of VDD in the period from {start * 1e9:.3f} ns")
+    return ""
 
 
 def mean_supply(time, vd, supply):
@@ -128,18 +181,22 @@ def _shown(value, decimals):
 
 def report(folder, vctrls=VCTRL):
     """Point table and figures of the sweep files in folder; every file is read first."""
-    points, currents = [], []
+    points, currents, clocks = [], [], []
     for vctrl in vctrls:
-        time, vd, supply = read_wrdata(Path(folder) / f"tune_{vctrl:g}.dat")
-        points.append(measure(time, vd))
-        currents.append(mean_supply(time, vd, supply) if points[-1].live else math.nan)
+        record = read_point(Path(folder) / f"tune_{vctrl:g}.dat")
+        point = measure(record.time, record.vd)
+        points.append(point)
+        currents.append(mean_supply(record.time, record.vd, record.supply) if point.live else math.nan)
+        clocks.append(clock_fault(record.time, record.vd, record.clock, record.vdd) if point.live else "")
 
     # point table
-    lines = [f"{'vctrl_v':>8} {'state':>5} {'period_ns':>10} {'swing_mv':>9} {'idd_ma':>7}  note"]
-    for vctrl, point, current in zip(vctrls, points, currents):
+    lines = [f"{'vctrl_v':>8} {'state':>5} {'period_ns':>10} {'swing_mv':>9} {'idd_ma':>7} {'cnt_clk':>7}  note"]
+    for vctrl, point, current, clock in zip(vctrls, points, currents, clocks):
         state = "live" if point.live else "dead"
+        judged = "-" if not point.live else ("fail" if clock else "ok")
         lines.append(f"{vctrl:8.1f} {state:>5} {_shown(point.period * 1e9, 4):>10} "
-                     f"{_shown(point.swing * 1e3, 1):>9} {_shown(current * 1e3, 3):>7}  {point.reason}".rstrip())
+                     f"{_shown(point.swing * 1e3, 1):>9} {_shown(current * 1e3, 3):>7} {judged:>7}  "
+                     f"{point.reason or clock}".rstrip())
 
     # figures
     live = {vctrl: point.period for vctrl, point in zip(vctrls, points) if point.live}
@@ -148,6 +205,7 @@ def report(folder, vctrls=VCTRL):
         figures["period_min_ns"] = min(live.values()) * 1e9
         figures["period_max_ns"] = max(live.values()) * 1e9
     figures["dead_points"] = len(points) - len(live)
+    figures["cnt_clk_fails"] = sum(1 for clock in clocks if clock)
     if VCTRL_NOMINAL in live:
         figures["bin_nom_ps"] = bin_ps(live[VCTRL_NOMINAL])
     vctrl_op = vctrl_at(vctrls, points)

@@ -14,6 +14,10 @@ LAYER          = "metal2"
 WIRE_WIDTH_UM  = 0.2
 NEIGHBOUR_UM   = 1.0
 
+# The counter-clock buffer is placed at the edge beside the TP0 and TN0 pins, and a short stub
+# joins each of its inputs to its tap wire.
+BUFFER_STUB_UM = 5.0
+
 
 @dataclass(frozen=True)
 class Metal:
@@ -37,6 +41,7 @@ class Plan:
     tap_length: float
     output_ff: float
     tap_ff: float
+    buffer_ff: float = 0.0
 
 
 # ------------------------------------------------------------------------------
@@ -107,7 +112,7 @@ def plan(stages, delay_size, interp_size, rules):
 
     per_um = rules.per_um() * 1e-3
     return Plan(pitch, rows, interp_height, string_distance, output_length, tap_length,
-                output_length * per_um, tap_length * per_um)
+                output_length * per_um, tap_length * per_um, BUFFER_STUB_UM * per_um)
 
 
 def cell_size(path):
@@ -129,10 +134,12 @@ def cell_size(path):
 
 
 def capacitors(design, plan_):
-    """SPICE lines of the estimated wiring: one capacitor to VSS on every tap net of maple_ring."""
+    """SPICE lines of the estimated wiring: one capacitor to VSS on every tap net of maple_ring, with
+    the buffer's stubs on TP0 and TN0."""
     lines = []
     for index in range(design.stages * design.taps):
         value = plan_.output_ff if index % design.taps == 0 else plan_.tap_ff
+        value += plan_.buffer_ff if index == 0 else 0.0
         for polarity in "PN":
             lines.append(f"CW{polarity}{index} T{polarity}{index} VSS {value:.4g}f")
     return lines

@@ -1,10 +1,15 @@
 # ------------------------------------------------------------------------------
 # central_cells.yaml: design file of commit c9e28c8, the cells before the rework
 # ------------------------------------------------------------------------------
+# The cntbuf block was added later, equal to the design file's, so the case still loads.
 # Written by hand until maple size writes it. Lengths in metres with SI prefixes.
 kit: ihp-sg13g2
 stages: 11
 taps: 4
+
+tuning:
+  vctrl:         0.588      # 1.98 ns at tt
+  slope:         -1.8       # d ln(period) / d Vctrl there, per V
 
 delay:
   pair:          {w: 2.5u,  l: 0.13u, ng: 1}
@@ -21,6 +26,15 @@ bias:
   replica_bias:  {w: 1u,    l: 0.13u, ng: 1}
   degeneration:  {w: 1u,    l: 5.6u,  units: 4}
   floor:         {w: 1u,    l: 44u,   units: 12}
+
+cntbuf:
+  input:         {w: 0.5u,  l: 0.13u, ng: 1}
+  current:       {w: 1u,    l: 0.25u, ng: 1}
+  mirror:        {w: 0.5u,  l: 0.13u, ng: 1}
+  inverter_n:    {w: 0.5u,  l: 0.13u, ng: 1}
+  inverter_p:    {w: 1u,    l: 0.13u, ng: 1}
+  driver_n:      {w: 1u,    l: 0.13u, ng: 1}
+  driver_p:      {w: 2u,    l: 0.13u, ng: 1}
 
 interp:
   unit:          {w: 2u,    l: 0.8u}

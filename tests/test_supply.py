@@ -1,0 +1,225 @@
+# ------------------------------------------------------------------------------
+# test_supply.py: supply testbench, its search and its second source
+# ------------------------------------------------------------------------------
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from maple import MapleError, bench, design, kit, netlist, oppoint, supply
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = design.load(ROOT / "design" / "maple_ring.yaml")
+STEP = 5e-12
+FEED = "i(v.xdut.vcnt)"
+
+
+# ------------------------------------------------------------------------------
+# Synthetic records
+# ------------------------------------------------------------------------------
+def record(path, period=2e-9, cycles=6.3, swing=0.6, current=None, buffer=None):
+    """A sine TP0-TN0 with its first rising crossing at 0.25 periods, and the chosen currents."""
+    time = np.arange(0, cycles * period, STEP)
+    vd = swing / 2 * np.sin(2 * np.pi * (time / period - 0.25))
+    current = np.full_like(time, 3e-3) if current is None else current(time)
+    columns = {"time": time, "v(tp0)": 0.8 + vd / 2, "v(tn0)": 0.8 - vd / 2, "v(cnt_clk)": np.zeros_like(time),
+               "i(vsup)": -current}
+    if buffer is not None:
+        columns[FEED] = buffer(time)
+    names = list(columns)
+    rows = [" ".join(f"{name:>16}" for name in names)]
+    rows += [" ".join(f"{value:16.9e}" for value in row) for row in np.column_stack([columns[name] for name in names])]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_period_and_current_by_hand(tmp_path):
+    # 2 mA, and 5 mA in the first 2.2 periods, which end before the last four whole periods start
+    # at 2.25 periods
+    path = record(tmp_path / "supply.dat", current=lambda time: np.where(time < 4.4e-9, 5e-3, 2e-3))
+    point = supply.measure(path, 0.6)
+    assert point.period == pytest.approx(2e-9, rel=1e-4)
+    assert point.current == pytest.approx(2e-3, rel=1e-4)
+    assert point.swing == pytest.approx(0.6, rel=1e-3)
+    assert math.isnan(point.buffer)
+
+
+def test_buffer_share_by_hand(tmp_path):
+    path = record(tmp_path / "supply.dat", buffer=lambda time: np.full_like(time, 40e-6))
+    point = supply.measure(path, 0.6, split=True)
+    assert point.buffer == pytest.approx(40e-6, rel=1e-6)
+    assert point.current == pytest.approx(3e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("cycles, whole", [(4.3, True), (4.2, False)])
+def test_four_whole_periods_just_past(tmp_path, cycles, whole):
+    # crossings at 0.25, 1.25, ...: 4.3 periods hold five of them, 4.2 only four
+    point = supply.measure(record(tmp_path / "supply.dat", cycles=cycles), 0.6)
+    assert point.period == pytest.approx(2e-9, rel=1e-4)
+    assert math.isnan(point.current) != whole
+
+
+@pytest.mark.parametrize("swing, live", [(0.21, True), (0.19, False)])
+def test_swing_just_past_the_limit(tmp_path, swing, live):
+    path = record(tmp_path / "supply.dat", swing=swing)
+    if live:
+        assert supply.measure(path, 0.6).swing == pytest.approx(swing, rel=1e-3)
+    else:
+        with pytest.raises(MapleError, match="not live"):
+            supply.measure(path, 0.6)
+
+
+def test_one_crossing_is_dead(tmp_path):
+    with pytest.raises(MapleError, match="1 rising crossings"):
+        supply.measure(record(tmp_path / "supply.dat", cycles=1.2), 0.6)
+
+
+@pytest.mark.parametrize("spoil", ["missing", "garbled", "no_current", "no_buffer"])
+def test_bad_record_fails(tmp_path, spoil):
+    path = record(tmp_path / "supply.dat")
+    lines = path.read_text().splitlines()
+    if spoil == "missing":
+        path.unlink()
+    elif spoil == "garbled":
+        lines[30] = lines[30].replace("e-", "z-", 1)
+        path.write_text("\n".join(lines) + "\n")
+    elif spoil == "no_current":
+        path.write_text("\n".join(" ".join(line.split()[:4]) for line in lines) + "\n")
+    with pytest.raises(MapleError, match="supply.dat"):
+        supply.measure(path, 0.6, split=spoil == "no_buffer")
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+def test_vctrl_is_set_once():
+    deck = bench.supply(DESIGN)
+    assert ".param vctrl=0.588" in deck
+    moved = supply.with_vctrl(deck, 0.61234)
+    assert ".param vctrl=0.61234" in moved and ".param vctrl=0.588" not in moved
+    with pytest.raises(MapleError, match="vctrl"):
+        supply.with_vctrl(deck.replace(".param vctrl", "* vctrl"), 0.6)
+
+
+def test_buffer_fed_apart():
+    cells = {cell: netlist.render(cell, DESIGN) for cell in netlist.CELLS}
+    split = supply.split_buffer(cells)["maple_ring"]
+    assert "VCNT VDD VDD_CNT 0" in split
+    assert "XCNT TP0 TN0 CNT_CLK VBN VDD_CNT VSS maple_cntbuf" in split
+    doubled = dict(cells, maple_ring=cells["maple_ring"] + supply.BUFFER_LINE + "\n")
+    for broken in (dict(cells, maple_ring=cells["maple_ring"].replace(supply.BUFFER_LINE, "")), doubled):
+        with pytest.raises(MapleError, match="counter-clock buffer"):
+            supply.split_buffer(broken)
+
+
+# ------------------------------------------------------------------------------
+# Search from the tuning slope
+# ------------------------------------------------------------------------------
+def exponential(start, slope, period=1.98e-9):
+    """A ring whose log period falls exactly with the given slope through 1.98 ns at start."""
+    runs = []
+
+    def evaluate(vctrl):
+        runs.append(vctrl)
+        return supply.Point(vctrl, period * math.exp(slope * (vctrl - start)), 1e-3 * (1 + vctrl))
+    return evaluate, runs
+
+
+@pytest.mark.parametrize("first", [0.5, 0.7])
+def test_newton_step_lands_on_an_exact_slope(first):
+    evaluate, runs = exponential(0.6, -2.0)
+    found = oppoint.secant(evaluate, 0.3, 0.9, first=first, slope=-2.0)
+    assert len(runs) == 2
+    assert runs[1] == pytest.approx(0.6, abs=1e-9)
+    assert found.current == pytest.approx(1.6e-3, rel=1e-6)
+
+
+def test_wrong_slope_still_converges():
+    evaluate, runs = exponential(0.6, -2.0)
+    found = oppoint.secant(evaluate, 0.3, 0.9, first=0.5, slope=-6.0)
+    assert found.vctrl == pytest.approx(0.6, abs=2e-3)
+    assert len(runs) <= oppoint.RUNS
+
+
+def test_positive_slope_is_refused():
+    evaluate, _ = exponential(0.6, -2.0)
+    with pytest.raises(MapleError, match="negative"):
+        oppoint.secant(evaluate, 0.3, 0.9, first=0.5, slope=2.0)
+
+
+def test_unreachable_period_is_no_operating_point():
+    evaluate, _ = exponential(1.5, -2.0)
+    with pytest.raises(MapleError, match="not reached"):
+        oppoint.secant(evaluate, 0.3, 0.9, first=0.6, slope=-2.0)
+
+
+def test_current_left_out_of_a_run_with_too_few_periods():
+    near = supply.Point(0.60, 1.99e-9, 4.0e-3, 40e-6)
+    far = supply.Point(0.55, 2.30e-9, math.nan)
+    other = supply.Point(0.65, 1.90e-9, 4.4e-3, 44e-6)
+    for points in ((near, far, other), (other, far, near)):
+        current, buffer = supply.at_target(points, split=True)
+        assert current == pytest.approx(4.0e-3 + 0.4e-3 * 0.01 / 0.09)
+        assert buffer == pytest.approx(40e-6 + 4e-6 * 0.01 / 0.09)
+
+    # one run with the current, on the target within the tolerance, or not
+    assert supply.at_target((near, far))[0] == pytest.approx(4.0e-3)
+    with pytest.raises(MapleError, match="whole periods"):
+        supply.at_target((supply.Point(0.60, 2.03e-9, 4.0e-3), far))
+    with pytest.raises(MapleError, match="whole periods"):
+        supply.at_target((far, far))
+
+
+def test_design_tuning_entry_is_checked(tmp_path):
+    text = (ROOT / "design" / "maple_ring.yaml").read_text()
+    for old, new, words in (("slope:         -1.8", "slope:         1.8", "negative"),
+                            ("vctrl:         0.588", "vctrl:         0.95", "control range"),
+                            ("vctrl:         0.588", "vctrl:         0.5z88", "not a value")):
+        assert old in text
+        path = tmp_path / "design.yaml"
+        path.write_text(text.replace(old, new))
+        with pytest.raises(MapleError, match=words):
+            design.load(path)
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+def test_command_outside_signoff_fails():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "supply_run.py")], capture_output=True,
+                          text=True, env=environment, timeout=60)
+    assert done.returncode != 0 and done.stdout == ""
+    assert len(done.stderr.splitlines()) == 1 and "SIGNOFF_DIR" in done.stderr
+
+
+# ------------------------------------------------------------------------------
+# Second source: the ring and bias at their DC balance draw the same current
+# ------------------------------------------------------------------------------
+def test_ring_current_against_its_dc_balance(tmp_path):
+    """A CML ring draws its tail currents whatever its phase, so the DC operating point at the
+    same Vctrl gives the ring and bias current within a few percent. The buffer is fed apart,
+    because at the balanced point its inverters conduct through."""
+    corner = kit.corners()["tt"]
+    cells = {cell: netlist.render(cell, DESIGN) for cell in netlist.CELLS}
+    found = supply.run(DESIGN, [corner], cells, tmp_path / "search")["tt"]
+    assert not isinstance(found, Exception), found
+    assert len(found.points) <= oppoint.RUNS
+
+    deck = supply.with_vctrl(bench.supply(DESIGN), found.vctrl)
+    control = deck[deck.index(".control"):deck.index(".endc")]
+    deck = deck.replace(control, ".control\nop\nprint i(vsup) i(v.xdut.vcnt)\n")
+    log = kit.run_ngspice(bench.standalone(DESIGN, corner, cells=supply.split_buffer(cells), deck=deck), tmp_path / "op")
+    values = dict(line.replace(" ", "").split("=") for line in log.splitlines() if line.strip().startswith("i("))
+    ring_dc = -float(values["i(vsup)"]) - float(values["i(v.xdut.vcnt)"])
+    ring_tran = found.current - found.buffer
+    print(f"ring and bias at Vctrl {found.vctrl:.4f} V: transient {ring_tran * 1e3:.4f} mA, "
+          f"DC balance {ring_dc * 1e3:.4f} mA; buffer {found.buffer * 1e6:.2f} uA")
+    assert ring_tran == pytest.approx(ring_dc, rel=0.05)
+
+    # the buffer charges at least its 20 fF load once a period, and stays in its 0.15 mA budget
+    assert 20e-15 * corner.vdd / oppoint.TARGET < found.buffer < 0.15e-3

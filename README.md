@@ -3,8 +3,8 @@
 maple-ring sizes, draws and signs off differential ring-oscillator delay lines with passive
 interpolation, the fine stage of a time-to-digital converter for fast photodetector readout. The
 first block, `maple_ring`, is built in IHP SG13G2 at 1.2 V. It contains 11 inverting differential
-delay stages in a ring, a 4-way rppd interpolator between neighbouring stage outputs and its own
-bias. With 11 stages, 4 taps and 2 edges the ring gives 88 codes a period, so the 22.5 ps target
+delay stages in a ring, a 4-way rppd interpolator between neighbouring stage outputs, a
+counter-clock buffer on one tap pair and its own bias. With 11 stages, 4 taps and 2 edges the ring gives 88 codes a period, so the 22.5 ps target
 bin sets a period of 1.98 ns and a stage delay of 90 ps.
 
 ## 1 Design
@@ -21,6 +21,11 @@ outP(k+1), so both ends of a string move in the same direction one stage delay a
 (`maple_interp`) has 4 equal segments, each made of two rppd units placed A B C D D C B A, with a
 dummy unit at each end and its own ptap guard ring.
 
+The counter-clock buffer (`maple_cntbuf`) turns the tap pair TP0, TN0 into CNT_CLK, a full-swing
+clock for the coarse counters. An nMOS pair with a pMOS mirror load, whose tail is mirrored from
+the ring's VBN, drives two inverters, so CNT_CLK rises when TP0 passes TN0. Its inputs are
+minimum-length devices 0.5 um wide, which keeps the extra load on TP0 and TN0 under 1 fF.
+
 The cells are listed below.
 
 | cell | contents | views |
@@ -28,11 +33,22 @@ The cells are listed below.
 | maple_delay | one differential stage | schematic, layout |
 | maple_bias | V-to-I with floor current, load replica | schematic, layout |
 | maple_interp | P and N strings of one stage | schematic, layout |
-| maple_ring | 11 maple_delay, maple_bias, 11 maple_interp | schematic |
+| maple_cntbuf | counter-clock buffer on TP0, TN0 | schematic, layout |
+| maple_ring | 11 maple_delay, maple_bias, 11 maple_interp, maple_cntbuf | schematic |
 
-The sizes have one source, design/maple_ring.yaml. The schematics in cells/, the testbench in
+The sizes have one source, design/maple_ring.yaml. The schematics in cells/, the testbenches in
 benches/ and the layouts in build/gds/ are all rendered from it. The cell netlists and the
-testbench are committed, and CI renders them again and fails if they differ.
+testbenches are committed, and CI renders them again and fails if they differ. The design file
+also holds the Vctrl of the 1.98 ns point at tt and the slope of the logarithm of the period
+there, from which the supply testbench starts its search.
+
+signoff runs two testbenches on the ring. The tune testbench sweeps Vctrl from 0.3 to 0.9 V and
+prints the period figures, the dead points and cnt_clk_fails, the number of live points at which
+CNT_CLK does not cross 20 % and 80 % of VDD once each way in every measured period. That figure is
+held at 0 by a row of signoff/maple_ring.toml and gates neither liveness nor the operating point.
+The supply testbench (benches/supply_run.py, a signoff command) finds the 1.98 ns point by a
+secant search on the logarithm of the period and prints supply.idd_ma, the VDD current averaged
+over 4 periods there.
 
 ## 2 Use
 
@@ -46,16 +62,20 @@ Two commands cover the work.
 The last line of `make ring` is signoff's verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
-Other targets are `make install`, `make netlists`, `make layout`, `make signoff` and
-`make extract`. Three more run studies outside CI on the drawn cells.
+Other targets are `make install`, `make netlists`, `make layout`, `make signoff`,
+`make extract` and `make check-guard`, which runs `maple.checks.guard_ring` on the drawn
+maple_interp: every string must lie inside its own closed ptap ring, which encloses no other
+string or device and reaches VSS, with the rings matched one to one to the strings of the design
+file. Four more targets run studies outside CI on the drawn cells.
 
 | command | result |
 |---|---|
 | `make extracted-tune [WIRING=none]` | the tune testbench at the 7 corners on the ring's schematic over the extracted cells, with an estimate of the ring's own wiring |
+| `make extracted-supply [WIRING=none]` | the supply testbench at the 7 corners on the same composition, with the counter-clock buffer fed apart to give its share |
 | `make probe VCTRL=0.715 [NETLIST=extracted] [MISMATCH=pair]` | 40 mismatch samples at ss_1v08 and a fixed VCTRL, with DNL, INL, the half-period difference and the yield |
 | `make op [CORNERS=tt,ss_1v08] [NETLIST=extracted]` | the VCTRL, current, swing, crossing slope and bins at the 1.98 ns point of each corner, found by a secant search on the mismatch probe's deck |
 
-They call the package's own commands, `maple tune`, `maple probe` and `maple op`, which run plain ngspice
+They call the package's own commands, `maple tune`, `maple supply`, `maple probe` and `maple op`, which run plain ngspice
 with one thread a run and take `--jobs` for the number of runs at a time. The extracted cells
 are simulated with ngspice's KLU solver, because the floating rppd bodies of the extraction
 make the default solver about 14 times slower.
@@ -74,8 +94,8 @@ The project needs the tools below. They are on the machine, except the Python pa
 | IHP SG13G2 kit | under $PDK_ROOT (default /opt/pdk) |
 | Python 3.11 | the `maple` package, with NumPy, PyYAML and pytest |
 
-The package `maple` has the console script `maple`, with the commands `render`, `tune`, `probe`
-and `op`; `tune` and `op` take `--corner-file` for corners outside the specification, such as
+The package `maple` has the console script `maple`, with the commands `render`, `tune`, `supply`,
+`probe` and `op`; `tune`, `supply` and `op` take `--corner-file` for corners outside the specification, such as
 the crossings of doc/studies/crossings.toml. `maple.size.trade` and `maple.size.offset` hold the arithmetic of the trade between the
 ring's current and its half-period spread, and the stage offset from the kit's mismatch, which
 `maple size ring` will use. The commands `maple lut`, `maple size`, `maple cace`, `maple mc` and `maple cal` are not
