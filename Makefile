@@ -83,7 +83,7 @@ probe: netlists $(if $(filter extracted,$(NETLIST)),extract)
 	    $(if $(filter extracted,$(NETLIST)),--extracted build/extracted --wiring $(WIRING)) \
 	    --out build/probe/$(CORNER)-$(or $(NETLIST),schematic)-$(MISMATCH)
 
-test: netlists layout
+test: netlists layout check-guard
 	$(PYTHON) -m pytest -q
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"

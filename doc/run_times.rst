@@ -189,3 +189,15 @@ attempts side by side, 4 runs each, for attempts 1 and 2). A corner took 372 to 
 ``maple op`` needs 3 to 6 probe transients a corner to come within 0.2 % of 1.98 ns, each about
 40 s on the extracted cells, so an operating point costs 2 to 4 core-minutes against the tune
 testbench's 6 to 16.
+
+8 Counter clock and supply
+==========================
+
+The supply testbench runs 2 to 4 transients of 17 ns a corner. ``signoff sim
+signoff/maple_ring.toml supply --schematic --corner tt`` took 58 s for 4 runs on the schematic,
+with other runs sharing the machine (the tree of commit c222992 with a 10 ns record, since
+lengthened to 11 ns). ``make extracted-supply`` on commit c222992 took 5 min 23 s with 3 corners
+at a time, 13.4 core-minutes for the 7 corners on the extracted cells, about 2 minutes a corner.
+``make extracted-tune`` on the same commit, with the buffer in the ring, took 23 min 2 s with 4
+corners at a time, 79 core-minutes, against the 70 of attempt 2 without it. The cut-bias test of
+tests/test_tune_ring.py runs the 7 tune points of the schematic as 7 decks, 2 at a time, in 151 s.

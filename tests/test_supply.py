@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from maple import MapleError, bench, design, kit, netlist, oppoint, supply
+from maple import MapleError, bench, cli, design, kit, netlist, oppoint, supply
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = design.load(ROOT / "design" / "maple_ring.yaml")
@@ -98,9 +99,9 @@ def test_bad_record_fails(tmp_path, spoil):
 # ------------------------------------------------------------------------------
 def test_vctrl_is_set_once():
     deck = bench.supply(DESIGN)
-    assert ".param vctrl=0.588" in deck
+    assert ".param vctrl=0.589" in deck
     moved = supply.with_vctrl(deck, 0.61234)
-    assert ".param vctrl=0.61234" in moved and ".param vctrl=0.588" not in moved
+    assert ".param vctrl=0.61234" in moved and ".param vctrl=0.589" not in moved
     with pytest.raises(MapleError, match="vctrl"):
         supply.with_vctrl(deck.replace(".param vctrl", "* vctrl"), 0.6)
 
@@ -176,9 +177,9 @@ def test_current_left_out_of_a_run_with_too_few_periods():
 
 def test_design_tuning_entry_is_checked(tmp_path):
     text = (ROOT / "design" / "maple_ring.yaml").read_text()
-    for old, new, words in (("slope:         -1.8", "slope:         1.8", "negative"),
-                            ("vctrl:         0.588", "vctrl:         0.95", "control range"),
-                            ("vctrl:         0.588", "vctrl:         0.5z88", "not a value")):
+    for old, new, words in (("slope:         -2.15", "slope:         2.15", "negative"),
+                            ("vctrl:         0.589", "vctrl:         0.95", "control range"),
+                            ("vctrl:         0.589", "vctrl:         0.5z89", "not a value")):
         assert old in text
         path = tmp_path / "design.yaml"
         path.write_text(text.replace(old, new))
@@ -223,3 +224,18 @@ def test_ring_current_against_its_dc_balance(tmp_path):
 
     # the buffer charges at least its 20 fF load once a period, and stays in its 0.15 mA budget
     assert 20e-15 * corner.vdd / oppoint.TARGET < found.buffer < 0.15e-3
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["supply", "--corners", "nokit"], "unknown corner 'nokit'"),
+    (["supply", "--corners", "tt", "--jobs", "0"], "at least 1"),
+    (["supply", "--design", "nosuch.yaml"], "nosuch.yaml"),
+    (["supply", "--corner-file", "nosuch.toml"], "nosuch.toml"),
+    (["supply", "--extracted", "nosuch"], "make extract"),
+])
+def test_maple_supply_refuses(arguments, message, capsys, tmp_path):
+    assert cli.main([*arguments, "--out", str(tmp_path / "supply")]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1
+    assert re.search(message, error)
+    assert not (tmp_path / "supply").exists()

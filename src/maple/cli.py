@@ -115,7 +115,7 @@ def run_tune(arguments):
             print(f"\ncorner {name}")
             print("\n".join(table + [f"{key} = {value:.6g}" for key, value in figures.items()]), flush=True)
 
-    columns = ("period_min_ns", "period_max_ns", "dead_points", "bin_nom_ps", "vctrl_op_v", "idd_op_ma")
+    columns = ("period_min_ns", "period_max_ns", "dead_points", "cnt_clk_fails", "bin_nom_ps", "vctrl_op_v", "idd_op_ma")
     print(f"\n{'corner':<9}" + "".join(f"{column:>15}" for column in columns))
     for name, figures in results.items():
         print(f"{name:<9}" + "".join(f"{figures[column]:15.4g}" if column in figures else f"{'-':>15}" for column in columns))

@@ -150,24 +150,29 @@ def _search(job):
     return secant(_evaluator(design, corner, cells, klu, folder), 0.3, 0.9, first, second)
 
 
-def run(design, corners, cells, folder, jobs=1, klu=False, first=FIRST, second=SECOND):
-    """One search a corner, each in its own folder on one thread, jobs corners at a time;
-    returns a Result or a MapleError for each corner."""
+def each_corner(task, corners, folder, jobs, job):
+    """task(job(corner, corner_folder)) for every corner, each in its own folder on one thread,
+    jobs corners at a time, in a folder emptied first; a result or a MapleError for each corner."""
     if jobs < 1:
         raise MapleError("jobs must be at least 1")
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
-    work = [(design, corner, cells, klu, folder / corner.name, first, second) for corner in corners]
     found = {}
     with ProcessPoolExecutor(jobs) as pool:
-        futures = [pool.submit(_search, job) for job in work]
+        futures = [pool.submit(task, job(corner, folder / corner.name)) for corner in corners]
         for corner, future in zip(corners, futures):
             try:
                 found[corner.name] = future.result()
             except MapleError as error:
                 found[corner.name] = error
     return found
+
+
+def run(design, corners, cells, folder, jobs=1, klu=False, first=FIRST, second=SECOND):
+    """One search a corner; a Result or a MapleError for each corner."""
+    return each_corner(_search, corners, folder, jobs,
+                       lambda corner, place: (design, corner, cells, klu, place, first, second))
 
 
 def line(name, result):

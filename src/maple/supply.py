@@ -3,8 +3,6 @@
 # ------------------------------------------------------------------------------
 import math
 import re
-import shutil
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -142,25 +140,9 @@ def _corner(job):
 
 
 def run(design, corners, cells, folder, jobs=1, split=True):
-    """One search a corner, each in its own folder on one thread, jobs corners at a time;
-    returns a Result or a MapleError for each corner."""
-    if jobs < 1:
-        raise MapleError("jobs must be at least 1")
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    if split:
-        cells = split_buffer(cells)
-    work = [(design, corner, cells, folder / corner.name, split) for corner in corners]
-    found = {}
-    with ProcessPoolExecutor(jobs) as pool:
-        futures = [pool.submit(_corner, job) for job in work]
-        for corner, future in zip(corners, futures):
-            try:
-                found[corner.name] = future.result()
-            except MapleError as error:
-                found[corner.name] = error
-    return found
+    """One search a corner, the buffer fed apart with split; a Result or a MapleError for each corner."""
+    cells = split_buffer(cells) if split else cells
+    return oppoint.each_corner(_corner, corners, folder, jobs, lambda corner, place: (design, corner, cells, place, split))
 
 
 # ------------------------------------------------------------------------------

@@ -57,7 +57,7 @@ Two commands cover the work.
 | command | result |
 |---|---|
 | `make ring` | installs the package, renders netlists and layouts, runs `signoff run signoff/maple_ring.toml` |
-| `make test` | runs pytest and `signoff run signoff/maple_ring.toml` whole, then prints signoff/pending |
+| `make test` | runs `make check-guard`, pytest and `signoff run signoff/maple_ring.toml` whole, then prints signoff/pending |
 
 The last line of `make ring` is signoff's verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, signoff/pending, which CI prints.
@@ -108,5 +108,7 @@ signoff/maple_ring.toml includes. Every row, cell, view, command and fault that 
 built yet is a row of signoff/pending, with its reason. The design study of the central cells is
 doc/studies/central_cells.rst, the measurements of those cells after extraction and under
 mismatch are in doc/studies/extracted_load.rst, their rework for the extracted load and for
-matching is in doc/studies/rework.rst, the measured run times are in doc/run_times.rst, and
+matching is in doc/studies/rework.rst, the counter-clock buffer, the supply current and the
+guard-ring check are in doc/studies/counter_clock.rst, the measured run times are in
+doc/run_times.rst, and
 doc/design_review.rst lists each design-review finding and the test or run that covers it.
