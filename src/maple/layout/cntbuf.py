@@ -59,16 +59,10 @@ def draw(layout, top, design):
     # ------------------------------------------------------------------------------
     # Columns: pair and mirror about x = 0, stages to the right
     # ------------------------------------------------------------------------------
-    def left_edge(device, x):
-        device.move(dx=x - device.box("footprint").left)
-
-    def right_edge(device, x):
-        device.move(dx=x - device.box("footprint").right)
-
-    left_edge(minn, CENTRE_GAP / 2)
-    right_edge(minp, -CENTRE_GAP / 2)
-    left_edge(mmirb, CENTRE_GAP / 2)
-    right_edge(mmira, -CENTRE_GAP / 2)
+    minn.left_at(CENTRE_GAP / 2)
+    minp.right_at(-CENTRE_GAP / 2)
+    mmirb.left_at(CENTRE_GAP / 2)
+    mmira.right_at(-CENTRE_GAP / 2)
     tail.move(dx=-tail.box("active").center().x)
 
     half = max(max(abs(device.box("footprint").left), device.box("footprint").right) for device in centre_devices)

@@ -298,6 +298,12 @@ class Mos:
         self.offset = db.DVector(snap(self.offset.x + dx), snap(self.offset.y + dy))
         return self
 
+    def left_at(self, x):
+        return self.move(dx=x - self.box("footprint").left)
+
+    def right_at(self, x):
+        return self.move(dx=x - self.box("footprint").right)
+
     def draw(self, cell):
         place(cell, self.variant, self.frame())
         for name, box in self.shapes:

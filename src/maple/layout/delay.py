@@ -59,18 +59,12 @@ def draw(layout, top, design):
     # ------------------------------------------------------------------------------
     # Columns about the centre line x = 0
     # ------------------------------------------------------------------------------
-    def left_edge(device, x):
-        device.move(dx=x - device.box("footprint").left)
-
-    def right_edge(device, x):
-        device.move(dx=x - device.box("footprint").right)
-
-    left_edge(minn, CENTRE_GAP / 2)
-    right_edge(minp, -CENTRE_GAP / 2)
-    left_edge(mldn, CENTRE_GAP / 2)
-    right_edge(mldp, -CENTRE_GAP / 2)
-    left_edge(mlbn, mldn.box("footprint").right + DEVICE_GAP)
-    right_edge(mlbp, mldp.box("footprint").left - DEVICE_GAP)
+    minn.left_at(CENTRE_GAP / 2)
+    minp.right_at(-CENTRE_GAP / 2)
+    mldn.left_at(CENTRE_GAP / 2)
+    mldp.right_at(-CENTRE_GAP / 2)
+    mlbn.left_at(mldn.box("footprint").right + DEVICE_GAP)
+    mlbp.right_at(mldp.box("footprint").left - DEVICE_GAP)
     tail.move(dx=-tail.box("active").center().x)
 
     side_tap = TAP_INSET + TAP_WIDTH + DEVICE_GAP
