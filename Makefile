@@ -42,8 +42,13 @@ $(CELLS:%=cells/%.spice) $(BENCHES) &: $(DESIGN) $(SOURCES)
 
 layout: $(LAYOUTS)
 
+# The kit's PCell library preprocesses its modules into fixed file names in the temporary folder
+# and deletes them, so two KLayout runs at once (make -j, signoff's fault builds) break each
+# other. Each run gets a temporary folder of its own.
 build/gds/%.gds: $(DESIGN) $(SOURCES)
-	$(KLAYOUT) -zz -r src/maple/layout/draw.py -rd cell=$* -rd design=$(DESIGN) -rd out=$@
+	@scratch=$$(mktemp -d) && echo "klayout -zz -r src/maple/layout/draw.py -rd cell=$* -rd design=$(DESIGN) -rd out=$@" && \
+	    TMPDIR=$$scratch $(KLAYOUT) -zz -r src/maple/layout/draw.py -rd cell=$* -rd design=$(DESIGN) -rd out=$@; \
+	    status=$$?; rm -rf $$scratch; exit $$status
 
 # ------------------------------------------------------------------------------
 # sign-off and tests

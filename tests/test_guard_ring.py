@@ -483,6 +483,8 @@ def drawn(tmp_path_factory):
     out = tmp_path_factory.mktemp("drawn") / "maple_interp.gds"
     env = dict(os.environ)
     env["KLAYOUT_PATH"] = str(Path(env.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout")
+    # the kit's PCell library keeps fixed-name scratch files in the temporary folder
+    env["TMPDIR"] = str(out.parent)
     result = subprocess.run(
         [klayout, "-zz", "-r", str(DRAW), "-rd", "cell=maple_interp", "-rd", f"design={DESIGN}", "-rd", f"out={out}"],
         capture_output=True, text=True, env=env, timeout=300,

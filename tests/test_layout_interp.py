@@ -34,6 +34,8 @@ def _run(tmp_path, unit, counts=None):
     out = tmp_path / "gds" / "maple_interp.gds"
     env = dict(os.environ)
     env["KLAYOUT_PATH"] = str(Path(env.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout")
+    # the kit's PCell library keeps fixed-name scratch files in the temporary folder
+    env["TMPDIR"] = str(tmp_path)
     result = subprocess.run(
         [klayout, "-zz", "-r", str(DRAW), "-rd", "cell=maple_interp", "-rd", f"design={design}", "-rd", f"out={out}"],
         capture_output=True, text=True, env=env, timeout=300,
