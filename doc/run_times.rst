@@ -165,6 +165,9 @@ beside them, and ended SIGNOFF OPEN. With the tune bench of 8 measured periods, 
 (the 7 tune runs on the schematic) 635 s against 720 s before. In the schematic runs of section 2
 every point but the first needed a single transient. On the reworked cells (commit d6b4b57) the
 run took 14 min 55 s: pytest took 250 s for 239 tests, and the specification rows 614 s.
+With the counter-clock buffer, the supply testbench and the guard-ring check (commit de0d97e) the
+run took 24 min 59 s: pytest took 542 s for 342 tests, the specification rows (7 tune and 7
+supply runs on the schematic) 905 s, DRC of the four drawn cells 211 s, and the two faults 17 s.
 
 6 Budget
 ========
@@ -195,8 +198,8 @@ testbench's 6 to 16.
 
 The supply testbench runs 2 to 4 transients of 17 ns a corner. ``signoff sim
 signoff/maple_ring.toml supply --schematic --corner tt`` took 58 s for 4 runs on the schematic,
-with other runs sharing the machine (the tree of commit c222992 with a 10 ns record, since
-lengthened to 11 ns). ``make extracted-supply`` on commit c222992 took 5 min 23 s with 3 corners
+with other runs sharing the machine (the working tree just before commit c222992, whose record
+was 10 ns, 11 ns from that commit on). ``make extracted-supply`` on commit c222992 took 5 min 23 s with 3 corners
 at a time, 13.4 core-minutes for the 7 corners on the extracted cells, about 2 minutes a corner.
 ``make extracted-tune`` on the same commit, with the buffer in the ring, took 23 min 2 s with 4
 corners at a time, 79 core-minutes, against the 70 of attempt 2 without it. The cut-bias test of

@@ -44,8 +44,9 @@ reached full swing at every point of section 3.
 
 The cell is drawn by src/maple/layout/cntbuf.py with the kit's PCells, 7.78 um by 8.34 um, with
 the pair and mirror mirrored about one centre line and the input pins on the same edge. signoff's
-drc, lvs and pex checks pass on it (``signoff run``, commit c222992). signoff's extraction gives
-647 aF on INP and 655 aF on INN, of which 64 aF lies between them.
+drc, lvs and pex checks pass on it (``signoff run``, commit c222992). signoff's extraction of the
+same layout (``signoff extract``) gives 647 aF on INP and 655 aF on INN, of which 64 aF lies
+between them.
 
 maple_ring places one buffer on TP0 and TN0 with the CNT_CLK pin. The architecture places dummy
 inputs on the other taps where the buffer's input and a sampler load differ. Here the extra load
@@ -240,8 +241,8 @@ half-period budget after three attempts (doc/studies/rework.rst, section 9). The
 does not change that.
 
 In ``signoff run`` the current row is measured on the ring's schematic until the ring is drawn.
-The run of .ci/run on commit c222992 (a 10 ns record, since lengthened to 11 ns) gave the figures
-below, all but ff_1v08 over the limit, and cnt_clk_fails 0 at every corner.
+The run of .ci/run on commit de0d97e gave the figures below, all but ff_1v08 over the limit, and
+cnt_clk_fails 0 at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -249,17 +250,17 @@ below, all but ff_1v08 over the limit, and cnt_clk_fails 0 at every corner.
    * - Corner
      - supply.idd_ma on the schematic (mA)
    * - tt
-     - 2.701
+     - 2.702
    * - tt_1v08
-     - 2.638
+     - 2.639
    * - tt_1v32
-     - 2.722
+     - 2.723
    * - ss_1v08
      - 2.748
    * - ss_1v32
-     - 2.945
+     - 2.942
    * - ff_1v08
-     - 2.484
+     - 2.485
    * - ff_1v32
      - 2.524
 
