@@ -7,26 +7,20 @@ import klayout.db as db
 
 from maple import MapleError
 
-from .common import (NWELL_TO_NACTIV, SPACE, STRAP, WIRE, Chain, Mos, bridge, label, rail, rect, snap, tap, via,
-                     wire)
+from .common import (NWELL_TO_NACTIV, SPACE, STRAP, TAP_INSET, VDD_RAIL, VSS_RAIL, WIRE, Chain, Mos, bridge, label,
+                     rect, snap, supplies, tap, via, wire)
 
 # ------------------------------------------------------------------------------
 # Floorplan constants (um)
 # ------------------------------------------------------------------------------
-VSS_RAIL = 0.90
-VDD_RAIL = 1.40
 MARGIN = 0.40
 RAIL_GAP = 0.40
 COLUMN_GAP = 1.00
 DEVICE_GAP = 0.60
 ROW_GAP = 0.50
 STACK_GAP = 1.00
-TAP_INSET = 0.30
 TAP_WIDTH = 0.78
 TAP_GAP = 0.35
-PTAP_LENGTH = 0.78
-NTAP_LENGTH = 1.00
-NTAP_INSET = 0.24
 
 
 def draw(layout, top, design):
@@ -109,13 +103,9 @@ def draw(layout, top, design):
     # ------------------------------------------------------------------------------
     # Supplies, wells and taps
     # ------------------------------------------------------------------------------
-    rail(top, "VSS", 0, width, 0, VSS_RAIL)
-    rail(top, "VDD", 0, width, vdd_low, height)
-    tap(top, "ptap1", TAP_INSET, (VSS_RAIL - PTAP_LENGTH) / 2, width - TAP_INSET, (VSS_RAIL + PTAP_LENGTH) / 2)
     well_left = snap(min(device.box("well").left for device in pmos))
+    supplies(top, width, height, vdd_low, ntap_left=well_left + TAP_INSET)
     rect(top, "NWell", well_left, well_low, width, height)
-    ntap_low = height - 0.25 - NTAP_LENGTH
-    tap(top, "ntap1", well_left + TAP_INSET, ntap_low, width - NTAP_INSET, ntap_low + NTAP_LENGTH)
 
     # VSS spine up the right side to the nMOS sources, with a ptap under it
     spine = rect(top, "Metal1", spine_left, 0, spine_left + TAP_WIDTH, n_bottom + STRAP)

@@ -5,18 +5,12 @@ import math
 
 from maple import MapleError
 
-from .common import NWELL_TO_NACTIV, STRAP, VIA, VIA_ENDCAP, WIRE, Mos, bridge, label, rail, rect, snap, tap, via, wire
+from .common import (NWELL_TO_NACTIV, STRAP, VDD_RAIL, VIA, VIA_ENDCAP, VSS_RAIL, WIRE, Mos, bridge, label, rect, snap,
+                     supplies, via, wire)
 
 # ------------------------------------------------------------------------------
 # Floorplan constants (um)
 # ------------------------------------------------------------------------------
-VSS_RAIL = 0.90
-VDD_RAIL = 1.40
-TAP_INSET = 0.30
-PTAP_LENGTH = 0.78
-NTAP_LENGTH = 1.00
-NTAP_INSET = 0.24
-NTAP_ENCLOSURE = 0.25
 EDGE_MARGIN = 0.40
 CENTRE_GAP = 0.80
 BLOCK_GAP = 1.00
@@ -126,11 +120,7 @@ def draw(layout, top, design):
     # ------------------------------------------------------------------------------
     # Supplies, wells and taps
     # ------------------------------------------------------------------------------
-    rail(top, "VSS", 0, width, 0, VSS_RAIL)
-    rail(top, "VDD", 0, width, vdd_low, height)
-    tap(top, "ptap1", TAP_INSET, (VSS_RAIL - PTAP_LENGTH) / 2, width - TAP_INSET, (VSS_RAIL + PTAP_LENGTH) / 2)
-    ntap_low = height - NTAP_ENCLOSURE - NTAP_LENGTH
-    tap(top, "ntap1", NTAP_INSET, ntap_low, width - NTAP_INSET, ntap_low + NTAP_LENGTH)
+    supplies(top, width, height, vdd_low)
     for left, right, pmos, _ in wells:
         rect(top, "NWell", left, min(device.box("well").bottom for device in pmos), right, height)
 

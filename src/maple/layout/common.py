@@ -37,6 +37,15 @@ AREA = {"Metal1": 0.09, "Metal2": 0.144, "Metal3": 0.144}
 NWELL_TO_NACTIV = 0.31
 TAP_MINIMUM = 0.78
 
+# supply rails along the bottom and top edge, each with its tap row
+VSS_RAIL = 0.90
+VDD_RAIL = 1.40
+TAP_INSET = 0.30
+PTAP_LENGTH = 0.78
+NTAP_LENGTH = 1.00
+NTAP_INSET = 0.24
+NTAP_ENCLOSURE = 0.25
+
 # The drawn gate pad holds one contact and one Via1 with the end caps both need.
 PAD_WIDTH = 0.26
 PAD_HEIGHT = 0.38
@@ -319,6 +328,18 @@ def rail(cell, net, x1, x2, y1, y2, metal="Metal1"):
     box = rect(cell, metal, x1, y1, x2, y2)
     label(cell, net, metal, box)
     return box
+
+
+def supplies(cell, width, height, vdd_low, ntap_left=NTAP_INSET):
+    """VSS rail with its ptap row at the bottom, VDD rail from vdd_low to the top with its ntap row.
+
+    The ntap's nBuLay ends exactly at both edges, so that abutted cells merge it (NBL.b).
+    """
+    rail(cell, "VSS", 0, width, 0, VSS_RAIL)
+    rail(cell, "VDD", 0, width, vdd_low, height)
+    tap(cell, "ptap1", TAP_INSET, (VSS_RAIL - PTAP_LENGTH) / 2, width - TAP_INSET, (VSS_RAIL + PTAP_LENGTH) / 2)
+    ntap_low = height - NTAP_ENCLOSURE - NTAP_LENGTH
+    tap(cell, "ntap1", ntap_left, ntap_low, width - NTAP_INSET, ntap_low + NTAP_LENGTH)
 
 
 def tap(cell, kind, x1, y1, x2, y2):

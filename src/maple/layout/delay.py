@@ -5,25 +5,18 @@ import math
 
 from maple import MapleError
 
-from .common import (NWELL_TO_NACTIV, PAD_HEIGHT, SPACE, STRAP, VIA, VIA_ENDCAP, WIRE, Mos, bridge, label, rail,
-                     rect, snap, tap, via, wire)
+from .common import (NWELL_TO_NACTIV, PAD_HEIGHT, SPACE, STRAP, TAP_INSET, VDD_RAIL, VIA, VIA_ENDCAP, VSS_RAIL,
+                     WIRE, Mos, bridge, label, rect, snap, supplies, tap, via, wire)
 
 # ------------------------------------------------------------------------------
 # Floorplan constants (um)
 # ------------------------------------------------------------------------------
-VSS_RAIL = 0.90
-VDD_RAIL = 1.40
-TAP_INSET = 0.30
 TAP_WIDTH = 0.78
-PTAP_LENGTH = 0.78
-NTAP_LENGTH = 1.00
-NTAP_INSET = 0.24
 DEVICE_GAP = 0.60
 CENTRE_GAP = 0.80
 EDGE_MARGIN = 0.40
 TIE_TO_WELL = 0.30
 TAP_GAP = 0.35
-NTAP_ENCLOSURE = 0.25
 JOG = 0.60
 TRACK_PITCH = WIRE + SPACE["Metal3"]
 BAND = SPACE["Metal1"] + PAD_HEIGHT / 2
@@ -104,12 +97,7 @@ def draw(layout, top, design):
     # ------------------------------------------------------------------------------
     # Supplies, wells and taps
     # ------------------------------------------------------------------------------
-    rail(top, "VSS", 0, width, 0, VSS_RAIL)
-    rail(top, "VDD", 0, width, vdd_low, height)
-    tap(top, "ptap1", TAP_INSET, (VSS_RAIL - PTAP_LENGTH) / 2, width - TAP_INSET, (VSS_RAIL + PTAP_LENGTH) / 2)
-    # the ntap's nBuLay ends exactly at both edges, so that abutted stages merge it (NBL.b)
-    ntap_low = height - NTAP_ENCLOSURE - NTAP_LENGTH
-    tap(top, "ntap1", NTAP_INSET, ntap_low, width - NTAP_INSET, ntap_low + NTAP_LENGTH)
+    supplies(top, width, height, vdd_low)
     rect(top, "NWell", 0, well_low, width, height)
 
     # side ptaps beside the nMOS, below the well and the output bars
