@@ -110,9 +110,10 @@ def test_buffer_fed_apart():
     cells = {cell: netlist.render(cell, DESIGN) for cell in netlist.CELLS}
     split = supply.split_buffer(cells)["maple_ring"]
     assert "VCNT VDD VDD_CNT 0" in split
-    assert "XCNT TP0 TN0 CNT_CLK VBN VDD_CNT VSS maple_cntbuf" in split
-    doubled = dict(cells, maple_ring=cells["maple_ring"] + supply.BUFFER_LINE + "\n")
-    for broken in (dict(cells, maple_ring=cells["maple_ring"].replace(supply.BUFFER_LINE, "")), doubled):
+    assert "XCNT TP0 TN0 CNT_CLK VDD_CNT VSS maple_cntbuf" in split
+    line = "XCNT TP0 TN0 CNT_CLK VDD VSS maple_cntbuf"
+    doubled = dict(cells, maple_ring=cells["maple_ring"] + line + "\n")
+    for broken in (dict(cells, maple_ring=cells["maple_ring"].replace(line, "")), doubled):
         with pytest.raises(MapleError, match="counter-clock buffer"):
             supply.split_buffer(broken)
 

@@ -10,11 +10,19 @@ from .units import length_um, parse
 
 DEFAULT = Path("design/maple_ring.yaml")
 
-# cell groups and the devices each holds
+# cell groups and the devices each holds, by delay-cell architecture
+ARCHITECTURES = ("complementary", "source_coupled")
 MOS = {
-    "delay": ("pair", "tail", "load_diode", "load_bias"),
-    "bias": ("ctrl_input", "ctrl_mirror", "tail_diode", "replica_tail", "replica_diode", "replica_bias"),
-    "cntbuf": ("input", "current", "mirror", "inverter_n", "inverter_p", "driver_n", "driver_p"),
+    "complementary": {
+        "delay": ("inverter_n", "inverter_p", "tail", "header", "keeper_n", "keeper_p"),
+        "bias": ("ctrl_input", "header_diode", "tail_mirror", "tail_diode"),
+        "cntbuf": ("input_n", "input_p", "middle_n", "middle_p", "driver_n", "driver_p"),
+    },
+    "source_coupled": {
+        "delay": ("pair", "tail", "load_diode", "load_bias"),
+        "bias": ("ctrl_input", "ctrl_mirror", "tail_diode", "replica_tail", "replica_diode", "replica_bias"),
+        "cntbuf": ("input", "current", "mirror", "inverter_n", "inverter_p", "driver_n", "driver_p"),
+    },
 }
 RESISTORS = {
     "bias": ("degeneration", "floor"),
@@ -71,8 +79,12 @@ class Design:
         self.taps = _count(source, data, "taps")
         if self.stages % 2 == 0 or self.stages < 3:
             raise MapleError(f"{source}: stages must be odd and at least 3, not {self.stages}")
+        self.architecture = data.get("architecture")
+        if self.architecture not in ARCHITECTURES:
+            raise MapleError(f"{source}: unknown architecture {self.architecture!r}; "
+                             f"choose from {', '.join(ARCHITECTURES)}")
         self.mos, self.res = {}, {}
-        for group, names in MOS.items():
+        for group, names in MOS[self.architecture].items():
             block = _block(source, data, group)
             for name in names:
                 self.mos[f"{group}.{name}"] = Mos(f"{source}: {group}.{name}", _block(f"{source}: {group}", block, name))

@@ -12,9 +12,16 @@ PORTS = {
     "maple_delay": "INP INN OUTP OUTN VBN VBP VDD VSS",
     "maple_bias": "VCTRL VBN VBP VDD VSS",
     "maple_interp": "P0 P1 P2 P3 P4 N0 N1 N2 N3 N4 VSS",
-    "maple_cntbuf": "INP INN OUT VBN VDD VSS",
+    "maple_cntbuf": "INP INN OUT VDD VSS",
 }
+SOURCE_COUPLED_PORTS = {**PORTS, "maple_cntbuf": "INP INN OUT VBN VDD VSS"}
 PLACEMENT = "ABCDDCBA"
+
+
+def ports(cell, design):
+    if cell == "maple_ring":
+        return ring_ports(design)
+    return (SOURCE_COUPLED_PORTS if design.architecture == "source_coupled" else PORTS)[cell]
 
 
 def ring_ports(design):
@@ -36,7 +43,68 @@ def _chain(name, start, end, resistor):
     return [_rppd(f"{name}{index}", nodes[index], nodes[index + 1], resistor) for index in range(resistor.units)]
 
 
+# ------------------------------------------------------------------------------
+# Complementary cells
+# ------------------------------------------------------------------------------
 def delay(design):
+    """Two inverters on one tail and one header, held apart by a weak back-to-back keeper."""
+    if design.architecture == "source_coupled":
+        return source_coupled_delay(design)
+    m = design.mos
+    return [
+        _mos("MNP", "OUTP", "INP", "TAIL", "VSS", "nmos", m["delay.inverter_n"]),
+        _mos("MPP", "OUTP", "INP", "HEAD", "VDD", "pmos", m["delay.inverter_p"]),
+        _mos("MNN", "OUTN", "INN", "TAIL", "VSS", "nmos", m["delay.inverter_n"]),
+        _mos("MPN", "OUTN", "INN", "HEAD", "VDD", "pmos", m["delay.inverter_p"]),
+        _mos("MTAIL", "TAIL", "VBN", "VSS", "VSS", "nmos", m["delay.tail"]),
+        _mos("MHEAD", "HEAD", "VBP", "VDD", "VDD", "pmos", m["delay.header"]),
+        _mos("MKNP", "OUTP", "OUTN", "TAIL", "VSS", "nmos", m["delay.keeper_n"]),
+        _mos("MKPP", "OUTP", "OUTN", "HEAD", "VDD", "pmos", m["delay.keeper_p"]),
+        _mos("MKNN", "OUTN", "OUTP", "TAIL", "VSS", "nmos", m["delay.keeper_n"]),
+        _mos("MKPN", "OUTN", "OUTP", "HEAD", "VDD", "pmos", m["delay.keeper_p"]),
+    ]
+
+
+def bias(design):
+    """Control current through a degenerated nMOS plus an rppd floor, both drawn from the header
+    diode at VBP, and mirrored into the tail diode at VBN."""
+    if design.architecture == "source_coupled":
+        return source_coupled_bias(design)
+    m, r = design.mos, design.res
+    return [
+        _mos("MCTRL", "VBP", "VCTRL", "NDEG", "VSS", "nmos", m["bias.ctrl_input"]),
+        *_chain("RDEG", "NDEG", "VSS", r["bias.degeneration"]),
+        *_chain("RFLR", "VBP", "VSS", r["bias.floor"]),
+        _mos("MPDIODE", "VBP", "VBP", "VDD", "VDD", "pmos", m["bias.header_diode"]),
+        _mos("MMIR", "VBN", "VBP", "VDD", "VDD", "pmos", m["bias.tail_mirror"]),
+        _mos("MNDIODE", "VBN", "VBN", "VSS", "VSS", "nmos", m["bias.tail_diode"]),
+    ]
+
+
+def cntbuf(design):
+    """Three inverters from INN to OUT, so OUT rises with TP0; INP drives a copy of the first
+    two, which gives both taps the same load."""
+    if design.architecture == "source_coupled":
+        return source_coupled_cntbuf(design)
+    m = design.mos
+    lines = []
+    for side, start in (("N", "INN"), ("P", "INP")):
+        lines += [
+            _mos(f"MIN{side}", f"A{side}", start, "VSS", "VSS", "nmos", m["cntbuf.input_n"]),
+            _mos(f"MIP{side}", f"A{side}", start, "VDD", "VDD", "pmos", m["cntbuf.input_p"]),
+            _mos(f"MMN{side}", f"B{side}", f"A{side}", "VSS", "VSS", "nmos", m["cntbuf.middle_n"]),
+            _mos(f"MMP{side}", f"B{side}", f"A{side}", "VDD", "VDD", "pmos", m["cntbuf.middle_p"]),
+        ]
+    return lines + [
+        _mos("MDRVN", "OUT", "BN", "VSS", "VSS", "nmos", m["cntbuf.driver_n"]),
+        _mos("MDRVP", "OUT", "BN", "VDD", "VDD", "pmos", m["cntbuf.driver_p"]),
+    ]
+
+
+# ------------------------------------------------------------------------------
+# Source-coupled cells, kept for the side-by-side study of both architectures
+# ------------------------------------------------------------------------------
+def source_coupled_delay(design):
     m = design.mos
     return [
         _mos("MINP", "OUTP", "INP", "TAIL", "VSS", "nmos", m["delay.pair"]),
@@ -49,7 +117,7 @@ def delay(design):
     ]
 
 
-def bias(design):
+def source_coupled_bias(design):
     m, r = design.mos, design.res
     return [
         _mos("MCTRL", "NMIR", "VCTRL", "NDEG", "VSS", "nmos", m["bias.ctrl_input"]),
@@ -64,7 +132,7 @@ def bias(design):
     ]
 
 
-def cntbuf(design):
+def source_coupled_cntbuf(design):
     """Differential pair with a mirror load, then two inverters; OUT rises when INP passes INN."""
     m = design.mos
     return [
@@ -80,6 +148,9 @@ def cntbuf(design):
     ]
 
 
+# ------------------------------------------------------------------------------
+# Interpolator and ring
+# ------------------------------------------------------------------------------
 def interp(design):
     """Two strings, each segment two units placed A B C D D C B A, with a dummy at each end."""
     lines = []
@@ -103,18 +174,21 @@ def ring(design):
         lines.append(f"XD{stage} {inp} {inn} {outp} {outn} VBN VBP VDD VSS maple_delay")
     for string_p, string_n in zip(*[iter(strings(design.stages, design.taps))] * 2):
         lines.append(f"XI{string_p.stage} {' '.join(string_p.nodes)} {' '.join(string_n.nodes)} VSS maple_interp")
-    lines.append("XCNT TP0 TN0 CNT_CLK VBN VDD VSS maple_cntbuf")
+    lines.append(f"XCNT {cntbuf_nets(design)} maple_cntbuf")
     return lines
+
+
+def cntbuf_nets(design):
+    return "TP0 TN0 CNT_CLK VBN VDD VSS" if design.architecture == "source_coupled" else "TP0 TN0 CNT_CLK VDD VSS"
 
 
 def render(cell, design):
     body = {"maple_delay": delay, "maple_bias": bias, "maple_interp": interp, "maple_cntbuf": cntbuf,
             "maple_ring": ring}[cell](design)
-    ports = ring_ports(design) if cell == "maple_ring" else PORTS[cell]
     head = [
         f"* {cell}",
         f"* Generated by maple.netlist from {Path(design.source).name}; edit the design file, not this one.",
-        f".subckt {cell} {ports}",
+        f".subckt {cell} {ports(cell, design)}",
     ]
     return "\n".join(head + body + [f".ends {cell}", ""])
 

@@ -15,7 +15,7 @@ TOLERANCE    = 0.01     # of 1.98 ns; the current is interpolated to the target 
 MIN_SWING    = 0.2
 LOW, HIGH    = 0.3, 0.9
 BUFFER_FEED  = "VCNT"
-BUFFER_LINE  = "XCNT TP0 TN0 CNT_CLK VBN VDD VSS maple_cntbuf"
+BUFFER_LINE  = re.compile(r"(?m)^XCNT (.*) VDD VSS maple_cntbuf$")
 COLUMNS      = ("v(tp0)", "v(tn0)", "i(vsup)")
 
 
@@ -73,11 +73,11 @@ def measure(path, vctrl, split=False):
 def split_buffer(cells):
     """Cell netlists where the counter-clock buffer draws through its own 0 V source in maple_ring."""
     ring = cells["maple_ring"]
-    if ring.count(BUFFER_LINE) != 1:
+    if len(BUFFER_LINE.findall(ring)) != 1:
         raise MapleError("maple_ring has no single counter-clock buffer instance to feed apart")
     found = dict(cells)
-    found["maple_ring"] = ring.replace(BUFFER_LINE, f"{BUFFER_FEED} VDD VDD_CNT 0\n"
-                                       + BUFFER_LINE.replace(" VDD VSS ", " VDD_CNT VSS "))
+    found["maple_ring"] = BUFFER_LINE.sub(lambda match: f"{BUFFER_FEED} VDD VDD_CNT 0\n"
+                                          f"XCNT {match.group(1)} VDD_CNT VSS maple_cntbuf", ring)
     return found
 
 

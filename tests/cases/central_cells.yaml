@@ -4,6 +4,7 @@
 # The cntbuf block was added later, equal to the design file's, so the case still loads.
 # Written by hand until maple size writes it. Lengths in metres with SI prefixes.
 kit: ihp-sg13g2
+architecture: source_coupled
 stages: 11
 taps: 4
 
