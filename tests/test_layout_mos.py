@@ -74,7 +74,12 @@ def _contents(out):
     ("maple_delay", {}),
     ("maple_delay", {"tail": "{w: 12u, l: 0.3u, ng: 2}", "pair": "{w: 2.01u, l: 0.13u, ng: 1}"}),
     ("maple_bias", {}),
-    ("maple_bias", {"floor": "{w: 1u, l: 25u, units: 6}", "degeneration": "{w: 1u, l: 6.005u, units: 7}"}),
+    ("maple_bias", {"ctrl_input": "{w: 2u, l: 1u, ng: 1}", "degeneration": "{w: 1u, l: 8u, units: 3}",
+                    "floor": "{w: 1u, l: 30u, units: 9}", "header_diode": "{w: 4u, l: 0.13u, ng: 2}",
+                    "tail_mirror": "{w: 4u, l: 0.13u, ng: 2}", "tail_diode": "{w: 2u, l: 0.13u, ng: 1}"}),
+    ("maple_bias", {"floor": "{w: 1u, l: 20u, units: 6}", "degeneration": "{w: 1u, l: 6.005u, units: 4}"}),
+    ("maple_bias", {"header_diode": "{w: 20u, l: 0.13u, ng: 1}", "tail_mirror": "{w: 20u, l: 0.13u, ng: 1}",
+                    "ctrl_input": "{w: 18u, l: 2u, ng: 6}", "floor": "{w: 1u, l: 20u, units: 6}"}),
     ("maple_cntbuf", {}),
     ("maple_cntbuf", {"driver_p": "{w: 4u, l: 0.13u, ng: 2}", "input": "{w: 1u, l: 0.13u, ng: 1}"}),
 ])
@@ -92,7 +97,7 @@ def test_draws_every_port_and_device(tmp_path, cell, entries):
     else:
         sizes = design_file.load(design)
         units = sizes.res["bias.degeneration"].units + sizes.res["bias.floor"].units
-        assert (kinds["nmos"], kinds["pmos"], kinds["rppd"]) == (3, 4, units)
+        assert (kinds["nmos"], kinds["pmos"], kinds["rppd"]) == (2, 2, units)
 
 
 # ------------------------------------------------------------------------------
@@ -101,6 +106,7 @@ def test_draws_every_port_and_device(tmp_path, cell, entries):
 @pytest.mark.parametrize("cell, key, value, words", [
     ("maple_delay", "pair", "{l: 0.13u, ng: 1}", "delay.pair: missing size 'w'"),
     ("maple_bias", "floor", "{w: 1u, units: 8}", "bias.floor: missing size 'l'"),
+    ("maple_bias", "tail_mirror", "{l: 0.13u, ng: 1}", "bias.tail_mirror: missing size 'w'"),
     ("maple_cntbuf", "input", "{l: 0.13u, ng: 1}", "cntbuf.input: missing size 'w'"),
 ])
 def test_missing_size(tmp_path, cell, key, value, words):
@@ -124,6 +130,7 @@ def test_garbled_size(tmp_path, cell, key, value, words):
     ("maple_delay", "tail", "{w: 12.02u, l: 0.3u, ng: 4}", "finger width 3.005 um is not a multiple of 10 nm"),
     ("maple_delay", "load_diode", "{w: 2u, l: 0.1325u, ng: 1}", "l 0.1325 um is off the 5 nm grid"),
     ("maple_bias", "floor", "{w: 1u, l: 25.0025u, units: 8}", "l 25.0025 um is off the 5 nm grid"),
+    ("maple_bias", "header_diode", "{w: 4.01u, l: 0.13u, ng: 2}", "finger width 2.005 um is not a multiple of 10 nm"),
     ("maple_cntbuf", "driver_p", "{w: 4.01u, l: 0.13u, ng: 2}", "finger width 2.005 um is not a multiple of 10 nm"),
 ])
 def test_size_off_grid(tmp_path, cell, key, value, words):

@@ -1,26 +1,46 @@
 # ------------------------------------------------------------------------------
-# bias.py: replica bias with its rppd strings
+# bias.py: control current, floor string and mirrors
 # ------------------------------------------------------------------------------
 import math
 
 import klayout.db as db
 
-from maple import MapleError
-
-from .common import (NWELL_TO_NACTIV, SPACE, STRAP, TAP_INSET, VDD_RAIL, VSS_RAIL, WIRE, Chain, Mos, bridge, label,
-                     rect, snap, supplies, tap, via, wire)
+from .common import (NTAP_ENCLOSURE, NTAP_INSET, NTAP_LENGTH, PTAP_LENGTH, SPACE, TAP_INSET, TAP_MINIMUM, VDD_RAIL,
+                     VIA, VIA_ENDCAP, VSS_RAIL, WIRE, Chain, Mos, bridge, label, rect, snap, supplies, tap, via, wire)
 
 # ------------------------------------------------------------------------------
 # Floorplan constants (um)
 # ------------------------------------------------------------------------------
-MARGIN = 0.40
-RAIL_GAP = 0.40
-COLUMN_GAP = 1.00
-DEVICE_GAP = 0.60
-ROW_GAP = 0.50
-STACK_GAP = 1.00
-TAP_WIDTH = 0.78
-TAP_GAP = 0.35
+MARGIN      = 0.40
+RAIL_GAP    = 0.40
+RING_WIDTH  = TAP_MINIMUM
+RING_INSET  = 0.14    # ptap1 Metal1 inside its Activ
+RING_CLEAR  = 0.35    # EXTB.c to the ring pSD, which lies 0.03 outside its Activ
+RING_GAP    = 0.30    # ring top to the VDD rail
+CHAIN_GAP   = 0.45    # Sal.b between the two strings, whose SalBlock reaches their outline
+COLUMN_GAP  = 1.00
+WELL_CLEAR  = 0.60    # NW.f to the ring, and the ntap's nBuLay over NBL.f
+DEVICE_GAP  = 0.60
+TRACK_GAP   = 0.60
+TRACK_PITCH = 0.80
+LATCH_REACH = 18.0    # LU.a allows 20 um from P+Activ to an NWell tie
+BULAY_CLEAR = 0.74    # NBL.f from the ntap's nBuLay, 0.24 outside its Activ, to the pMOS
+NTAP_GAP    = 0.30    # column to tap row, apart in Activ and joined in nBuLay
+NTAP_METAL  = 0.08    # ntap1 Metal1 inside its Activ
+NTAP_WIDTH  = 1.00    # NBL.a
+PIN_LENGTH  = 2 * WIRE
+REACH       = VIA / 2 + VIA_ENDCAP
+
+
+def folded(layout, resistor, where, height):
+    """A chain in as many rows as fit in height, with every full row odd."""
+    chain = Chain(layout, resistor, where)
+    rows = min(resistor.units, max(1, math.floor((height - chain.height) / chain.row_pitch + 1e-6) + 1))
+    if rows == 1:
+        return chain
+    per_row = math.ceil(resistor.units / rows)
+    per_row += 1 - per_row % 2
+    return Chain(layout, resistor, where, per_row=per_row)
 
 
 def draw(layout, top, design):
@@ -29,161 +49,164 @@ def draw(layout, top, design):
     # ------------------------------------------------------------------------------
     # Devices
     # ------------------------------------------------------------------------------
-    nmos_top = dict(gate="top", through="odd")
     mctrl = Mos(layout, "nmos", mos["bias.ctrl_input"], "bias.ctrl_input", gate="top", through="even")
-    mdiode = Mos(layout, "nmos", mos["bias.tail_diode"], "bias.tail_diode", gate_via=False, tie_gate=True, **nmos_top)
-    mrtail = Mos(layout, "nmos", mos["bias.replica_tail"], "bias.replica_tail", **nmos_top)
+    mndiode = Mos(layout, "nmos", mos["bias.tail_diode"], "bias.tail_diode", gate="top", through="odd",
+                  gate_via=False, tie_gate=True)
 
-    pmos_diode = dict(gate="bottom", through="odd", gate_via=False, tie_gate=True)
-    mmira = Mos(layout, "pmos", mos["bias.ctrl_mirror"], "bias.ctrl_mirror", **pmos_diode)
-    mmirb = Mos(layout, "pmos", mos["bias.ctrl_mirror"], "bias.ctrl_mirror", gate="bottom", through="odd")
-    mrbias = Mos(layout, "pmos", mos["bias.replica_bias"], "bias.replica_bias", **pmos_diode)
-    mrdiode = Mos(layout, "pmos", mos["bias.replica_diode"], "bias.replica_diode", **pmos_diode)
-
-    # the degeneration string folds into two rows, each full row odd so that it hands over at its top
-    degeneration = res["bias.degeneration"]
-    per_row = math.ceil(degeneration.units / 2)
-    per_row += 1 - per_row % 2
-    rdeg = Chain(layout, degeneration, "bias.degeneration", per_row=per_row)
-    rflr = Chain(layout, res["bias.floor"], "bias.floor")
+    # the header diode and the mirror are drawn alike, so that only the gate tie differs
+    pmos_args = dict(gate="bottom", through="odd")
+    mpdiode = Mos(layout, "pmos", mos["bias.header_diode"], "bias.header_diode", tie_gate=True, **pmos_args)
+    mmir = Mos(layout, "pmos", mos["bias.tail_mirror"], "bias.tail_mirror", **pmos_args)
+    nmos, pmos = (mctrl, mndiode), (mpdiode, mmir)
+    devices = nmos + pmos
 
     # ------------------------------------------------------------------------------
-    # Columns: floor string on the left, then transistor columns over the degeneration string
+    # MOS column: matched pMOS pair, each nMOS under the pMOS its drain rises to
     # ------------------------------------------------------------------------------
-    floor_left = MARGIN
-    right_start = snap(floor_left + rflr.width + COLUMN_GAP)
+    mmir.left_at(mpdiode.box("footprint").right + DEVICE_GAP)
+    for lower, upper in ((mctrl, mpdiode), (mndiode, mmir)):
+        lower.move(dx=upper.box("far").center().x - lower.box("far").center().x)
 
-    # each nMOS sits under the pMOS its drain strap rises to, aligned on the strap centres
-    columns = [(mctrl, mmira), (mdiode, mmirb), (mrtail, mrbias), (None, mrdiode)]
-    x = right_start
-    for lower, upper in columns:
-        members = [device for device in (lower, upper) if device]
-        if lower and upper:
-            upper.move(dx=lower.box("far").center().x - upper.box("far").center().x)
-        left = min(device.box("footprint").left for device in members)
-        for device in members:
-            device.move(dx=x - left)
-        x = max(device.box("footprint").right for device in members) + DEVICE_GAP
+    # a wide MCTRL gives way to the left, and its drain link then jogs
+    overlap = mctrl.box("footprint").right + DEVICE_GAP - mndiode.box("footprint").left
+    if overlap > 0:
+        mctrl.move(dx=-overlap)
 
-    spine_left = snap(max(right_start + rdeg.width, mctrl.box("near").right, mdiode.box("footprint").left)
-                      + DEVICE_GAP)
-    width = snap(max(x - DEVICE_GAP, spine_left + TAP_WIDTH) + MARGIN)
-
-    # ------------------------------------------------------------------------------
-    # Rows upwards: degeneration string, nMOS, pMOS
-    # ------------------------------------------------------------------------------
-    rdeg_low = VSS_RAIL + RAIL_GAP
-    n_bottom = snap(rdeg_low + rdeg.height + ROW_GAP)
-    for device in (mctrl, mdiode, mrtail):
+    n_bottom = VSS_RAIL + RAIL_GAP
+    for device in nmos:
         device.move(dy=n_bottom - device.box("near").bottom)
-    n_top = max(device.box("far").top for device in (mctrl, mdiode, mrtail))
-    p_bottom = snap(n_top + STACK_GAP)
-    pmos = (mmira, mmirb, mrbias, mrdiode)
-    for device in pmos:
-        device.move(dy=p_bottom - device.box("far").bottom)
-    vdd_low = max(device.box("near").top for device in pmos) + SPACE["Metal1"]
-    floor_low = VSS_RAIL + RAIL_GAP
-    vdd_low = snap(max(vdd_low, floor_low + rflr.height + RAIL_GAP))
+    n_top = max(device.box("far").top for device in nmos)
+    vbn_y = snap(n_top + TRACK_GAP)
+    vbp_y = snap(vbn_y + TRACK_PITCH)
 
-    # a taller floor string leaves the pMOS row free to rise under the rail
-    lift = snap(vdd_low - SPACE["Metal1"] - max(device.box("near").top for device in pmos))
+    # both pMOS share one shift, so their gates and drains line up
+    shift = vbp_y + TRACK_GAP - min(device.box("far").bottom for device in pmos)
     for device in pmos:
-        device.move(dy=lift)
-    p_bottom += lift
+        device.move(dy=shift)
+    mos_vdd_low = max(device.box("near").top for device in pmos) + SPACE["Metal1"]
+
+    # ------------------------------------------------------------------------------
+    # Strings in one ring: floor, then degeneration beside it
+    # ------------------------------------------------------------------------------
+    ring_bottom = (VSS_RAIL + PTAP_LENGTH) / 2
+    chain_low = snap(ring_bottom + RING_CLEAR)
+    above_chains = RING_CLEAR + RING_WIDTH + RING_GAP
+    rflr = folded(layout, res["bias.floor"], "bias.floor", mos_vdd_low - above_chains - chain_low)
+    rdeg = folded(layout, res["bias.degeneration"], "bias.degeneration", rflr.height)
+
+    ring_left = TAP_INSET
+    floor_left = snap(ring_left + RING_WIDTH + RING_CLEAR)
+    deg_left = snap(floor_left + rflr.width + CHAIN_GAP)
+    ring_right = snap(deg_left + rdeg.width + RING_CLEAR + RING_WIDTH)
+    ring_top = snap(chain_low + max(rflr.height, rdeg.height) + RING_CLEAR)
+
+    vdd_low = snap(max(mos_vdd_low, ring_top + RING_WIDTH + RING_GAP))
     height = snap(vdd_low + VDD_RAIL)
 
-    well_low = min(device.box("well").bottom for device in pmos)
-    n_active = max(device.box("active").top for device in (mctrl, mdiode, mrtail))
-    if well_low - n_active < NWELL_TO_NACTIV:
-        raise MapleError(f"maple_bias: n-well {well_low - n_active:.3f} um from the nMOS active")
+    # a taller string leaves the pMOS free to rise under the rail
+    for device in pmos:
+        device.move(dy=vdd_low - mos_vdd_low)
 
-    for device in (mctrl, mdiode, mrtail) + pmos:
+    # ------------------------------------------------------------------------------
+    # MOS column beside the ring
+    # ------------------------------------------------------------------------------
+    column_left = min(device.box("footprint").left for device in devices)
+    well_left = min(device.box("well").left for device in pmos)
+    dx = max(ring_right + COLUMN_GAP - column_left, ring_right + WELL_CLEAR - well_left)
+    for device in devices:
+        device.move(dx=dx)
+    well_left = snap(well_left + dx)
+    right = max([device.box("footprint").right for device in devices] +
+                [device.box("well").right for device in pmos])
+    width = snap(right + MARGIN)
+
+    # an ntap column beside the pMOS where they hang further from the tap row than LU.a allows
+    ntap_low = height - NTAP_ENCLOSURE - NTAP_LENGTH
+    p_low = min(device.box("active").bottom for device in pmos)
+    ntap_column = None
+    if ntap_low - p_low > LATCH_REACH:
+        p_right = max(device.box("active").right for device in pmos)
+        width = snap(max(width, p_right + BULAY_CLEAR + NTAP_WIDTH + NTAP_INSET))
+        ntap_column = db.DBox(width - NTAP_INSET - NTAP_WIDTH, p_low, width - NTAP_INSET, ntap_low - NTAP_GAP)
+    well_low = min(device.box("well").bottom for device in pmos)
+
+    for device in devices:
         device.draw(top)
 
     # ------------------------------------------------------------------------------
-    # Supplies, wells and taps
+    # Supplies, well and ring
     # ------------------------------------------------------------------------------
-    well_left = snap(min(device.box("well").left for device in pmos))
     supplies(top, width, height, vdd_low, ntap_left=well_left + TAP_INSET)
     rect(top, "NWell", well_left, well_low, width, height)
+    bridge(top, "pSD", mpdiode.box("implant"), mmir.box("implant"))
 
-    # VSS spine up the right side to the nMOS sources, with a ptap under it
-    spine = rect(top, "Metal1", spine_left, 0, spine_left + TAP_WIDTH, n_bottom + STRAP)
-    tap_low, tap_high = VSS_RAIL + TAP_GAP, n_bottom - TAP_GAP
-    if tap_high - tap_low >= TAP_WIDTH:
-        tap(top, "ptap1", spine.left, tap_low, spine.right, tap_high)
-    rect(top, "Metal1", mdiode.box("near").left, n_bottom, max(spine.right, mrtail.box("near").right),
-         n_bottom + STRAP)
-
-    # pSD joined across the pMOS row, whose gaps are under the implant spacing
-    for first, second in zip(pmos, pmos[1:]):
-        bridge(top, "pSD", first.box("implant"), second.box("implant"))
-
-    # pMOS sources up to VDD
     for device in pmos:
         strap = device.box("near")
         rect(top, "Metal1", strap.left, strap.bottom, strap.right, vdd_low + 0.01)
+    strap = mndiode.box("near")
+    rect(top, "Metal1", strap.left, VSS_RAIL - 0.01, strap.right, strap.top)
+    if ntap_column:
+        box = ntap_column
+        tap(top, "ntap1", box.left, box.bottom, box.right, box.top)
+        rect(top, "Metal1", box.left + NTAP_METAL, box.top - NTAP_GAP, box.right - NTAP_METAL, vdd_low + 0.01)
+
+    # The ring stands on the tap row under VSS, whose Activ it abuts, and its sides are tied to the
+    # rail in Metal1 because the ptap1 metal stops short of the rail by less than the spacing.
+    tap(top, "ptap1", ring_left, ring_top, ring_right, ring_top + RING_WIDTH)
+    for left in (ring_left, ring_right - RING_WIDTH):
+        tap(top, "ptap1", left, ring_bottom, left + RING_WIDTH, ring_top)
+        rect(top, "Metal1", left + RING_INSET, VSS_RAIL - 0.01, left + RING_WIDTH - RING_INSET,
+             ring_top + RING_WIDTH - RING_INSET)
 
     # ------------------------------------------------------------------------------
-    # Strings
+    # Strings, each entering from VSS
     # ------------------------------------------------------------------------------
-    low_end, high_end = rdeg.draw(top, db.DTrans(right_start, rdeg_low))
-    rect(top, "Metal1", low_end.left, 0, low_end.right, low_end.top)
-
-    # the floor string is drawn upside down so that its first unit starts at the VDD rail
-    flip = db.DTrans(db.DTrans.M0)
-    floor_trans = db.DTrans(db.DVector(floor_left, floor_low + rflr.height)) * flip
-    vdd_end, vbn_end = rflr.draw(top, floor_trans)
-    rect(top, "Metal1", vdd_end.left, vdd_end.bottom, vdd_end.right, height)
+    floor_ground, floor_end = rflr.draw(top, db.DTrans(floor_left, chain_low))
+    deg_ground, deg_end = rdeg.draw(top, db.DTrans(deg_left, chain_low))
+    for head in (floor_ground, deg_ground):
+        rect(top, "Metal1", head.left, VSS_RAIL - 0.01, head.right, head.top)
 
     # ------------------------------------------------------------------------------
     # Drain links between the rows
     # ------------------------------------------------------------------------------
-    for lower, upper in columns[:3]:
-        x_mid = lower.box("far").center().x
-        rect(top, "Metal1", x_mid - WIRE / 2, lower.box("far").top - 0.01, x_mid + WIRE / 2,
-             upper.box("far").bottom + 0.01)
-    bridge(top, "Metal1", mrbias.box("far"), mrdiode.box("far"))
+    ctrl_x = mctrl.box("far").center().x
+    header_x = mpdiode.box("far").center().x
+    rect(top, "Metal1", ctrl_x - WIRE / 2, mctrl.box("far").top - 0.01, ctrl_x + WIRE / 2, vbp_y + WIRE / 2)
+    rect(top, "Metal1", ctrl_x - WIRE / 2, vbp_y - WIRE / 2, header_x + WIRE / 2, vbp_y + WIRE / 2)
+    rect(top, "Metal1", header_x - WIRE / 2, vbp_y - WIRE / 2, header_x + WIRE / 2, mpdiode.box("far").bottom + 0.01)
+
+    mirror_x = mmir.box("far").center().x
+    rect(top, "Metal1", mirror_x - WIRE / 2, mndiode.box("far").top - 0.01, mirror_x + WIRE / 2,
+         mmir.box("far").bottom + 0.01)
+
+    bridge(top, "Metal2", mpdiode.box("gate"), mmir.box("gate"))
 
     # ------------------------------------------------------------------------------
     # Signal routing
     # ------------------------------------------------------------------------------
-    # NDEG: top end of the degeneration string to the MCTRL source
-    source = mctrl.box("near")
-    end = high_end.center()
+    # NDEG in Metal2 from the degeneration end to the MCTRL source
+    source = mctrl.box("near").center()
+    end = deg_end.center()
     via(top, end.x, end.y, "Metal1", "Metal2")
-    via(top, source.center().x, source.center().y, "Metal1", "Metal2", along="y")
-    wire(top, "Metal2", end.x, end.y, end.x, source.center().y)
-    wire(top, "Metal2", end.x, source.center().y, source.center().x, source.center().y)
+    via(top, source.x, source.y, "Metal1", "Metal2", along="y")
+    wire(top, "Metal2", end.x, end.y, end.x, source.y)
+    wire(top, "Metal2", end.x, source.y, source.x, source.y)
 
-    # NMIR: MMIRA drain strap to the MMIRB gate
-    strap = mmira.box("far").center()
-    gate = mmirb.box("gate")
-    via(top, strap.x, strap.y, "Metal1", "Metal2")
-    wire(top, "Metal2", strap.x, strap.y, strap.x, gate.center().y)
-    wire(top, "Metal2", strap.x, gate.center().y, gate.center().x, gate.center().y)
-
-    # VBN on Metal3: floor end, MDIODE to MMIRB link, MRTAIL gate, out to the right edge
-    track = snap((n_top + p_bottom) / 2)
-    link_x = mdiode.box("far").center().x
-    via(top, link_x, track, "Metal1", "Metal3")
-    end = vbn_end.center()
+    # VBP on Metal3 from the floor end over the link to the right edge
+    end = floor_end.center()
     via(top, end.x, end.y, "Metal1", "Metal3")
-    wire(top, "Metal3", end.x, end.y, end.x, track)
-    tail_gate = mrtail.box("gate").center()
-    via(top, tail_gate.x, tail_gate.y, "Metal2", "Metal3")
-    wire(top, "Metal3", tail_gate.x, tail_gate.y, tail_gate.x, track)
-    line = rect(top, "Metal3", end.x - WIRE / 2, track - WIRE / 2, width, track + WIRE / 2)
-    label(top, "VBN", "Metal3", rect(top, "Metal3", width - 2 * WIRE, line.bottom, width, line.top))
+    via(top, header_x, vbp_y, "Metal1", "Metal3")
+    wire(top, "Metal3", end.x, end.y, end.x, vbp_y)
+    rect(top, "Metal3", end.x - REACH, vbp_y - WIRE / 2, width, vbp_y + WIRE / 2)
+    label(top, "VBP", "Metal3", rect(top, "Metal3", width - PIN_LENGTH, vbp_y - WIRE / 2, width, vbp_y + WIRE / 2))
 
-    # VBP on Metal2 from the replica diodes to the right edge
-    strap = mrdiode.box("far")
-    via(top, strap.center().x, strap.center().y, "Metal1", "Metal2")
-    line = rect(top, "Metal2", strap.center().x - 0.15, strap.center().y - WIRE / 2, width,
-                strap.center().y + WIRE / 2)
-    label(top, "VBP", "Metal2", rect(top, "Metal2", width - 2 * WIRE, line.bottom, width, line.top))
+    # VBN on Metal3 from the mirror link to the right edge
+    via(top, mirror_x, vbn_y, "Metal1", "Metal3")
+    rect(top, "Metal3", mirror_x - REACH, vbn_y - WIRE / 2, width, vbn_y + WIRE / 2)
+    label(top, "VBN", "Metal3", rect(top, "Metal3", width - PIN_LENGTH, vbn_y - WIRE / 2, width, vbn_y + WIRE / 2))
 
-    # VCTRL on Metal2 from the MCTRL gate to the left edge
-    gate = mctrl.box("gate")
-    line = rect(top, "Metal2", 0, gate.bottom, gate.right, gate.top)
-    label(top, "VCTRL", "Metal2", rect(top, "Metal2", 0, line.bottom, 2 * WIRE, line.top))
+    # VCTRL on Metal3 from the MCTRL gate strip to the right edge
+    gate = mctrl.box("gate").center()
+    via(top, gate.x, gate.y, "Metal2", "Metal3")
+    rect(top, "Metal3", gate.x - REACH, gate.y - WIRE / 2, width, gate.y + WIRE / 2)
+    label(top, "VCTRL", "Metal3", rect(top, "Metal3", width - PIN_LENGTH, gate.y - WIRE / 2, width, gate.y + WIRE / 2))
