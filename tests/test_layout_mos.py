@@ -101,9 +101,13 @@ DELAY_SIZES = [
 
 @pytest.mark.parametrize("cell, entries", [
     *(("maple_delay", entries) for entries in DELAY_SIZES),
-    pytest.param("maple_bias", {}, marks=REWRITTEN),
-    pytest.param("maple_bias", {"floor": "{w: 1u, l: 25u, units: 6}", "degeneration": "{w: 1u, l: 6.005u, units: 7}"},
-                 marks=REWRITTEN),
+    ("maple_bias", {}),
+    ("maple_bias", {"ctrl_input": "{w: 2u, l: 1u, ng: 1}", "degeneration": "{w: 1u, l: 8u, units: 3}",
+                    "floor": "{w: 1u, l: 30u, units: 9}", "header_diode": "{w: 4u, l: 0.13u, ng: 2}",
+                    "tail_mirror": "{w: 4u, l: 0.13u, ng: 2}", "tail_diode": "{w: 2u, l: 0.13u, ng: 1}"}),
+    ("maple_bias", {"floor": "{w: 1u, l: 20u, units: 6}", "degeneration": "{w: 1u, l: 6.005u, units: 4}"}),
+    ("maple_bias", {"header_diode": "{w: 20u, l: 0.13u, ng: 1}", "tail_mirror": "{w: 20u, l: 0.13u, ng: 1}",
+                    "ctrl_input": "{w: 18u, l: 2u, ng: 6}", "floor": "{w: 1u, l: 20u, units: 6}"}),
     pytest.param("maple_cntbuf", {}, marks=REWRITTEN),
     pytest.param("maple_cntbuf", {"driver_p": "{w: 4u, l: 0.13u, ng: 2}", "input": "{w: 1u, l: 0.13u, ng: 1}"},
                  marks=REWRITTEN),
@@ -122,7 +126,7 @@ def test_draws_every_port_and_device(tmp_path, cell, entries):
     else:
         sizes = design_file.load(design)
         units = sizes.res["bias.degeneration"].units + sizes.res["bias.floor"].units
-        assert (kinds["nmos"], kinds["pmos"], kinds["rppd"]) == (3, 4, units)
+        assert (kinds["nmos"], kinds["pmos"], kinds["rppd"]) == (2, 2, units)
 
 
 @pytest.mark.parametrize("entries", DELAY_SIZES[:2])
@@ -172,6 +176,7 @@ def test_delay_halves_are_mirrored(tmp_path, entries):
     ("maple_delay", "inverter_n", "{l: 0.13u, ng: 2}", "delay.inverter_n: missing size 'w'"),
     ("maple_delay", "keeper_p", "{w: 0.6u, ng: 1}", "delay.keeper_p: missing size 'l'"),
     ("maple_bias", "floor", "{w: 1u, units: 8}", "bias.floor: missing size 'l'"),
+    ("maple_bias", "tail_mirror", "{l: 0.13u, ng: 1}", "bias.tail_mirror: missing size 'w'"),
     pytest.param("maple_cntbuf", "input", "{l: 0.13u, ng: 1}", "cntbuf.input: missing size 'w'", marks=REWRITTEN),
 ])
 def test_missing_size(tmp_path, cell, key, value, words):
@@ -195,8 +200,8 @@ def test_garbled_size(tmp_path, cell, key, value, words):
     ("maple_delay", "inverter_p", "{w: 12.02u, l: 0.13u, ng: 4}", "finger width 3.005 um is not a multiple of 10 nm"),
     ("maple_delay", "keeper_n", "{w: 0.305u, l: 0.13u, ng: 1}", "finger width 0.305 um is not a multiple of 10 nm"),
     ("maple_delay", "header", "{w: 48u, l: 0.1325u, ng: 8}", "l 0.1325 um is off the 5 nm grid"),
-    pytest.param("maple_bias", "floor", "{w: 1u, l: 25.0025u, units: 8}", "l 25.0025 um is off the 5 nm grid",
-                 marks=REWRITTEN),
+    ("maple_bias", "floor", "{w: 1u, l: 25.0025u, units: 8}", "l 25.0025 um is off the 5 nm grid"),
+    ("maple_bias", "header_diode", "{w: 4.01u, l: 0.13u, ng: 2}", "finger width 2.005 um is not a multiple of 10 nm"),
     pytest.param("maple_cntbuf", "driver_p", "{w: 4.01u, l: 0.13u, ng: 2}",
                  "finger width 2.005 um is not a multiple of 10 nm", marks=REWRITTEN),
 ])
