@@ -19,6 +19,15 @@ from maple.netlist import PORTS  # noqa: E402
 DRAW = ROOT / "src" / "maple" / "layout" / "draw.py"
 DESIGN = ROOT / "design" / "maple_ring.yaml"
 
+CNTBUF_SECOND = {
+    "input_n":  "{w: 0.5u, l: 0.13u, ng: 1}",
+    "input_p":  "{w: 1u,   l: 0.13u, ng: 1}",
+    "middle_n": "{w: 1u,   l: 0.13u, ng: 1}",
+    "middle_p": "{w: 2u,   l: 0.13u, ng: 1}",
+    "driver_n": "{w: 2u,   l: 0.13u, ng: 2}",
+    "driver_p": "{w: 4u,   l: 0.13u, ng: 2}",
+}
+
 
 def _run(tmp_path, cell, **entries):
     """Draw one cell from a copy of the design file with some device lines replaced."""
@@ -76,7 +85,7 @@ def _contents(out):
     ("maple_bias", {}),
     ("maple_bias", {"floor": "{w: 1u, l: 25u, units: 6}", "degeneration": "{w: 1u, l: 6.005u, units: 7}"}),
     ("maple_cntbuf", {}),
-    ("maple_cntbuf", {"driver_p": "{w: 4u, l: 0.13u, ng: 2}", "input": "{w: 1u, l: 0.13u, ng: 1}"}),
+    ("maple_cntbuf", CNTBUF_SECOND),
 ])
 def test_draws_every_port_and_device(tmp_path, cell, entries):
     result, out, design = _run(tmp_path, cell, **entries)
@@ -88,7 +97,7 @@ def test_draws_every_port_and_device(tmp_path, cell, entries):
     if cell == "maple_delay":
         assert (kinds["nmos"], kinds["pmos"]) == (3, 4)
     elif cell == "maple_cntbuf":
-        assert (kinds["nmos"], kinds["pmos"]) == (5, 4)
+        assert (kinds["nmos"], kinds["pmos"]) == (5, 5)
     else:
         sizes = design_file.load(design)
         units = sizes.res["bias.degeneration"].units + sizes.res["bias.floor"].units
@@ -101,7 +110,7 @@ def test_draws_every_port_and_device(tmp_path, cell, entries):
 @pytest.mark.parametrize("cell, key, value, words", [
     ("maple_delay", "pair", "{l: 0.13u, ng: 1}", "delay.pair: missing size 'w'"),
     ("maple_bias", "floor", "{w: 1u, units: 8}", "bias.floor: missing size 'l'"),
-    ("maple_cntbuf", "input", "{l: 0.13u, ng: 1}", "cntbuf.input: missing size 'w'"),
+    ("maple_cntbuf", "input_n", "{l: 0.13u, ng: 1}", "cntbuf.input_n: missing size 'w'"),
 ])
 def test_missing_size(tmp_path, cell, key, value, words):
     result, out, _ = _run(tmp_path, cell, **{key: value})
@@ -113,6 +122,8 @@ def test_missing_size(tmp_path, cell, key, value, words):
     ("maple_delay", "load_bias", "{w: 8u, l: 0.13uu, ng: 2}", "delay.load_bias.l"),
     ("maple_bias", "ctrl_input", "{w: 2pz, l: 0.5u, ng: 1}", "bias.ctrl_input.w"),
     ("maple_bias", "degeneration", "{w: 1u, l: 6u, units: two}", "count 'units'"),
+    ("maple_cntbuf", "driver_n", "{w: 2pz, l: 0.13u, ng: 1}", "cntbuf.driver_n.w"),
+    ("maple_cntbuf", "middle_p", "{w: 1.2u, l: 0.13u, ng: 0}", "cntbuf.middle_p: missing or garbled count 'ng'"),
 ])
 def test_garbled_size(tmp_path, cell, key, value, words):
     result, out, _ = _run(tmp_path, cell, **{key: value})
@@ -125,7 +136,56 @@ def test_garbled_size(tmp_path, cell, key, value, words):
     ("maple_delay", "load_diode", "{w: 2u, l: 0.1325u, ng: 1}", "l 0.1325 um is off the 5 nm grid"),
     ("maple_bias", "floor", "{w: 1u, l: 25.0025u, units: 8}", "l 25.0025 um is off the 5 nm grid"),
     ("maple_cntbuf", "driver_p", "{w: 4.01u, l: 0.13u, ng: 2}", "finger width 2.005 um is not a multiple of 10 nm"),
+    ("maple_cntbuf", "input_p", "{w: 0.6u, l: 0.1325u, ng: 1}", "l 0.1325 um is off the 5 nm grid"),
 ])
 def test_size_off_grid(tmp_path, cell, key, value, words):
     result, out, _ = _run(tmp_path, cell, **{key: value})
     _assert_refused(result, out, words)
+
+
+# ------------------------------------------------------------------------------
+# Counter-clock buffer inputs
+# ------------------------------------------------------------------------------
+def _mirror_difference(out):
+    """Layers on which the two input stages and their wiring differ from their mirror image.
+
+    The window spans the input stages, the nMOS and pMOS nearest the centre line between the
+    INP and INN pins, and leaves out the rails, whose tap contacts follow the cell edge.
+    """
+    import klayout.db as db
+
+    from maple.layout.common import VDD_RAIL, VSS_RAIL
+
+    layout = db.Layout()
+    layout.read(str(out))
+    top = layout.top_cell()
+    pins = {}
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                pins[shape.text_string] = shape.dtext.x
+    centre = (pins["INP"] + pins["INN"]) / 2
+    nearest = {}
+    for instance in top.each_inst():
+        kind, box = layout.cell(instance.cell_index).name.split("$")[0], instance.dbbox()
+        if kind in ("nmos", "pmos") and box.center().x < centre:
+            if kind not in nearest or box.center().x > nearest[kind].center().x:
+                nearest[kind] = box
+    outer = min(box.left for box in nearest.values())
+    height = top.dbbox().height()
+    window = db.DBox(outer, VSS_RAIL, 2 * centre - outer, height - VDD_RAIL).to_itype(layout.dbu)
+    flip = db.ICplxTrans(1, 180, True, round(2 * centre / layout.dbu), 0)
+
+    differ = []
+    for index in layout.layer_indexes():
+        shapes = db.Region(top.begin_shapes_rec(index)).merged() & db.Region(window)
+        if not (shapes ^ shapes.transformed(flip)).is_empty():
+            differ.append(str(layout.get_info(index)))
+    return differ
+
+
+@pytest.mark.parametrize("entries", [{}, CNTBUF_SECOND], ids=["today", "second"])
+def test_cntbuf_inputs_mirrored(tmp_path, entries):
+    result, out, _ = _run(tmp_path, "maple_cntbuf", **entries)
+    assert result.returncode == 0, result.stderr
+    assert _mirror_difference(out) == []

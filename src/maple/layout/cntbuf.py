@@ -1,191 +1,211 @@
 # ------------------------------------------------------------------------------
-# cntbuf.py: counter clock buffer from the tap 0 pair
+# cntbuf.py: counter-clock buffer, three inverters from the taps
 # ------------------------------------------------------------------------------
 import math
 
 from maple import MapleError
 
-from .common import (NWELL_TO_NACTIV, STRAP, VDD_RAIL, VIA, VIA_ENDCAP, VSS_RAIL, WIRE, Mos, bridge, label, rect, snap,
-                     supplies, via, wire)
+from .common import (NTAP_ENCLOSURE, NTAP_LENGTH, PTAP_LENGTH, SPACE, STRAP, VDD_RAIL, VIA, VIA_ENDCAP, VSS_RAIL,
+                     WIRE, Mos, bounds, label, rect, shapes_of, snap, supplies, via, wire)
 
 # ------------------------------------------------------------------------------
 # Floorplan constants (um)
 # ------------------------------------------------------------------------------
-EDGE_MARGIN = 0.40
-CENTRE_GAP = 0.80
-BLOCK_GAP = 1.00
-GATE_GAP = 0.30
-LINE_PITCH = 0.60
-DRAIN_GAP = 0.40
-REACH = VIA / 2 + VIA_ENDCAP
-PIN_LENGTH = 2 * WIRE
+EDGE_MARGIN  = 0.40
+CENTRE_GAP   = 1.60    # INP to INN, which swing in opposite directions
+STAGE_GAP    = 0.70    # pSD.b between pMOS implants, NW.d at a well step
+TAP_TO_GATE  = 0.40    # ptap active to nMOS gate, pSD.j over the tap's pSD
+IMPLANT_GAP  = 0.25    # pMOS pSD to the ntap row, over pSD.d
+TAP_TOP      = (VSS_RAIL + PTAP_LENGTH) / 2
+NTAP_ROW     = VDD_RAIL - NTAP_ENCLOSURE - NTAP_LENGTH
+REACH        = VIA / 2 + VIA_ENDCAP
+SIDE_PAD     = VIA / 2 + 0.01
+PIN_LENGTH   = 2 * WIRE
+
+# one row of stages on each side of the centre line, from the centre outwards
+SIDES = (
+    ("N", 1, ("input", "middle", "driver")),
+    ("P", -1, ("input", "middle")),
+)
 
 
-def draw(layout, top, design):
-    mos = design.mos
+# ------------------------------------------------------------------------------
+# Inverter stage
+# ------------------------------------------------------------------------------
+class Stage:
+    """An nMOS below and a pMOS above, gates facing each other across the shared drain strap.
 
-    # ------------------------------------------------------------------------------
-    # Devices at the origin, placed below
-    # ------------------------------------------------------------------------------
-    tail = Mos(layout, "nmos", mos["cntbuf.current"], "cntbuf.current", gate="bottom", through="even")
+    Both devices have a drain column on the outer side, away from the centre line. The output
+    leaves outwards from it, and the gate line runs one contact pitch further in.
+    """
 
-    pair_args = dict(gate="bottom", through="even")
-    minp = Mos(layout, "nmos", mos["cntbuf.input"], "cntbuf.input", mirror=True, **pair_args)
-    minn = Mos(layout, "nmos", mos["cntbuf.input"], "cntbuf.input", **pair_args)
+    def __init__(self, layout, design, name, sign):
+        self.sign = sign
+        self.devices = []
+        for kind, suffix, gate in (("nmos", "n", "top"), ("pmos", "p", "bottom")):
+            key = f"cntbuf.{name}_{suffix}"
+            device = design.mos[key]
+            through = "even" if device.ng % 2 == 0 else "odd"
+            self.devices.append(Mos(layout, kind, device, key, gate=gate, through=through, mirror=sign < 0))
+        self.lower, self.upper = self.devices
+        self.stack()
 
-    # both mirror gates carry a Metal2 strip, joined across the centre line
-    mirror_args = dict(gate="bottom", through="odd")
-    mmira = Mos(layout, "pmos", mos["cntbuf.mirror"], "cntbuf.mirror", mirror=True, tie_gate=True, **mirror_args)
-    mmirb = Mos(layout, "pmos", mos["cntbuf.mirror"], "cntbuf.mirror", **mirror_args)
+    def outer(self, box):
+        return box.right if self.sign > 0 else box.left
 
-    # the inverter's drains face the driver, and the mirrored driver's face its own gate line
-    stages = []
-    for name, mirror in (("inverter", False), ("driver", True)):
-        lower = Mos(layout, "nmos", mos[f"cntbuf.{name}_n"], f"cntbuf.{name}_n", gate="bottom", through="even",
-                    mirror=mirror)
-        upper = Mos(layout, "pmos", mos[f"cntbuf.{name}_p"], f"cntbuf.{name}_p", gate="top", through="even",
-                    mirror=mirror)
-        upper.move(dx=lower.box("near").left - upper.box("near").left)
-        stages.append((lower, upper))
-    centre_devices = (tail, minp, minn, mmira, mmirb)
-    stage_devices = tuple(device for stage in stages for device in stage)
+    def inner(self, box):
+        return box.left if self.sign > 0 else box.right
 
-    # ------------------------------------------------------------------------------
-    # Columns: pair and mirror about x = 0, stages to the right
-    # ------------------------------------------------------------------------------
-    minn.left_at(CENTRE_GAP / 2)
-    minp.right_at(-CENTRE_GAP / 2)
-    mmirb.left_at(CENTRE_GAP / 2)
-    mmira.right_at(-CENTRE_GAP / 2)
-    tail.move(dx=-tail.box("active").center().x)
+    def columns(self, device):
+        return sorted((device.at(box) for box in shapes_of(device.variant, "Metal1")),
+                      key=lambda box: self.sign * box.center().x)
 
-    half = max(max(abs(device.box("footprint").left), device.box("footprint").right) for device in centre_devices)
-    half = snap(math.ceil(half / 0.025) * 0.025)
-    centre = snap(EDGE_MARGIN + half)
-    for device in centre_devices:
-        device.move(dx=centre)
-    block_right = centre + half
+    def gate_pads(self, device):
+        return sorted((device.at(box) for name, box in device.shapes if name == "Via1"),
+                      key=lambda box: self.sign * box.center().x)
 
-    def stage_left(stage, x):
-        shift = x - min(device.box("footprint").left for device in stage)
-        for device in stage:
+    def footprint(self):
+        return bounds(device.box("footprint") for device in self.devices)
+
+    def stack(self):
+        low, high = self.lower.box("far"), self.upper.box("far")
+        self.upper.move(dx=self.outer(low) - self.outer(high), dy=low.top - high.bottom)
+
+    def inner_at(self, x):
+        shift = x - self.inner(self.footprint())
+        for device in self.devices:
             device.move(dx=shift)
 
-    def stage_right(stage):
-        return max(device.box("footprint").right for device in stage)
+    def stand_at(self, y):
+        rise = y - self.lower.box("active").bottom
+        for device in self.devices:
+            device.move(dy=rise)
 
-    inverter, driver = stages
-    stage_left(inverter, block_right + BLOCK_GAP)
-    amp_line = snap(stage_right(inverter) + GATE_GAP + WIRE / 2)
-    inv_line = snap(amp_line + LINE_PITCH)
-    stage_left(driver, inv_line + WIRE / 2 + GATE_GAP)
-    width = snap(math.ceil((stage_right(driver) + EDGE_MARGIN) / 0.025) * 0.025)
+    # gate line beside the drain column, drain via on the outermost column
+    def line_x(self):
+        return self.gate_pads(self.lower)[-1].center().x
+
+    def drain_x(self):
+        return self.columns(self.lower)[-1].center().x
+
+    def drain_y(self):
+        return self.lower.box("far").top
+
+
+def devices_of(stages):
+    for stage in stages:
+        yield from stage.devices
+
+
+def fill_notch(cell, first, second):
+    """Close a gap under the Metal2 space between two boxes of one net that overlap in x."""
+    low, high = max(first.left, second.left), min(first.right, second.right)
+    gap = max(first.bottom, second.bottom) - min(first.top, second.top)
+    if high > low and 0 < gap < SPACE["Metal2"]:
+        rect(cell, "Metal2", low, min(first.top, second.top), high, max(first.bottom, second.bottom))
+
+
+# ------------------------------------------------------------------------------
+# Cell
+# ------------------------------------------------------------------------------
+def draw(layout, top, design):
+    if design.architecture != "complementary":
+        raise MapleError(f"maple_cntbuf: the layout draws the complementary buffer, not the "
+                         f"{design.architecture} one")
+
+    sides = {side: [Stage(layout, design, name, sign) for name in names] for side, sign, names in SIDES}
+    every = sides["N"] + sides["P"]
 
     # ------------------------------------------------------------------------------
-    # Rows from VSS upwards
+    # Columns outwards from the centre line x = 0
     # ------------------------------------------------------------------------------
-    tail.move(dy=VSS_RAIL - tail.box("far").top)
-    for device in (minp, minn):
-        device.move(dy=tail.box("near").bottom - device.box("far").bottom)
-    bar_low = minn.box("near").bottom
-    for device in (mmira, mmirb):
-        device.move(dy=bar_low - device.box("far").bottom)
-    for lower, _ in stages:
-        lower.move(dy=VSS_RAIL - lower.box("far").top)
+    for side, sign, _ in SIDES:
+        edge = sign * CENTRE_GAP / 2
+        for stage in sides[side]:
+            stage.inner_at(edge)
+            edge = stage.outer(stage.footprint()) + sign * STAGE_GAP
 
-    # the stage pMOS hang from the rail, which rises until their drains clear the nMOS below
-    vdd_low = max(device.box("near").bottom for device in (mmira, mmirb))
-    for lower, upper in stages:
-        drop = upper.box("far").bottom - upper.box("near").bottom
-        vdd_low = max(vdd_low, lower.box("near").top + DRAIN_GAP + drop)
-    vdd_low = snap(vdd_low)
-    for _, upper in stages:
-        upper.move(dy=vdd_low - upper.box("far").bottom)
+    left = min(stage.footprint().left for stage in every) - EDGE_MARGIN
+    left = snap(math.floor(left / 0.025) * 0.025)
+    right = max(stage.footprint().right for stage in every) + EDGE_MARGIN
+    width = snap(math.ceil((right - left) / 0.025) * 0.025)
+    for device in devices_of(every):
+        device.move(dx=-left)
+
+    # ------------------------------------------------------------------------------
+    # Rows on the VSS rail
+    # ------------------------------------------------------------------------------
+    for stage in every:
+        stage.stand_at(TAP_TOP + TAP_TO_GATE)
+
+    implant_top = max(stage.upper.box("implant").top for stage in every)
+    vdd_low = snap(implant_top + IMPLANT_GAP - NTAP_ROW)
     height = snap(vdd_low + VDD_RAIL)
 
-    # one well over the mirror and one over the stage pMOS, split in the block gap
-    split = snap(block_right + BLOCK_GAP / 2)
-    wells = [(0, split, (mmira, mmirb), (tail, minp, minn)),
-             (split, width, tuple(upper for _, upper in stages), tuple(lower for lower, _ in stages))]
-    for _, _, pmos, nmos in wells:
-        well_low = min(device.box("well").bottom for device in pmos)
-        n_top = max(device.box("active").top for device in nmos)
-        if well_low - n_top < NWELL_TO_NACTIV:
-            raise MapleError(f"maple_cntbuf: n-well {well_low - n_top:.3f} um from the nMOS active, under "
-                             f"{NWELL_TO_NACTIV} um")
-
-    for device in centre_devices + stage_devices:
+    for device in devices_of(every):
         device.draw(top)
 
     # ------------------------------------------------------------------------------
-    # Supplies, wells and taps
+    # Supplies and wells
     # ------------------------------------------------------------------------------
     supplies(top, width, height, vdd_low)
-    for left, right, pmos, _ in wells:
-        rect(top, "NWell", left, min(device.box("well").bottom for device in pmos), right, height)
 
-    # sources to the rails
-    for device in (mmira, mmirb):
-        strap = device.box("near")
-        rect(top, "Metal1", strap.left, strap.bottom, strap.right, vdd_low + 0.01)
+    # One well piece per stage from its own pMOS, split halfway across each gap. The gaps keep
+    # a taller neighbour's nMOS over NW.d from the step.
+    row = sorted(every, key=lambda stage: stage.footprint().left)
+    splits = [0.0] + [snap((first.footprint().right + second.footprint().left) / 2)
+                      for first, second in zip(row, row[1:])] + [width]
+    for stage, low, high in zip(row, splits, splits[1:]):
+        rect(top, "NWell", low, stage.upper.box("well").bottom, high, height)
 
-    # ------------------------------------------------------------------------------
-    # Tail, mirror and amplifier bars
-    # ------------------------------------------------------------------------------
-    pieces = [tail.box("near"), minp.box("far"), minn.box("far")]
-    rect(top, "Metal1", min(box.left for box in pieces), tail.box("near").bottom,
-         max(box.right for box in pieces), tail.box("near").top)
-
-    pieces = [minp.box("near"), mmira.box("far")]
-    rect(top, "Metal1", min(box.left for box in pieces), bar_low, max(box.right for box in pieces), bar_low + STRAP)
-    bridge(top, "Metal2", mmira.box("gate"), mmirb.box("gate"))
-
-    # AMP runs out in Metal1 to the block gap before it rises, so that its via and Metal2 stay clear
-    # of INN, whose load must match that of INP.
-    pieces = [minn.box("near"), mmirb.box("far")]
-    amp_x = snap(split)
-    amp = rect(top, "Metal1", min(box.left for box in pieces), bar_low, amp_x + REACH, bar_low + STRAP)
-    amp_y = amp.center().y
-    via(top, amp_x, amp_y, "Metal1", "Metal2")
-    wire(top, "Metal2", amp_x, amp_y, amp_line, amp_y)
+    # pMOS sources up to VDD; the nMOS source straps lie in the VSS rail
+    for stage in every:
+        strap = stage.upper.box("near")
+        rect(top, "Metal1", strap.left, min(strap.bottom, vdd_low), strap.right, vdd_low + STRAP)
 
     # ------------------------------------------------------------------------------
-    # Inverter and driver
+    # Gate lines and outputs on Metal2
     # ------------------------------------------------------------------------------
-    outputs = []
-    for (lower, upper), line_x in ((inverter, amp_line), (driver, inv_line)):
-        for device in (lower, upper):
-            strip = device.box("gate")
-            rect(top, "Metal2", min(strip.left, line_x - WIRE / 2), strip.bottom,
-                 max(strip.right, line_x + WIRE / 2), strip.top)
-        wire(top, "Metal2", line_x, lower.box("gate").center().y, line_x, upper.box("gate").center().y)
-        low, high = lower.box("near"), upper.box("near")
-        link = rect(top, "Metal1", max(low.left, high.left), low.top - 0.01, min(low.right, high.right),
-                    high.bottom + 0.01)
-        outputs.append(link.center())
+    # Each output leaves through a via turned upright, because the gate line of its own stage
+    # passes one contact pitch inside it. The gate line of the next stage runs on to meet it
+    # where that stage sits higher or lower.
+    inputs = {}
+    for side, stages in sides.items():
+        incoming = None
+        for stage in stages:
+            x = stage.line_x()
+            strips = []
+            for device in stage.devices:
+                strip = device.box("gate")
+                strips.append(rect(top, "Metal2", min(strip.left, x - WIRE / 2), strip.bottom,
+                                   max(strip.right, x + WIRE / 2), strip.top))
+            ends = [strip.center().y for strip in strips]
+            if incoming is None:
+                inputs[side] = (x, ends[0])
+            else:
+                start, y = incoming
+                run = rect(top, "Metal2", min(start, x) - SIDE_PAD, y - WIRE / 2, max(start, x) + SIDE_PAD,
+                           y + WIRE / 2)
+                ends.append(y)
+                for strip in strips:
+                    fill_notch(top, run, strip)
+            wire(top, "Metal2", x, min(ends), x, max(ends))
 
-    # INV passes under the AMP line in Metal1
-    inv, out = outputs
-    wire(top, "Metal1", inv.x, inv.y, inv_line, inv.y)
-    via(top, inv_line, inv.y, "Metal1", "Metal2")
-    via(top, out.x, out.y, "Metal1", "Metal2", along="y")
-    line = rect(top, "Metal2", out.x, out.y - WIRE / 2, width, out.y + WIRE / 2)
+            # BP is left open
+            incoming = (stage.drain_x(), stage.drain_y())
+            if stage is not sides["P"][-1]:
+                via(top, *incoming, "Metal1", "Metal2", along="y")
+
+    # ------------------------------------------------------------------------------
+    # Ports
+    # ------------------------------------------------------------------------------
+    driver = sides["N"][-1]
+    start, y = driver.drain_x(), driver.drain_y()
+    line = rect(top, "Metal2", start - SIDE_PAD, y - WIRE / 2, width, y + WIRE / 2)
     label(top, "OUT", "Metal2", rect(top, "Metal2", width - PIN_LENGTH, line.bottom, width, line.top))
 
-    # ------------------------------------------------------------------------------
-    # Inputs and bias down to the VSS edge on Metal3
-    # ------------------------------------------------------------------------------
-    for net, device in (("INP", minp), ("INN", minn)):
-        gate = device.box("gate").center()
-        via(top, gate.x, gate.y, "Metal2", "Metal3")
-        line = rect(top, "Metal3", gate.x - WIRE / 2, 0, gate.x + WIRE / 2, gate.y + REACH)
-        label(top, net, "Metal3", rect(top, "Metal3", line.left, 0, line.right, PIN_LENGTH))
-
-    # The VBN strip is widened to be symmetric about the centre line, because an ng of 1 puts the
-    # tail's gate contact off centre and the two inputs would then couple to it unequally.
-    strip = tail.box("gate")
-    reach = max(centre - strip.left, strip.right - centre, REACH)
-    rect(top, "Metal2", centre - reach, strip.bottom, centre + reach, strip.top)
-    via(top, centre, strip.center().y, "Metal2", "Metal3")
-    line = rect(top, "Metal3", centre - WIRE / 2, 0, centre + WIRE / 2, strip.center().y + REACH)
-    label(top, "VBN", "Metal3", rect(top, "Metal3", line.left, 0, line.right, PIN_LENGTH))
+    # inputs down to the VSS edge on Metal3
+    for side, (x, y) in inputs.items():
+        via(top, x, y, "Metal2", "Metal3")
+        line = rect(top, "Metal3", x - WIRE / 2, 0, x + WIRE / 2, y + REACH)
+        label(top, f"IN{side}", "Metal3", rect(top, "Metal3", line.left, 0, line.right, PIN_LENGTH))
