@@ -38,15 +38,27 @@ def tap_waves(widths, periods=4, amplitude=0.5, offset=0.3e-9, step=STEP, ramp=1
     for tap in range(COUNT):
         rise = next(start for start, index, rising in found if index == tap and rising) + offset
         fall = next(start for start, index, rising in found if index == tap and not rising) + offset
-        if fall < rise:
-            fall += period
-        knots_t, knots_v = [], []
-        for cycle in range(-2, periods + 2):
-            base = cycle * period
-            knots_t += [base + rise - ramp, base + rise + ramp, base + fall - ramp, base + fall + ramp]
-            knots_v += [-amplitude, amplitude, amplitude, -amplitude]
-        waves.append(np.interp(time, knots_t, knots_v))
+        waves.append(trapezoid(time, period, rise, fall, -amplitude, amplitude, ramp))
     return time, waves
+
+
+def trapezoid(time, period, rise, fall, low, high, ramp=100e-12):
+    """Periodic trapezoid from low to high that passes its middle upward at rise and downward at
+    fall, plus every whole period.
+
+    Each crossing lies in the middle of a straight ramp of twice ramp, so interpolation between
+    samples finds it exactly.
+    """
+    if fall < rise:
+        fall += period
+    first = int(np.floor((time[0] - fall) / period)) - 1
+    last = int(np.ceil((time[-1] - rise) / period)) + 1
+    knots_t, knots_v = [], []
+    for cycle in range(first, last + 1):
+        base = cycle * period
+        knots_t += [base + rise - ramp, base + rise + ramp, base + fall - ramp, base + fall + ramp]
+        knots_v += [low, high, high, low]
+    return np.interp(time, knots_t, knots_v)
 
 
 def write_wrdata(path, time, waves, common=0.8, supply=1e-3):

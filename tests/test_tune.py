@@ -11,12 +11,14 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "src"))
 
-from maple import tune  # noqa: E402
+from maple import MapleError, tune  # noqa: E402
+from synthetic import trapezoid  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP = 5e-12
 SWEEP = (3.0, 2.6, 2.2, 1.9, 1.7, 1.5, 1.4)
 VDD = 1.2
+STAGE_DELAYS = 2 * tune.STAGES
 
 
 # ------------------------------------------------------------------------------
@@ -45,13 +47,23 @@ def counter_clock(time, vd, vdd=VDD, high=1.0, low=0.0, delay=100e-12):
     return vdd * (low + (high - low) * share)
 
 
-def write_wrdata(path, time, vd, common=0.6, supply=None, clock=None, vdd=VDD):
+def write_columns(path, time, halves, next_halves, clock=None, supply=None, vdd=VDD):
+    """A tune point's file, columns in the testbench's order; CNT_CLK follows TP0 - TN0 unless given."""
     supply = np.full_like(time, 1e-3) if supply is None else supply
-    clock = counter_clock(time, vd, vdd) if clock is None else clock
-    rows = [" time            v(tp0)          v(tn0)          v(cnt_clk)      v(vdd)          i(vsup)         "]
-    rows += [f" {t:.8e}  {common + v / 2:.8e}  {common - v / 2:.8e}  {c:.8e}  {vdd:.8e}  {-i:.8e} "
-             for t, v, c, i in zip(time, vd, clock, supply)]
+    clock = counter_clock(time, halves[0] - halves[1], vdd) if clock is None else clock
+    names = tune.COLUMNS
+    columns = (time, *halves, *next_halves, clock, np.full_like(time, vdd), -supply)
+    rows = [" " + " ".join(f"{name:<16}" for name in names)]
+    rows += [" " + "  ".join(f"{value:.8e}" for value in row) for row in zip(*columns)]
     path.write_text("\n".join(rows) + "\n")
+
+
+def write_wrdata(path, time, vd, period, common=0.6, supply=None, clock=None, vdd=VDD):
+    """Sine record. The halves are common +- vd / 2, so they cross VDD/2 together with vd, and
+    the next stage's output is vd inverted and one stage delay (period / 22) later."""
+    next_vd = -np.interp(time - period / STAGE_DELAYS, time, vd, left=vd[0])
+    write_columns(path, time, (common + vd / 2, common - vd / 2), (common + next_vd / 2, common - next_vd / 2),
+                  clock, supply, vdd)
 
 
 def write_sweep(folder, periods_ns, dead=(), stuck=()):
@@ -61,7 +73,7 @@ def write_sweep(folder, periods_ns, dead=(), stuck=()):
         time, vd = ring(period, swing_mv=100 if vctrl in dead else 400)
         supply = (1 + vctrl) * 1e-3 * np.where(time < 9 * period * 1e-9, 1.5, 1.0)
         clock = np.full_like(time, VDD) if vctrl in stuck else None
-        write_wrdata(folder / f"tune_{vctrl:g}.dat", time, vd, supply=supply, clock=clock)
+        write_wrdata(folder / f"tune_{vctrl:g}.dat", time, vd, period * 1e-9, supply=supply, clock=clock)
 
 
 def run_post(folder):
@@ -180,6 +192,196 @@ def test_period_is_taken_over_the_eight_measured():
     slow = time > 10e-9
     time = np.where(slow, 10e-9 + (time - 10e-9) * 1.1, time)
     assert tune.measure(time, vd).period == pytest.approx(2.2e-9, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Halves and mode
+# ------------------------------------------------------------------------------
+def halves(period_ns=2.0, cycles=14, tn_rise=0.75, tn_fall=0.25, ratio=STAGE_DELAYS, ramp=50e-12):
+    """Rail-to-rail time, TP0, TN0, TP4 and TN4.
+
+    TP0 passes VDD/2 upward a quarter period into each period and downward half a period later.
+    TN0 passes it upward at tn_rise and downward at tn_fall, in periods, which by default makes it
+    the complement of TP0. TP4 and TN4 are the complement of TP0 and TN0, period / ratio later.
+    """
+    period = period_ns * 1e-9
+    time = np.arange(0, cycles * period, STEP)
+    delay = period / ratio
+    tp0 = trapezoid(time, period, 0.25 * period, 0.75 * period, 0.0, VDD, ramp)
+    tn0 = trapezoid(time, period, tn_rise * period, tn_fall * period, 0.0, VDD, ramp)
+    tp4 = trapezoid(time, period, 0.75 * period + delay, 0.25 * period + delay, 0.0, VDD, ramp)
+    tn4 = trapezoid(time, period, 0.25 * period + delay, 0.75 * period + delay, 0.0, VDD, ramp)
+    return time, tp0, tn0, tp4, tn4
+
+
+def record(time, tp0, tn0, tp4, tn4):
+    clock = counter_clock(time, tp0 - tn0)
+    return tune.Record(time, tp0 - tn0, np.full_like(time, 1e-3), clock, VDD, tp0, tn0, tp4 - tn4)
+
+
+def opposition(time, tp0, tn0, tp4, tn4):
+    return tune.opposition_fault(time, tp0 - tn0, tp0, tn0, VDD)
+
+
+def mode(time, tp0, tn0, tp4, tn4):
+    return tune.mode_fault(time, tp0 - tn0, tp4 - tn4)
+
+
+def test_complementary_halves_are_live(tmp_path):
+    waves = halves()
+    point = tune.judge(record(*waves))
+    assert point.live, point.reason
+    assert point.period == pytest.approx(2e-9, rel=1e-9)
+
+    # the same through a file and the report
+    write_columns(tmp_path / "tune_0.6.dat", waves[0], waves[1:3], waves[3:])
+    lines, found = tune.report(tmp_path, (0.6,))
+    assert found["dead_points"] == 0 and "live" in lines[1]
+
+
+def test_halves_in_phase_are_dead():
+    point = tune.judge(record(*halves(tn_rise=0.25, tn_fall=0.75)))
+    assert not point.live and point.reason.startswith("0 rising crossings")
+
+
+def test_lagging_halves_in_phase_are_dead():
+    # TN0 follows TP0 an eighth of a period late, so TP0 - TN0 keeps its full swing
+    waves = halves(tn_rise=0.375, tn_fall=0.875)
+    time, tp0, tn0 = waves[:3]
+    assert tune.measure(time, tp0 - tn0).live
+    point = tune.judge(record(*waves))
+    assert not point.live and "TP0 rise and TN0 fall 750.0 ps apart" in point.reason
+
+
+def test_halves_in_quadrature_are_dead():
+    waves = halves(tn_rise=1.0, tn_fall=0.5)
+    time, tp0, tn0 = waves[:3]
+    live = tune.measure(time, tp0 - tn0)
+    assert live.live and live.swing == pytest.approx(2 * VDD, rel=1e-6)
+    point = tune.judge(record(*waves))
+    assert not point.live and "TP0 rise and TN0 fall 500.0 ps apart" in point.reason
+    assert "over period/22 (90.9 ps) in the period from" in point.reason
+
+
+@pytest.mark.parametrize("pair", ["rise", "fall"])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("factor, live", [(0.98, True), (1.02, False)])
+def test_pair_skew_just_past_the_limit(pair, sign, factor, live):
+    skew = sign * factor / STAGE_DELAYS
+    moved = {"tn_fall": 0.25 + skew} if pair == "rise" else {"tn_rise": 0.75 + skew}
+    fault = opposition(*halves(**moved))
+    assert (fault == "") == live, fault
+    if not live:
+        other = "fall" if pair == "rise" else "rise"
+        assert f"TP0 {pair} and TN0 {other} {factor * 2000 / 22:.1f} ps apart" in fault
+
+
+@pytest.mark.parametrize("centre, live", [(4.25, True), (5.25, False), (12.75, False), (13.25, True)])
+def test_pair_skew_in_one_period(centre, live):
+    # The measured periods run from the rising crossing at 5.25 to the one at 13.25 periods. Their
+    # rise pairs are those at 5.25 to 12.25 and their fall pairs those at 5.75 to 12.75.
+    time, tp0, tn0, tp4, tn4 = halves()
+    period = 2e-9
+    skewed = halves(tn_fall=0.25 + 1.5 / STAGE_DELAYS, tn_rise=0.75 + 1.5 / STAGE_DELAYS)[2]
+    near = np.abs(time - centre * period) < period / 4
+    tn0 = np.where(near, skewed, tn0)
+    fault = opposition(time, tp0, tn0, tp4, tn4)
+    assert (fault == "") == live, fault
+
+
+def test_glitch_in_one_period_is_dead():
+    # TP0 dips to 0.3 V for 100 ps in the middle of its high half; TP0 - TN0 stays positive
+    time, tp0, tn0, tp4, tn4 = halves()
+    middle = 10.5 * 2e-9
+    dip = VDD - (VDD - 0.3) * np.clip(1 - np.abs(time - middle) / 100e-12, 0, 1)
+    tp0 = np.minimum(tp0, dip)
+    assert tune.measure(time, tp0 - tn0).live
+    point = tune.judge(record(time, tp0, tn0, tp4, tn4))
+    assert not point.live
+    assert point.reason == "TP0 makes 2 rises and TN0 1 falls through VDD/2 in the period from 20.500 ns"
+
+
+def test_half_held_at_mid_rail_is_dead():
+    # TP0 10 mV above VDD/2, inside the hysteresis, while TN0 swings rail to rail
+    time, tp0, tn0, tp4, tn4 = halves()
+    tp0 = np.full_like(time, VDD / 2 + 0.01)
+    assert tune.measure(time, tp0 - tn0).live
+    assert opposition(time, tp0, tn0, tp4, tn4).startswith("TP0 makes 0 rises and TN0 1 falls")
+
+
+def test_three_edge_mode_is_dead():
+    # three edges in the ring: a period of 22 / 3 stage delays
+    waves = halves(ratio=STAGE_DELAYS / 3)
+    time, tp0, tn0 = waves[:3]
+    assert tune.measure(time, tp0 - tn0).live
+    point = tune.judge(record(*waves))
+    assert not point.live
+    assert point.reason == "period 7.33 times the delay from TP0-TN0 to TP4-TN4, outside 20 to 24"
+
+
+@pytest.mark.parametrize("ratio, live", [
+    (20 * 0.99, False), (20 * 1.01, True), (24 * 0.99, True), (24 * 1.01, False),
+])
+def test_mode_ratio_just_past_each_limit(ratio, live):
+    fault = mode(*halves(ratio=ratio))
+    assert (fault == "") == live, fault
+    if not live:
+        assert f"period {ratio:.2f} times" in fault
+
+
+@pytest.mark.parametrize("after_rise, after_fall, fault", [
+    (1.5, 0.5, ""), (0.5, 1.5, ""), (4.0, 0.5, "period 9.78 times"), (0.5, 4.0, "period 9.78 times"),
+])
+def test_stage_delay_takes_both_directions(after_rise, after_fall, fault):
+    # TP4 - TN4 lags each rise and each fall of TP0 - TN0 by the given stage delays. A mean of
+    # 1.5 and 0.5 is one stage delay, where either alone would fail.
+    time, tp0, tn0, _, _ = halves()
+    period, delay = 2e-9, 2e-9 / STAGE_DELAYS
+    tp4 = trapezoid(time, period, 0.75 * period + after_fall * delay, 0.25 * period + after_rise * delay,
+                    0.0, VDD, 50e-12)
+    found = mode(time, tp0, tn0, tp4, VDD - tp4)
+    assert found.startswith(fault) and (found == "") == (fault == ""), found
+
+
+def test_next_stage_that_never_crosses_is_dead():
+    time, tp0, tn0, tp4, tn4 = halves()
+    fault = mode(time, tp0, tn0, tp4, np.copy(tp4))
+    assert fault.startswith("TP4-TN4 does not cross after")
+
+
+@pytest.mark.parametrize("judge", [opposition, mode])
+def test_halves_and_mode_need_the_measured_periods(judge):
+    fault = judge(*halves(cycles=11))
+    assert fault.startswith("11 rising crossings, too few")
+
+
+@pytest.mark.parametrize("column", ["v(tp4)", "v(tn4)"])
+def test_record_without_the_next_stage_fails(tmp_path, column):
+    waves = halves()
+    path = tmp_path / "tune_0.6.dat"
+    write_columns(path, waves[0], waves[1:3], waves[3:])
+    drop_column(path, column)
+    with pytest.raises(MapleError, match=rf"tune_0\.6\.dat: header lacks v\({column[2:-1]}\)"):
+        tune.report(tmp_path, (0.6,))
+
+
+def test_post_figures_follow_the_new_rules(tmp_path):
+    # the nominal point runs with its halves in quadrature and the slowest in a three-edge mode
+    broken = {0.3: {"ratio": STAGE_DELAYS / 3}, 0.6: {"tn_rise": 1.0, "tn_fall": 0.5}}
+    for vctrl, period in zip(tune.VCTRL, SWEEP):
+        waves = halves(period, **broken.get(vctrl, {}))
+        write_columns(tmp_path / f"tune_{vctrl:g}.dat", waves[0], waves[1:3], waves[3:],
+                      supply=np.full_like(waves[0], (1 + vctrl) * 1e-3))
+    result = run_post(tmp_path)
+    found = figures(result)
+    assert found["dead_points"] == 2
+    assert found["period_max_ns"] == pytest.approx(2.6, rel=1e-6)
+    assert found["period_min_ns"] == pytest.approx(1.4, rel=1e-6)
+    assert "bin_nom_ps" not in found and "vctrl_op_v" not in found and "idd_op_ma" not in found
+    table = result.stdout.splitlines()
+    assert "dead" in table[1] and "period 7.33 times" in table[1]
+    assert "dead" in table[4] and "TP0 rise and TN0 fall" in table[4]
+    assert all(" live " in line for index, line in enumerate(table[1:8]) if index not in (0, 3))
 
 
 # ------------------------------------------------------------------------------
@@ -383,29 +585,42 @@ def spoil_cut_off(path):
     path.write_text(path.read_text()[:-7])
 
 
-def spoil_nan(path):
+def set_field(path, name, value):
     lines = path.read_text().splitlines()
     fields = lines[40].split()
-    lines[40] = f" {fields[0]}  nan  {fields[2]}"
+    fields[tune.COLUMNS.index(name)] = value
+    lines[40] = " " + "  ".join(fields)
     path.write_text("\n".join(lines) + "\n")
+
+
+def drop_column(path, name):
+    index = tune.COLUMNS.index(name)
+    rows = [line.split() for line in path.read_text().splitlines()]
+    path.write_text("\n".join(" ".join(fields[:index] + fields[index + 1:]) for fields in rows) + "\n")
+
+
+def spoil_nan(path):
+    set_field(path, "v(tn0)", "nan")
 
 
 def spoil_no_current(path):
-    lines = [" ".join(line.split()[:5]) for line in path.read_text().splitlines()]
-    path.write_text("\n".join(lines) + "\n")
+    drop_column(path, "i(vsup)")
 
 
 def spoil_no_clock(path):
-    lines = [" ".join(line.split()[:3] + line.split()[4:]) for line in path.read_text().splitlines()]
-    path.write_text("\n".join(lines) + "\n")
+    drop_column(path, "v(cnt_clk)")
+
+
+def spoil_no_next_p(path):
+    drop_column(path, "v(tp4)")
+
+
+def spoil_no_next_n(path):
+    drop_column(path, "v(tn4)")
 
 
 def spoil_supply_voltage(path):
-    lines = path.read_text().splitlines()
-    fields = lines[40].split()
-    fields[4] = f"{VDD * 0.9:.8e}"
-    lines[40] = " " + "  ".join(fields)
-    path.write_text("\n".join(lines) + "\n")
+    set_field(path, "v(vdd)", f"{VDD * 0.9:.8e}")
 
 
 def spoil_time(path):
@@ -414,23 +629,27 @@ def spoil_time(path):
     path.write_text("\n".join(lines) + "\n")
 
 
-@pytest.mark.parametrize("spoil", [spoil_missing, spoil_empty, spoil_header_only, spoil_garbled,
-                                   spoil_short_row, spoil_cut_off, spoil_nan, spoil_time, spoil_no_current,
-                                   spoil_no_clock, spoil_supply_voltage])
-def test_post_bad_file(tmp_path, spoil):
+@pytest.mark.parametrize("spoil, message", [
+    (spoil_missing, "missing"), (spoil_empty, "empty"), (spoil_header_only, "no data rows"),
+    (spoil_garbled, "not a number"), (spoil_short_row, "fields, expected 8"), (spoil_cut_off, "cut off"),
+    (spoil_nan, "NaN"), (spoil_time, "time does not increase"), (spoil_no_current, "lacks i(vsup)"),
+    (spoil_no_clock, "lacks v(cnt_clk)"), (spoil_no_next_p, "lacks v(tp4)"), (spoil_no_next_n, "lacks v(tn4)"),
+    (spoil_supply_voltage, "not a steady positive supply"),
+])
+def test_post_bad_file(tmp_path, spoil, message):
     write_sweep(tmp_path, SWEEP)
     spoil(tmp_path / "tune_0.7.dat")
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
     assert len(result.stderr.splitlines()) == 1
-    assert "tune_0.7.dat" in result.stderr
+    assert "tune_0.7.dat" in result.stderr and message in result.stderr
 
 
 def test_repeated_time_keeps_the_later_row(tmp_path):
     # ngspice ends some transients with a step below the printed resolution
     time, vd = ring(2.0)
-    write_wrdata(tmp_path / "tune_0.7.dat", time, vd)
+    write_wrdata(tmp_path / "tune_0.7.dat", time, vd, 2e-9)
     path = tmp_path / "tune_0.7.dat"
     lines = path.read_text().splitlines()
     fields = lines[-1].split()

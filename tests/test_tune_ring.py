@@ -79,7 +79,7 @@ def test_string_ends_cross_together_on_tune_transient(tmp_path):
     kit.run_ngspice(deck, tmp_path)
 
     time, waves = polarity.waves_from_wrdata(tmp_path / "tune_0.6.dat")
-    point = tune.measure(time, waves["TP0"] - waves["TN0"])
+    point = tune.judge(tune.read_point(tmp_path / "tune_0.6.dat"))
     assert point.live, point.reason
     stage_delay = point.period / (2 * loaded.stages)
     assert polarity.check(time, waves, taps.strings(loaded.stages, loaded.taps), stage_delay) == []
@@ -94,6 +94,65 @@ def test_string_ends_cross_together_on_tune_transient(tmp_path):
         start = here[here > settled][0]
         delays.append(after[after > start][0] - start)
     assert 2 * sum(delays) == pytest.approx(point.period, rel=0.02)
+
+
+def _states(repeated, stages):
+    """Stage outputs of one half that alternate round the ring except at the stage given."""
+    states = [1]
+    for stage in range(1, stages):
+        states.append(states[-1] if stage == repeated else 1 - states[-1])
+    return states
+
+
+def _run_deck(job):
+    deck, folder = job
+    kit.run_ngspice(deck, folder)
+    return folder
+
+
+def test_halves_out_of_opposition_are_dead(tmp_path):
+    loaded = design.load(ROOT / "design" / "maple_ring.yaml")
+    cells = {cell: netlist.render(cell, loaded) for cell in netlist.CELLS}
+
+    # keepers out and both strings cut between taps 2 and 3, in a copy of the netlist. Each string
+    # ends on the other half of the next stage, so whole strings alone hold the halves in opposition.
+    delay = cells["maple_delay"].splitlines()
+    kept = [line for line in delay if not re.match(r"XMK[NP][NP] ", line)]
+    assert len(delay) - len(kept) == 4
+    cells["maple_delay"] = "\n".join(kept)
+    strings = cells["maple_interp"].splitlines()
+    uncut = [line for line in strings if not {"PC", "NC"} & set(line.split()[1:3])]
+    assert len(strings) - len(uncut) == 4
+    cells["maple_interp"] = "\n".join(uncut)
+
+    # the two halves started in phase, and with their edges five stages apart
+    kick = ".ic v(tp0)={vdd} v(tn0)={vdd-0.3}"
+    point = f"{tune.VCTRL_NOMINAL:g}"
+    stages, stride = loaded.stages, loaded.taps
+    jobs = []
+    for name, repeated in (("in_phase", 0), ("apart", 5)):
+        positive, negative = _states(0, stages), _states(repeated, stages)
+        start = " ".join(f"v(tp{stage * stride})={{{'vdd' if high_p else '0'}}} "
+                         f"v(tn{stage * stride})={{{'vdd' if high_n else '0'}}}"
+                         for stage, (high_p, high_n) in enumerate(zip(positive, negative)))
+        deck = bench.standalone(loaded, kit.corners()["tt"], cells=cells, points=(point,))
+        assert deck.count(kick) == 1
+        jobs.append((deck.replace(kick, f".ic {start}"), tmp_path / name))
+    with ProcessPoolExecutor(2) as pool:
+        in_phase, apart = pool.map(_run_deck, jobs)
+
+    # in phase, TP0 - TN0 stays near zero while each half runs
+    record = tune.read_point(in_phase / f"tune_{point}.dat")
+    assert len(tune.rising_crossings(record.time, record.positive - record.vdd / 2)) >= 3
+    lines, figures = tune.report(in_phase, (tune.VCTRL_NOMINAL,))
+    assert figures["dead_points"] == 1 and "bin_nom_ps" not in figures, lines
+
+    # apart, TP0 - TN0 keeps its full swing, so only the rules on the halves can catch it
+    record = tune.read_point(apart / f"tune_{point}.dat")
+    assert tune.measure(record.time, record.vd).live
+    lines, figures = tune.report(apart, (tune.VCTRL_NOMINAL,))
+    assert figures["dead_points"] == 1 and "bin_nom_ps" not in figures, lines
+    assert lines[1].split()[1] == "dead" and "  TP0 " in lines[1], lines
 
 
 def test_current_at_operating_point_matches_a_direct_run(tmp_path):

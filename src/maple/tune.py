@@ -2,18 +2,20 @@
 # tune.py: ring period and liveness over the Vctrl sweep
 # ------------------------------------------------------------------------------
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 from . import MapleError, wave
-from .taps import codes_per_period
-from .wave import rising_crossings, swing
+from .taps import codes_per_period, output
+from .wave import falling_crossings, rising_crossings, swing
 
 # ------------------------------------------------------------------------------
 # Testbench conditions
 # ------------------------------------------------------------------------------
+STAGES          = 11
+TAPS            = 4
 VCTRL           = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
 VCTRL_NOMINAL   = 0.6
 SETTLE_PERIODS  = 3
@@ -24,10 +26,16 @@ MAX_DRIFT       = 0.05
 MIN_PERIOD      = 0.5e-9
 MAX_PERIOD      = 10e-9
 TARGET_PERIOD   = 1.98e-9
+MAX_PAIR_SKEW   = 1 / (2 * STAGES)      # of the period, one stage delay
+MIN_MODE_RATIO  = 20                    # period over stage delay
+MAX_MODE_RATIO  = 24
 CLOCK_LOW       = 0.2
 CLOCK_HIGH      = 0.8
-CODES           = codes_per_period(11, 4)
-COLUMNS         = ("time", "v(tp0)", "v(tn0)", "v(cnt_clk)", "v(vdd)", "i(vsup)")
+CODES           = codes_per_period(STAGES, TAPS)
+NEXT_P          = output(1, "P", STAGES, TAPS)
+NEXT_N          = output(1, "N", STAGES, TAPS)
+COLUMNS         = ("time", "v(tp0)", "v(tn0)", f"v({NEXT_P.lower()})", f"v({NEXT_N.lower()})",
+                   "v(cnt_clk)", "v(vdd)", "i(vsup)")
 
 
 @dataclass(frozen=True)
@@ -45,20 +53,26 @@ class Record:
     supply: np.ndarray
     clock: np.ndarray
     vdd: float
+    positive: np.ndarray
+    negative: np.ndarray
+    next_vd: np.ndarray
 
 
 # ------------------------------------------------------------------------------
 # Waveform files
 # ------------------------------------------------------------------------------
 def read_point(path):
-    """One tune point's file: vd = v(tp0) - v(tn0), supply current, CNT_CLK and the supply voltage."""
+    """One tune point's file: vd = v(tp0) - v(tn0), supply current, CNT_CLK, the supply voltage,
+    the halves TP0 and TN0, and the next stage's output TP4 - TN4."""
     columns = wave.read_wrdata(path, COLUMNS[1:])
     supply = columns["v(vdd)"]
     vdd = float(np.median(supply))
     if vdd <= 0 or np.ptp(supply) > 1e-3 * vdd:
         raise MapleError(f"{path}: v(vdd) is not a steady positive supply")
-    return Record(columns["time"], columns["v(tp0)"] - columns["v(tn0)"], -columns["i(vsup)"],
-                  columns["v(cnt_clk)"], vdd)
+    positive, negative = columns["v(tp0)"], columns["v(tn0)"]
+    next_vd = columns[COLUMNS[3]] - columns[COLUMNS[4]]
+    return Record(columns["time"], positive - negative, -columns["i(vsup)"], columns["v(cnt_clk)"], vdd,
+                  positive, negative, next_vd)
 
 
 def read_wrdata(path):
@@ -100,6 +114,97 @@ def measure(time, vd):
     else:
         reason = ""
     return Point(not reason, reason, period, last)
+
+
+def _measured(time, vd):
+    """The last MEASURE_PERIODS + 1 rising crossings of vd, or None when there are too few."""
+    rising = rising_crossings(time, vd)
+    if len(rising) < SETTLE_PERIODS + MEASURE_PERIODS + 1:
+        return None
+    return rising[-1 - MEASURE_PERIODS:]
+
+
+def _inside(times, start, end):
+    return times[(times >= start) & (times < end)]
+
+
+def opposition_fault(time, vd, positive, negative, vdd):
+    """Why the halves TP0 and TN0 fail to run in opposition over the measured periods, or ''.
+
+    The measured periods are those of measure. Each half is timed where it passes VDD/2, armed
+    by the same hysteresis as vd. In every period TP0 must rise and TN0 fall exactly once, and
+    TP0 fall and TN0 rise exactly once, with the two crossings of each pair no further apart
+    than MAX_PAIR_SKEW of the mean measured period.
+
+    The pairs lie on the period's edges, so the rise pair is counted between the falling
+    crossings of vd either side of the period's start, and the fall pair within the period.
+    """
+    measured = _measured(time, vd)
+    if measured is None:
+        return f"{len(rising_crossings(time, vd))} rising crossings, too few to judge the halves"
+    period = float(measured[-1] - measured[0]) / MEASURE_PERIODS
+    limit = MAX_PAIR_SKEW * period
+
+    # crossings of VDD/2
+    middle = vdd / 2
+    p_rises, p_falls = rising_crossings(time, positive - middle), falling_crossings(time, positive - middle)
+    n_rises, n_falls = rising_crossings(time, negative - middle), falling_crossings(time, negative - middle)
+
+    # falling crossings of vd around each measured rising one
+    falls = falling_crossings(time, vd)
+    first = np.searchsorted(falls, measured[0]) - 1
+    around = falls[first:first + MEASURE_PERIODS + 1]
+
+    windows = zip(measured[:-1], measured[1:], around[:-1], around[1:], strict=True)
+    for start, end, before, after in windows:
+        pairs = (("rise", "fall", _inside(p_rises, before, after), _inside(n_falls, before, after)),
+                 ("fall", "rise", _inside(p_falls, start, end), _inside(n_rises, start, end)))
+        for p_sense, n_sense, p_times, n_times in pairs:
+            if len(p_times) != 1 or len(n_times) != 1:
+                return (f"TP0 makes {len(p_times)} {p_sense}s and TN0 {len(n_times)} {n_sense}s through VDD/2 "
+                        f"in the period from {start * 1e9:.3f} ns")
+            skew = abs(float(p_times[0] - n_times[0]))
+            if skew > limit:
+                return (f"TP0 {p_sense} and TN0 {n_sense} {skew * 1e12:.1f} ps apart, over period/{2 * STAGES} "
+                        f"({limit * 1e12:.1f} ps) in the period from {start * 1e9:.3f} ns")
+    return ""
+
+
+def mode_fault(time, vd, next_vd):
+    """Why the ring is not in its fundamental mode over the measured periods, or ''.
+
+    The stage delay is the mean, over every crossing of vd in the measured periods (both
+    directions), of the time to the next crossing of the next stage's output next_vd in either
+    direction. The mean measured period must lie within MIN_MODE_RATIO and MAX_MODE_RATIO stage
+    delays. A mode with three edges in the ring runs at about a third of the fundamental period.
+    """
+    measured = _measured(time, vd)
+    if measured is None:
+        return f"{len(rising_crossings(time, vd))} rising crossings, too few to judge the mode"
+    period = float(measured[-1] - measured[0]) / MEASURE_PERIODS
+
+    crossings = np.sort(np.concatenate([rising_crossings(time, vd), falling_crossings(time, vd)]))
+    here = _inside(crossings, measured[0], measured[-1])
+    after = np.sort(np.concatenate([rising_crossings(time, next_vd), falling_crossings(time, next_vd)]))
+    index = np.searchsorted(after, here, side="right")
+    if index[-1] >= len(after):
+        return f"{NEXT_P}-{NEXT_N} does not cross after the TP0-TN0 crossing at {here[-1] * 1e9:.3f} ns"
+
+    ratio = period / float(np.mean(after[index] - here))
+    if not MIN_MODE_RATIO <= ratio <= MAX_MODE_RATIO:
+        return (f"period {ratio:.2f} times the delay from TP0-TN0 to {NEXT_P}-{NEXT_N}, "
+                f"outside {MIN_MODE_RATIO} to {MAX_MODE_RATIO}")
+    return ""
+
+
+def judge(record):
+    """Point of one record: measure's rules, then the halves in opposition and the fundamental mode."""
+    point = measure(record.time, record.vd)
+    if not point.live:
+        return point
+    reason = (opposition_fault(record.time, record.vd, record.positive, record.negative, record.vdd)
+              or mode_fault(record.time, record.vd, record.next_vd))
+    return replace(point, live=not reason, reason=reason)
 
 
 # ------------------------------------------------------------------------------
@@ -184,7 +289,7 @@ def report(folder, vctrls=VCTRL):
     points, currents, clocks = [], [], []
     for vctrl in vctrls:
         record = read_point(Path(folder) / f"tune_{vctrl:g}.dat")
-        point = measure(record.time, record.vd)
+        point = judge(record)
         points.append(point)
         currents.append(mean_supply(record.time, record.vd, record.supply) if point.live else math.nan)
         clocks.append(clock_fault(record.time, record.vd, record.clock, record.vdd) if point.live else "")
