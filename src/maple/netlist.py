@@ -66,18 +66,29 @@ def delay(design):
 
 
 def bias(design):
-    """Control current through a degenerated nMOS plus an rppd floor, both drawn from the header
-    diode at VBP, and mirrored into the tail diode at VBN."""
+    """Control current through a degenerated nMOS plus a floor current, both drawn from the header
+    diode at VBP and mirrored into the tail diode at VBN.
+
+    The floor is the gate-source voltage of FLOOR_SENSE across the floor resistor, so it rises
+    where the process is slow and falls where it is fast. Its loop has a second state with no
+    current, which the start-up branch leaves by pulling VBP down while the floor node is low.
+    """
     if design.architecture == "source_coupled":
         return source_coupled_bias(design)
     m, r = design.mos, design.res
     return [
         _mos("MCTRL", "VBP", "VCTRL", "NDEG", "VSS", "nmos", m["bias.ctrl_input"]),
         *_chain("RDEG", "NDEG", "VSS", r["bias.degeneration"]),
-        *_chain("RFLR", "VBP", "VSS", r["bias.floor"]),
         _mos("MPDIODE", "VBP", "VBP", "VDD", "VDD", "pmos", m["bias.header_diode"]),
         _mos("MMIR", "VBN", "VBP", "VDD", "VDD", "pmos", m["bias.tail_mirror"]),
         _mos("MNDIODE", "VBN", "VBN", "VSS", "VSS", "nmos", m["bias.tail_diode"]),
+        _mos("MFBIAS", "FGATE", "VBP", "VDD", "VDD", "pmos", m["bias.floor_bias"]),
+        _mos("MFSENSE", "FGATE", "FLOOR", "VSS", "VSS", "nmos", m["bias.floor_sense"]),
+        _mos("MFPASS", "VBP", "FGATE", "FLOOR", "VSS", "nmos", m["bias.floor_pass"]),
+        *_chain("RFLR", "FLOOR", "VSS", r["bias.floor"]),
+        _mos("MSLOAD", "START", "VSS", "VDD", "VDD", "pmos", m["bias.start_load"]),
+        _mos("MSSENSE", "START", "FLOOR", "VSS", "VSS", "nmos", m["bias.start_sense"]),
+        _mos("MSPULL", "VBP", "START", "VSS", "VSS", "nmos", m["bias.start_pull"]),
     ]
 
 
