@@ -48,7 +48,9 @@ def test_length_positive():
 def test_design_loads():
     loaded = design.load(DESIGN)
     assert loaded.stages == 11 and loaded.taps == 4
+    assert loaded.architecture == "complementary" and loaded.mos["delay.header"].ng == 16
     case = design.load(ROOT / "tests" / "cases" / "central_cells.yaml")
+    assert case.architecture == "source_coupled"
     assert case.mos["delay.pair"].l == pytest.approx(0.13)
     assert case.mos["delay.load_bias"].ng == 2 and case.unit.w == pytest.approx(2.0)
 
@@ -56,7 +58,11 @@ def test_design_loads():
 @pytest.mark.parametrize("edit, words", [
     (lambda d: d["delay"]["tail"].pop("w"), "missing size 'w'"),
     (lambda d: d["delay"]["tail"].update(w="16pz"), "bad unit"),
-    (lambda d: d["delay"]["pair"].update(ng="two"), "garbled count 'ng'"),
+    (lambda d: d["delay"]["inverter_n"].update(ng="two"), "garbled count 'ng'"),
+    (lambda d: d.update(architecture="nokit"), "unknown architecture 'nokit'"),
+    (lambda d: d.pop("architecture"), "unknown architecture None"),
+    (lambda d: d["delay"].pop("keeper_p"), "'keeper_p'"),
+    (lambda d: d["bias"].pop("start_pull"), "'start_pull'"),
     (lambda d: d["interp"]["unit"].update(w="0.99u"), "under 1 um"),
     (lambda d: d.update(kit="nokit"), "unknown kit 'nokit'"),
     (lambda d: d.update(stages=10), "odd"),
@@ -118,7 +124,7 @@ def test_ring_wiring_straight_and_closed():
 
 
 def test_netlist_command_fails_cleanly(tmp_path):
-    bad = changed(tmp_path, lambda d: d["delay"]["pair"].update(l="0.13pz"))
+    bad = changed(tmp_path, lambda d: d["delay"]["inverter_n"].update(l="0.13pz"))
     out = tmp_path / "cells"
     done = subprocess.run([sys.executable, "-m", "maple.cli", "render", "--design", str(bad), "--cells", str(out)], capture_output=True, text=True, env=HERE)
     assert done.returncode != 0

@@ -13,44 +13,63 @@ from synthetic import CODES, COUNT, LSB, tap_waves, write_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = design.load(ROOT / "design" / "maple_ring.yaml")
+SOURCE_COUPLED = design.load(ROOT / "tests" / "cases" / "source_coupled.yaml")
 
 # instance lines in the form of signoff's extraction of maple_delay
 EXTRACTED_DELAY = """\
 .subckt maple_delay INP INN OUTP OUTN VBN VBP VDD VSS
-X0 VDD VBP OUTN VDD sg13_lv_pmos ad=1.36p pd=8.68u as=0.76p ps=4.38u w=4u l=0.13u pre_layout=0
-X1 VDD OUTP OUTP VDD sg13_lv_pmos ad=0.68p pd=4.68u as=0.68p ps=4.68u w=2u l=0.13u pre_layout=0
-X2 VSS VBN tail VSS sg13_lv_nmos ad=0.76p pd=4.38u as=0.76p ps=4.38u w=4u l=0.25u pre_layout=0
-X5 tail INP OUTP VSS sg13_lv_nmos ad=0.85p pd=5.68u as=0.85p ps=5.68u w=2.5u l=0.13u pre_layout=0
+X0 head VBP VDD VDD sg13_lv_pmos ad=1.36p pd=8.68u as=0.76p ps=4.38u w=6u l=0.13u pre_layout=0
+X1 OUTP OUTN head VDD sg13_lv_pmos ad=0.68p pd=4.68u as=0.68p ps=4.68u w=0.6u l=0.13u pre_layout=0
+X2 VSS VBN tail VSS sg13_lv_nmos ad=0.76p pd=4.38u as=0.76p ps=4.38u w=6u l=0.13u pre_layout=0
+X5 tail INP OUTP VSS sg13_lv_nmos ad=0.85p pd=5.68u as=0.85p ps=5.68u w=3u l=0.13u pre_layout=0
 Cw0 INN INP 2.449e-16
 .ends maple_delay
 """
 
 
-def schematic_cells():
-    return {cell: netlist.render(cell, DESIGN) for cell in netlist.CELLS}
+def schematic_cells(loaded=DESIGN):
+    return {cell: netlist.render(cell, loaded) for cell in netlist.CELLS}
 
 
 # ------------------------------------------------------------------------------
 # Device groups
 # ------------------------------------------------------------------------------
-def test_schematic_groups():
-    cells = schematic_cells()
+def groups_of(loaded):
+    cells = schematic_cells(loaded)
     groups = {}
     for cell in ("maple_delay", "maple_bias", "maple_interp", "maple_cntbuf"):
         for line in cells[cell].splitlines():
             if line.startswith("X"):
-                groups.setdefault(probe.group_of(cell, line), []).append(line.split()[0])
+                groups.setdefault(probe.group_of(cell, line, loaded.architecture), []).append(line.split()[0])
+    return groups
+
+
+def test_schematic_groups():
+    groups = groups_of(DESIGN)
+    assert sorted(groups["inverter"]) == ["XMNN", "XMNP", "XMPN", "XMPP"]
+    assert groups["tail"] == ["XMTAIL"] and groups["header"] == ["XMHEAD"]
+    assert sorted(groups["keeper"]) == ["XMKNN", "XMKNP", "XMKPN", "XMKPP"]
+    assert len(groups["bias"]) == 10 + DESIGN.res["bias.degeneration"].units + DESIGN.res["bias.floor"].units
+    assert len(groups["interp"]) == 20
+    assert len(groups["cntbuf"]) == 10
+    assert set(groups) == set(probe.GROUPS["complementary"])
+
+
+def test_source_coupled_groups():
+    groups = groups_of(SOURCE_COUPLED)
     assert sorted(groups["pair"]) == ["XMINN", "XMINP"]
     assert groups["tail"] == ["XMTAIL"]
     assert sorted(groups["load_diode"]) == ["XMLDN", "XMLDP"]
     assert sorted(groups["load_bias"]) == ["XMLBN", "XMLBP"]
-    assert len(groups["bias"]) == 7 + DESIGN.res["bias.degeneration"].units + DESIGN.res["bias.floor"].units
-    assert len(groups["interp"]) == 20
+    assert len(groups["bias"]) == 7 + SOURCE_COUPLED.res["bias.degeneration"].units + SOURCE_COUPLED.res["bias.floor"].units
     assert len(groups["cntbuf"]) == 9
+    assert set(groups) == set(probe.GROUPS["source_coupled"])
 
 
 def test_extracted_groups():
     found = [probe.group_of("maple_delay", line) for line in EXTRACTED_DELAY.splitlines()[1:5]]
+    assert found == ["header", "keeper", "tail", "inverter"]
+    found = [probe.group_of("maple_delay", line, "source_coupled") for line in EXTRACTED_DELAY.splitlines()[1:5]]
     assert found == ["load_bias", "load_diode", "tail", "pair"]
 
 
@@ -66,20 +85,28 @@ def test_unknown_device_fails(cell, line):
         probe.group_of(cell, line)
 
 
-@pytest.mark.parametrize("keep", probe.GROUPS)
-def test_restrict_keeps_one_group(keep):
-    restricted = probe.restrict(schematic_cells(), keep)
+@pytest.mark.parametrize("loaded, keep", [(loaded, keep) for loaded in (DESIGN, SOURCE_COUPLED)
+                                           for keep in probe.GROUPS[loaded.architecture]])
+def test_restrict_keeps_one_group(loaded, keep):
+    restricted = probe.restrict(schematic_cells(loaded), keep, loaded.architecture)
     for cell in ("maple_delay", "maple_bias", "maple_interp", "maple_cntbuf"):
         for line in restricted[cell].splitlines():
             if line.startswith("X"):
-                kept = probe.group_of(cell, line.replace(" mm_ok=0", "")) == keep
+                kept = probe.group_of(cell, line.replace(" mm_ok=0", ""), loaded.architecture) == keep
                 assert line.endswith("mm_ok=0") != kept, line
-    assert restricted["maple_ring"] == schematic_cells()["maple_ring"]
+    assert restricted["maple_ring"] == schematic_cells(loaded)["maple_ring"]
+
+
+def test_group_of_the_other_architecture_is_refused():
+    with pytest.raises(MapleError, match="unknown device group 'pair'"):
+        probe.restrict(schematic_cells(), "pair")
+    with pytest.raises(MapleError, match="unknown device group 'keeper'"):
+        probe.restrict(schematic_cells(SOURCE_COUPLED), "keeper", "source_coupled")
 
 
 def test_restrict_extracted_lines():
     cells = dict(schematic_cells(), maple_delay=EXTRACTED_DELAY)
-    lines = probe.restrict(cells, "pair")["maple_delay"].splitlines()
+    lines = probe.restrict(cells, "inverter")["maple_delay"].splitlines()
     assert lines[4].startswith("X5 ") and "mm_ok" not in lines[4]
     assert all(line.endswith("mm_ok=0") for line in lines[1:4])
     assert lines[5] == "Cw0 INN INP 2.449e-16"
@@ -95,7 +122,7 @@ def test_restrict_all_none_and_bad_groups():
         probe.restrict(cells, "nokit")
     cells["maple_delay"] = cells["maple_delay"].replace("ng=1\n", "ng=1 mm_ok=1\n", 1)
     with pytest.raises(MapleError, match="mm_ok already set"):
-        probe.restrict(cells, "pair")
+        probe.restrict(cells, "tail")
 
 
 # ------------------------------------------------------------------------------
@@ -180,8 +207,9 @@ def test_mismatch_follows_the_group(tmp_path):
     case = design.load(ROOT / "tests" / "cases" / "central_cells.yaml")
     corner = kit.corners()["ss_1v08"]
     cells = {cell: netlist.render(cell, case) for cell in netlist.CELLS}
-    everything = probe.run(case, corner, probe.restrict(cells, "all"), 0.715, [9], tmp_path / "all")[0]
-    strings = probe.run(case, corner, probe.restrict(cells, "interp"), 0.715, [9], tmp_path / "interp")[0]
+    everything = probe.run(case, corner, probe.restrict(cells, "all", case.architecture), 0.715, [9], tmp_path / "all")[0]
+    strings = probe.run(case, corner, probe.restrict(cells, "interp", case.architecture), 0.715, [9],
+                        tmp_path / "interp")[0]
     assert not everything.note and not strings.note, everything.note or strings.note
     assert abs(everything.half_difference) > 1.5
     assert abs(strings.half_difference) < 0.1

@@ -10,8 +10,9 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import yaml
 
-from maple import MapleError, bench, cli, design, kit, netlist, oppoint, supply
+from maple import MapleError, bench, cli, design, kit, netlist, oppoint, supply, tune
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = design.load(ROOT / "design" / "maple_ring.yaml")
@@ -99,9 +100,10 @@ def test_bad_record_fails(tmp_path, spoil):
 # ------------------------------------------------------------------------------
 def test_vctrl_is_set_once():
     deck = bench.supply(DESIGN)
-    assert ".param vctrl=0.589" in deck
+    start = f".param vctrl={DESIGN.tuning.vctrl:.6g}"
+    assert start in deck
     moved = supply.with_vctrl(deck, 0.61234)
-    assert ".param vctrl=0.61234" in moved and ".param vctrl=0.589" not in moved
+    assert ".param vctrl=0.61234" in moved and start not in moved
     with pytest.raises(MapleError, match="vctrl"):
         supply.with_vctrl(deck.replace(".param vctrl", "* vctrl"), 0.6)
 
@@ -176,16 +178,17 @@ def test_current_left_out_of_a_run_with_too_few_periods():
         supply.at_target((far, far))
 
 
-def test_design_tuning_entry_is_checked(tmp_path):
-    text = (ROOT / "design" / "maple_ring.yaml").read_text()
-    for old, new, words in (("slope:         -2.15", "slope:         2.15", "negative"),
-                            ("vctrl:         0.589", "vctrl:         0.95", "control range"),
-                            ("vctrl:         0.589", "vctrl:         0.5z89", "not a value")):
-        assert old in text
-        path = tmp_path / "design.yaml"
-        path.write_text(text.replace(old, new))
-        with pytest.raises(MapleError, match=words):
-            design.load(path)
+@pytest.mark.parametrize("key, value, words", [
+    ("slope", 4.0, "negative"), ("slope", 0.0, "negative"), ("vctrl", 0.95, "control range"),
+    ("vctrl", 0.29, "control range"), ("vctrl", "0.5z89", "not a value"), ("vctrl", None, "not a value"),
+])
+def test_design_tuning_entry_is_checked(tmp_path, key, value, words):
+    data = yaml.safe_load((ROOT / "design" / "maple_ring.yaml").read_text())
+    data["tuning"][key] = value
+    path = tmp_path / "design.yaml"
+    path.write_text(yaml.safe_dump(data))
+    with pytest.raises(MapleError, match=words):
+        design.load(path)
 
 
 # ------------------------------------------------------------------------------
@@ -200,28 +203,29 @@ def test_command_outside_signoff_fails():
 
 
 # ------------------------------------------------------------------------------
-# Second source: the ring and bias at their DC balance draw the same current
+# Second source: the tune testbench's own averaging at the same Vctrl
 # ------------------------------------------------------------------------------
-def test_ring_current_against_its_dc_balance(tmp_path):
-    """A CML ring draws its tail currents whatever its phase, so the DC operating point at the
-    same Vctrl gives the ring and bias current within a few percent. The buffer is fed apart,
-    because at the balanced point its inverters conduct through."""
+def test_ring_current_against_the_tune_bench(tmp_path):
+    """The supply search and one tune point at the Vctrl it found are separate transients with
+    their own records and averaging, so they catch a window or scale error between them. The
+    complementary ring draws its current only while it switches, so its DC balance, which served
+    the source-coupled ring, is no second source here."""
     corner = kit.corners()["tt"]
     cells = {cell: netlist.render(cell, DESIGN) for cell in netlist.CELLS}
     found = supply.run(DESIGN, [corner], cells, tmp_path / "search")["tt"]
     assert not isinstance(found, Exception), found
     assert len(found.points) <= oppoint.RUNS
 
-    deck = supply.with_vctrl(bench.supply(DESIGN), found.vctrl)
-    control = deck[deck.index(".control"):deck.index(".endc")]
-    deck = deck.replace(control, ".control\nop\nprint i(vsup) i(v.xdut.vcnt)\n")
-    log = kit.run_ngspice(bench.standalone(DESIGN, corner, cells=supply.split_buffer(cells), deck=deck), tmp_path / "op")
-    values = dict(line.replace(" ", "").split("=") for line in log.splitlines() if line.strip().startswith("i("))
-    ring_dc = -float(values["i(vsup)"]) - float(values["i(v.xdut.vcnt)"])
-    ring_tran = found.current - found.buffer
-    print(f"ring and bias at Vctrl {found.vctrl:.4f} V: transient {ring_tran * 1e3:.4f} mA, "
-          f"DC balance {ring_dc * 1e3:.4f} mA; buffer {found.buffer * 1e6:.2f} uA")
-    assert ring_tran == pytest.approx(ring_dc, rel=0.05)
+    deck = bench.standalone(DESIGN, corner, points=(f"{found.vctrl:.4f}",), cells=cells)
+    kit.run_ngspice(deck, tmp_path / "tune")
+    record = tune.read_point(tmp_path / "tune" / f"tune_{found.vctrl:.4f}.dat")
+    point = tune.judge(record)
+    assert point.live, point.reason
+    current = tune.mean_supply(record.time, record.vd, record.supply)
+    print(f"tt at Vctrl {found.vctrl:.4f} V: supply bench {found.current * 1e3:.4f} mA, tune bench "
+          f"{current * 1e3:.4f} mA at {point.period * 1e9:.4f} ns; buffer {found.buffer * 1e6:.2f} uA")
+    assert point.period == pytest.approx(oppoint.TARGET, rel=0.02)
+    assert found.current == pytest.approx(current, rel=0.03)
 
     # the buffer charges at least its 20 fF load once a period, and stays in its 0.15 mA budget
     assert 20e-15 * corner.vdd / oppoint.TARGET < found.buffer < 0.15e-3

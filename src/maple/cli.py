@@ -131,7 +131,7 @@ def run_probe(arguments):
     if arguments.samples < 1 or arguments.first_seed < 1:
         raise MapleError("samples and the first seed must be at least 1")
     vctrl = units.parse(arguments.vctrl, "V")
-    cells = probe.restrict(cells, arguments.mismatch)
+    cells = probe.restrict(cells, arguments.mismatch, design.architecture)
     seeds = range(arguments.first_seed, arguments.first_seed + arguments.samples)
     print("\n".join(lines + [f"corner {arguments.corner}, Vctrl {vctrl:g} V, mismatch on {arguments.mismatch}, "
                              f"seeds {seeds[0]} to {seeds[-1]}"]), flush=True)

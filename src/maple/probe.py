@@ -11,16 +11,24 @@ import numpy as np
 
 from . import MapleError, bench, density, kit
 
-GROUPS = ("pair", "load_bias", "load_diode", "tail", "bias", "interp", "cntbuf")
-MISMATCH = ("all", "none", *GROUPS)
-
 # devices of maple_delay told apart by their gate net, in schematic and extracted netlists alike
 DELAY_GATES = {
-    "INP": "pair", "INN": "pair",
-    "VBN": "tail",
-    "VBP": "load_bias",
-    "OUTP": "load_diode", "OUTN": "load_diode",
+    "complementary": {
+        "INP": "inverter", "INN": "inverter",
+        "VBN": "tail",
+        "VBP": "header",
+        "OUTP": "keeper", "OUTN": "keeper",
+    },
+    "source_coupled": {
+        "INP": "pair", "INN": "pair",
+        "VBN": "tail",
+        "VBP": "load_bias",
+        "OUTP": "load_diode", "OUTN": "load_diode",
+    },
 }
+GROUPS = {architecture: (*dict.fromkeys(gates.values()), "bias", "interp", "cntbuf")
+          for architecture, gates in DELAY_GATES.items()}
+MISMATCH = ("all", "none", *dict.fromkeys(group for groups in GROUPS.values() for group in groups))
 
 
 @dataclass(frozen=True)
@@ -41,7 +49,7 @@ class Sample:
 # ------------------------------------------------------------------------------
 # Mismatch by device group
 # ------------------------------------------------------------------------------
-def group_of(cell, line):
+def group_of(cell, line, architecture="complementary"):
     """Device group of one instance line of a drawn cell, or None for a line that is no device."""
     fields = line.split()
     if not fields or not fields[0][:1].upper() == "X":
@@ -56,23 +64,24 @@ def group_of(cell, line):
         return "cntbuf"
     if cell == "maple_delay" and model in ("sg13_lv_nmos", "sg13_lv_pmos") and len(models) == 5:
         gate = models[1].upper()
-        if gate in DELAY_GATES:
-            return DELAY_GATES[gate]
+        if gate in DELAY_GATES[architecture]:
+            return DELAY_GATES[architecture][gate]
     raise MapleError(f"{cell}: no device group for {line.strip()!r}")
 
 
-def restrict(cells, keep):
+def restrict(cells, keep, architecture="complementary"):
     """Cell netlists where every device outside the kept group has the kit's mismatch off;
-    keep is a group, all or none."""
-    if keep not in MISMATCH:
-        raise MapleError(f"unknown device group {keep!r}; choose from {', '.join(MISMATCH)}")
+    keep is a group of the architecture's cells, all or none."""
+    known = ("all", "none", *GROUPS[architecture])
+    if keep not in known:
+        raise MapleError(f"unknown device group {keep!r}; choose from {', '.join(known)}")
     if keep == "all":
         return dict(cells)
     found = dict(cells)
     for cell in ("maple_delay", "maple_bias", "maple_interp", "maple_cntbuf"):
         lines = []
         for line in cells[cell].splitlines():
-            group = None if line.lstrip().startswith((".", "*", "+")) else group_of(cell, line)
+            group = None if line.lstrip().startswith((".", "*", "+")) else group_of(cell, line, architecture)
             if group is not None and "mm_ok" in line.lower():
                 raise MapleError(f"{cell}: mm_ok already set on {line.strip()!r}")
             if group is not None and group != keep:
