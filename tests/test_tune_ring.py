@@ -49,14 +49,14 @@ def _one_point(job):
     return folder / f"tune_{point}.dat"
 
 
-def test_cut_buffer_bias_fails_the_clock_not_the_ring(tmp_path):
+def test_cut_buffer_pull_up_fails_the_clock_not_the_ring(tmp_path):
     loaded = design.load(ROOT / "design" / "maple_ring.yaml")
     cells = {cell: netlist.render(cell, loaded) for cell in netlist.CELLS}
 
-    # the buffer's tail gate on VSS instead of VBN, in a copy of the netlist
+    # the driver's pMOS gate on VDD instead of BN, in a copy of the netlist, so CNT_CLK never rises
     buffer = cells["maple_cntbuf"]
-    assert buffer.count("XMTAIL TAIL VBN VSS VSS") == 1
-    cells["maple_cntbuf"] = buffer.replace("XMTAIL TAIL VBN VSS VSS", "XMTAIL TAIL VSS VSS VSS")
+    assert buffer.count("XMDRVP OUT BN VDD VDD") == 1
+    cells["maple_cntbuf"] = buffer.replace("XMDRVP OUT BN VDD VDD", "XMDRVP OUT VDD VDD VDD")
 
     # one deck a point, two at a time, gathered into one sweep folder for the post script
     jobs = [(loaded, cells, point, tmp_path / f"run_{point}") for point in bench.VCTRL_POINTS]

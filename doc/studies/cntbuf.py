@@ -40,10 +40,10 @@ def main():
     plan = compose.wiring_plan(design)
     cells = compose.cells(design, "build/extracted", plan)
     bare = compose.cells(design, "build/extracted", dataclasses.replace(plan, buffer_ff=0.0))
-    if bare["maple_ring"].count(supply.BUFFER_LINE) != 1:
-        raise MapleError("maple_ring has no single buffer instance")
     # CNT_CLK would float with only its load capacitor, so it is held at VSS through 1 Mohm
-    bare["maple_ring"] = bare["maple_ring"].replace(supply.BUFFER_LINE, "RCNT CNT_CLK VSS 1meg")
+    bare["maple_ring"], count = supply.BUFFER_LINE.subn("RCNT CNT_CLK VSS 1meg", bare["maple_ring"])
+    if count != 1:
+        raise MapleError("maple_ring has no single buffer instance")
 
     known = kit.corners()
     points = dict(pair.split("=") for pair in arguments.vctrl.split(","))

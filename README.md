@@ -9,12 +9,15 @@ bin sets a period of 1.98 ns and a stage delay of 90 ps.
 
 ## 1 Design
 
-Each stage (`maple_delay`) is an nMOS differential pair with an nMOS tail and symmetric pMOS loads,
-a diode-connected device in parallel with a device biased from VBP on each output. The bias
-(`maple_bias`) turns VCTRL into the tail current through a source-degenerated nMOS and a pMOS
-mirror, adds a floor current from an rppd chain so that the ring stays live at the bottom of the
-control range, and sets VBP with a replica of one load carrying a scaled tail current. VCTRL drives
-no load gate.
+Each stage (`maple_delay`) is a complementary differential stage: two CMOS inverters, OUTP driven
+from INP and OUTN from INN, share one nMOS tail (gate VBN) and one pMOS header (gate VBP), and a
+weak keeper of two small inverters back to back holds OUTP and OUTN apart. The outputs swing from
+rail to rail, and the stage draws current only while it switches. The bias (`maple_bias`) turns
+VCTRL into a control current through a degenerated nMOS, adds a floor current so that the ring
+stays live at the bottom of the control range, and mirrors the sum from the header diode at VBP
+into the tail diode at VBN. The floor is the gate-source voltage of a long nMOS across an rppd
+chain, so it grows where the process is slow and shrinks where it is fast, and a start-up branch
+pulls VBP down while the floor node is low. VCTRL drives no stage gate.
 
 The P string of stage k runs from outP(k) to outN(k+1), and the N string from outN(k) to
 outP(k+1), so both ends of a string move in the same direction one stage delay apart. Each string
@@ -22,16 +25,15 @@ outP(k+1), so both ends of a string move in the same direction one stage delay a
 dummy unit at each end and its own ptap guard ring.
 
 The counter-clock buffer (`maple_cntbuf`) turns the tap pair TP0, TN0 into CNT_CLK, a full-swing
-clock for the coarse counters. An nMOS pair with a pMOS mirror load, whose tail is mirrored from
-the ring's VBN, drives two inverters, so CNT_CLK rises when TP0 passes TN0. Its inputs are
-minimum-length devices 0.5 um wide, which keeps the extra load on TP0 and TN0 under 1 fF.
+clock for the coarse counters. Three inverters run from TN0 to CNT_CLK, so CNT_CLK rises with TP0,
+and TP0 drives a copy of the first two, so both taps carry the same load.
 
 The cells are listed below.
 
 | cell | contents | views |
 |---|---|---|
 | maple_delay | one differential stage | schematic, layout |
-| maple_bias | V-to-I with floor current, load replica | schematic, layout |
+| maple_bias | V-to-I with floor current and start-up, header and tail diodes | schematic, layout |
 | maple_interp | P and N strings of one stage | schematic, layout |
 | maple_cntbuf | counter-clock buffer on TP0, TN0 | schematic, layout |
 | maple_ring | 11 maple_delay, maple_bias, 11 maple_interp, maple_cntbuf | schematic |
