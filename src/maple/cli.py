@@ -44,7 +44,8 @@ def build_parser():
     _netlist_options(search)
     search.add_argument("--corners", default="all", help="corner names with commas between them, or all")
     search.add_argument("--corner-file", help="TOML file whose [[corner]] tables replace the specification's corners")
-    search.add_argument("--start", default="0.6,0.7", help="the two first Vctrl points, such as 0.6,0.7")
+    search.add_argument("--start", help="the two first Vctrl points, such as 0.6,0.7; by default the design "
+                                        "file's tuning entry and the Newton step from its slope")
     search.add_argument("--out", default="build/op")
 
     current = commands.add_parser("supply", help="supply current at the 1.98 ns point, with the buffer's share")
@@ -154,12 +155,15 @@ def run_probe(arguments):
 def run_op(arguments):
     design, cells, lines = composed(arguments)
     known, names = chosen_corners(arguments.corners, arguments.corner_file)
-    start = [units.parse(value, "V") for value in arguments.start.split(",")]
-    if len(start) != 2:
-        raise MapleError(f"--start {arguments.start!r} must give two Vctrl points")
+    if arguments.start is None:
+        start, slope = [design.tuning.vctrl, None], design.tuning.slope
+    else:
+        start, slope = [units.parse(value, "V") for value in arguments.start.split(",")], None
+        if len(start) != 2:
+            raise MapleError(f"--start {arguments.start!r} must give two Vctrl points")
     print("\n".join(lines), flush=True)
     found = oppoint.run(design, [known[name] for name in names], cells, arguments.out, arguments.jobs,
-                        klu=bool(arguments.extracted), first=start[0], second=start[1])
+                        klu=bool(arguments.extracted), first=start[0], second=start[1], slope=slope)
     print(oppoint.HEADER)
     for name in names:
         print(oppoint.line(name, found[name]))

@@ -146,8 +146,8 @@ def _evaluator(design, corner, cells, klu, folder):
 
 
 def _search(job):
-    design, corner, cells, klu, folder, first, second = job
-    return secant(_evaluator(design, corner, cells, klu, folder), 0.3, 0.9, first, second)
+    design, corner, cells, klu, folder, first, second, slope = job
+    return secant(_evaluator(design, corner, cells, klu, folder), 0.3, 0.9, first, second, slope=slope)
 
 
 def each_corner(task, corners, folder, jobs, job):
@@ -169,10 +169,11 @@ def each_corner(task, corners, folder, jobs, job):
     return found
 
 
-def run(design, corners, cells, folder, jobs=1, klu=False, first=FIRST, second=SECOND):
-    """One search a corner; a Result or a MapleError for each corner."""
+def run(design, corners, cells, folder, jobs=1, klu=False, first=FIRST, second=SECOND, slope=None):
+    """One search a corner; a Result or a MapleError for each corner. With a slope the second
+    point is the Newton step from the first."""
     return each_corner(_search, corners, folder, jobs,
-                       lambda corner, place: (design, corner, cells, klu, place, first, second))
+                       lambda corner, place: (design, corner, cells, klu, place, first, second, slope))
 
 
 def line(name, result):
