@@ -19,6 +19,26 @@ from maple.netlist import PORTS  # noqa: E402
 DRAW = ROOT / "src" / "maple" / "layout" / "draw.py"
 DESIGN = ROOT / "design" / "maple_ring.yaml"
 
+# a longer floor string in more units, a shorter sensing gate, a longer start-up load and wider mirrors
+BIAS_SECOND = {
+    "floor":        "{w: 1u, l: 30u, units: 8}",
+    "degeneration": "{w: 1u, l: 5u, units: 2}",
+    "floor_sense":  "{w: 0.5u, l: 2u, ng: 1}",
+    "start_load":   "{w: 0.15u, l: 20u, ng: 1}",
+    "header_diode": "{w: 6u, l: 0.13u, ng: 2}",
+    "tail_mirror":  "{w: 6u, l: 0.13u, ng: 2}",
+    "ctrl_input":   "{w: 2u, l: 0.5u, ng: 1}",
+}
+
+# long gates on the start-up devices, a short wide floor string and an odd one
+BIAS_LONG = {
+    "start_pull":   "{w: 0.3u, l: 10u, ng: 1}",
+    "start_sense":  "{w: 1u, l: 4u, ng: 2}",
+    "floor_pass":   "{w: 3u, l: 1u, ng: 3}",
+    "floor":        "{w: 1u, l: 20u, units: 12}",
+    "degeneration": "{w: 1u, l: 20u, units: 4}",
+}
+
 CNTBUF_SECOND = {
     "input_n":  "{w: 0.5u, l: 0.13u, ng: 1}",
     "input_p":  "{w: 1u,   l: 0.13u, ng: 1}",
@@ -76,6 +96,48 @@ def _contents(out):
     return labels, kinds
 
 
+def _bias_sizes(out):
+    """Sizes measured in the drawn PCells: (kind, w, l, ng) of every MOS and (w, l) of every rppd unit."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(out))
+    top = layout.top_cell()
+
+    def region(cell, spec):
+        index = layout.find_layer(*spec)
+        return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+
+    found = []
+    for instance in top.each_inst():
+        cell = layout.cell(instance.cell_index)
+        kind = cell.name.split("$")[0]
+        if kind in ("nmos", "pmos"):
+            channels = [polygon.bbox().to_dtype(layout.dbu) for polygon in
+                        (region(cell, (1, 0)) & region(cell, (5, 0))).merged().each()]
+            found.append((kind, round(sum(box.height() for box in channels), 3), round(channels[0].width(), 3),
+                          len(channels)))
+        elif kind == "rppd":
+            body = region(cell, (128, 0)).bbox().to_dtype(layout.dbu)
+            found.append(("rppd", round(body.width(), 3), round(body.height(), 3)))
+    return sorted(found)
+
+
+def _bias_expected(design):
+    sizes = design_file.load(design)
+    expected = []
+    for kind, names in (("nmos", ("floor_pass", "floor_sense", "start_sense", "start_pull", "ctrl_input",
+                                  "tail_diode")),
+                        ("pmos", ("start_load", "floor_bias", "header_diode", "tail_mirror"))):
+        for name in names:
+            device = sizes.mos[f"bias.{name}"]
+            expected.append((kind, round(device.w, 3), round(device.l, 3), device.ng))
+    for name in ("degeneration", "floor"):
+        resistor = sizes.res[f"bias.{name}"]
+        expected += [("rppd", round(resistor.w, 3), round(resistor.l, 3))] * resistor.units
+    return sorted(expected)
+
+
 def _flat(out):
     import klayout.db as db
 
@@ -115,6 +177,8 @@ DELAY_SIZES = [
     ("maple_bias", {"floor": "{w: 1u, l: 20u, units: 6}", "degeneration": "{w: 1u, l: 6.005u, units: 4}"}),
     ("maple_bias", {"header_diode": "{w: 20u, l: 0.13u, ng: 1}", "tail_mirror": "{w: 20u, l: 0.13u, ng: 1}",
                     "ctrl_input": "{w: 18u, l: 2u, ng: 6}", "floor": "{w: 1u, l: 20u, units: 6}"}),
+    ("maple_bias", BIAS_SECOND),
+    ("maple_bias", BIAS_LONG),
     ("maple_cntbuf", {}),
     ("maple_cntbuf", CNTBUF_SECOND),
 ])
@@ -132,7 +196,8 @@ def test_draws_every_port_and_device(tmp_path, cell, entries):
     else:
         sizes = design_file.load(design)
         units = sizes.res["bias.degeneration"].units + sizes.res["bias.floor"].units
-        assert (kinds["nmos"], kinds["pmos"], kinds["rppd"]) == (2, 2, units)
+        assert (kinds["nmos"], kinds["pmos"], kinds["rppd"]) == (6, 4, units)
+        assert _bias_sizes(out) == _bias_expected(design)
 
 
 @pytest.mark.parametrize("entries", DELAY_SIZES[:2])
@@ -160,6 +225,23 @@ def test_delay_ports_on_the_edges(tmp_path, entries):
     assert (well.left, well.right) == (outline.left, outline.right), "nBuLay does not end at both edges"
 
 
+@pytest.mark.parametrize("entries", [{}, BIAS_SECOND], ids=["maple_bias-today", "maple_bias-second"])
+def test_bias_ports_on_the_edges(tmp_path, entries):
+    """Bias lines and VCTRL leave on Metal3 at the right edge; the rails span the cell."""
+    result, out, _ = _run(tmp_path, "maple_bias", **entries)
+    assert result.returncode == 0, result.stderr
+    outline, regions, texts = _flat(out)
+    for net, layer in (("VCTRL", (30, 0)), ("VBN", (30, 0)), ("VBP", (30, 0)), ("VSS", (8, 0)), ("VDD", (8, 0))):
+        spec, point = texts[net]
+        assert spec[0] == layer[0], f"{net} is labelled on layer {spec[0]}, not {layer[0]}"
+        found = [polygon.bbox() for polygon in regions[layer].each() if polygon.bbox().contains(point.to_itype(0.001))]
+        assert found, f"no {layer} shape under the {net} label"
+        line = found[0].to_dtype(0.001)
+        assert line.right == outline.right, net
+        if net in ("VSS", "VDD"):
+            assert line.left == outline.left, net
+
+
 @pytest.mark.parametrize("entries", DELAY_SIZES[:2])
 def test_delay_halves_are_mirrored(tmp_path, entries):
     """Devices and Metal1 mirror about the centre line; the tail and header have an even ng here."""
@@ -183,6 +265,9 @@ def test_delay_halves_are_mirrored(tmp_path, entries):
     ("maple_delay", "keeper_p", "{w: 0.6u, ng: 1}", "delay.keeper_p: missing size 'l'"),
     ("maple_bias", "floor", "{w: 1u, units: 8}", "bias.floor: missing size 'l'"),
     ("maple_bias", "tail_mirror", "{l: 0.13u, ng: 1}", "bias.tail_mirror: missing size 'w'"),
+    ("maple_bias", "floor_sense", "{l: 4u, ng: 1}", "bias.floor_sense: missing size 'w'"),
+    ("maple_bias", "start_load", "{w: 0.15u, ng: 1}", "bias.start_load: missing size 'l'"),
+    ("maple_bias", "start_sense", "{w: 2u, l: 0.5u}", "bias.start_sense: missing or garbled count 'ng'"),
     ("maple_cntbuf", "input_n", "{l: 0.13u, ng: 1}", "cntbuf.input_n: missing size 'w'"),
 ])
 def test_missing_size(tmp_path, cell, key, value, words):
@@ -196,6 +281,9 @@ def test_missing_size(tmp_path, cell, key, value, words):
     ("maple_delay", "header", "{w: 48u, l: 0.13u, ng: eight}", "delay.header: missing or garbled count 'ng'"),
     ("maple_bias", "ctrl_input", "{w: 2pz, l: 0.5u, ng: 1}", "bias.ctrl_input.w"),
     ("maple_bias", "degeneration", "{w: 1u, l: 6u, units: two}", "count 'units'"),
+    ("maple_bias", "start_pull", "{w: 0.3u, l: 1qu, ng: 1}", "bias.start_pull.l"),
+    ("maple_bias", "floor_pass", "{w: 1u, l: 0.5u, ng: one}", "bias.floor_pass: missing or garbled count 'ng'"),
+    ("maple_bias", "floor_bias", "{w: 1u, l: 0.13u, ng: 1.5}", "bias.floor_bias: missing or garbled count 'ng'"),
     ("maple_cntbuf", "driver_n", "{w: 2pz, l: 0.13u, ng: 1}", "cntbuf.driver_n.w"),
     ("maple_cntbuf", "middle_p", "{w: 1.2u, l: 0.13u, ng: 0}", "cntbuf.middle_p: missing or garbled count 'ng'"),
 ])
@@ -210,6 +298,12 @@ def test_garbled_size(tmp_path, cell, key, value, words):
     ("maple_delay", "header", "{w: 48u, l: 0.1325u, ng: 8}", "l 0.1325 um is off the 5 nm grid"),
     ("maple_bias", "floor", "{w: 1u, l: 25.0025u, units: 8}", "l 25.0025 um is off the 5 nm grid"),
     ("maple_bias", "header_diode", "{w: 4.01u, l: 0.13u, ng: 2}", "finger width 2.005 um is not a multiple of 10 nm"),
+    ("maple_bias", "start_sense", "{w: 2.005u, l: 0.5u, ng: 1}",
+     "bias.start_sense: finger width 2.005 um is not a multiple of 10 nm"),
+    ("maple_bias", "floor_sense", "{w: 0.3u, l: 4.0025u, ng: 1}", "bias.floor_sense: l 4.0025 um is off the 5 nm grid"),
+    ("maple_bias", "start_load", "{w: 0.15u, l: 10.001u, ng: 1}", "bias.start_load: l 10.001 um is off the 5 nm grid"),
+    ("maple_bias", "degeneration", "{w: 1u, l: 2.0025u, units: 1}",
+     "bias.degeneration: l 2.0025 um is off the 5 nm grid"),
     ("maple_cntbuf", "driver_p", "{w: 4.01u, l: 0.13u, ng: 2}", "finger width 2.005 um is not a multiple of 10 nm"),
     ("maple_cntbuf", "input_p", "{w: 0.6u, l: 0.1325u, ng: 1}", "l 0.1325 um is off the 5 nm grid"),
 ])

@@ -1,12 +1,17 @@
 # ------------------------------------------------------------------------------
-# bias.py: control current, floor string and mirrors
+# bias.py: control current, floor loop, start-up and mirrors
 # ------------------------------------------------------------------------------
+import itertools
 import math
+from dataclasses import dataclass
 
 import klayout.db as db
 
-from .common import (NTAP_ENCLOSURE, NTAP_INSET, NTAP_LENGTH, PTAP_LENGTH, SPACE, TAP_INSET, TAP_MINIMUM, VDD_RAIL,
-                     VIA, VIA_ENDCAP, VSS_RAIL, WIRE, Chain, Mos, bridge, label, rect, snap, supplies, tap, via, wire)
+from maple import MapleError
+
+from .common import (AREA, NTAP_ENCLOSURE, NTAP_INSET, NTAP_LENGTH, NWELL_TO_NACTIV, PTAP_LENGTH, SPACE, TAP_INSET,
+                     TAP_MINIMUM, VDD_RAIL, VIA, VIA_ENDCAP, VSS_RAIL, WIRE, Chain, Mos, bridge, label, rect, snap,
+                     supplies, tap, via, wire)
 
 # ------------------------------------------------------------------------------
 # Floorplan constants (um)
@@ -28,10 +33,92 @@ BULAY_CLEAR = 0.74    # NBL.f from the ntap's nBuLay, 0.24 outside its Activ, to
 NTAP_GAP    = 0.30    # column to tap row, apart in Activ and joined in nBuLay
 NTAP_METAL  = 0.08    # ntap1 Metal1 inside its Activ
 NTAP_WIDTH  = 1.00    # NBL.a
+IMPLANT_MIN = 0.31    # pSD.a
 PIN_LENGTH  = 2 * WIRE
 REACH       = VIA / 2 + VIA_ENDCAP
+STACK_HALF  = snap(math.sqrt(AREA["Metal2"]) / 2 + 0.01)
+SHIFT_STEP  = 0.05
+SHIFT_STEPS = 60
+
+# rows from the ring outwards, as (instance, size entry)
+N_ROW = (("MFPASS", "floor_pass"), ("MFSENSE", "floor_sense"), ("MSSENSE", "start_sense"), ("MSPULL", "start_pull"),
+         ("MCTRL", "ctrl_input"), ("MNDIODE", "tail_diode"))
+P_ROW = (("MSLOAD", "start_load"), ("MFBIAS", "floor_bias"), ("MPDIODE", "header_diode"), ("MMIR", "tail_mirror"))
+
+# Devices with a long gate may stand upright, with the gate strip at the bottom of an nMOS and at
+# the top of MSLOAD, whose strip runs out to the ring.
+TURNS = {"MFSENSE": db.DTrans.R90, "MSSENSE": db.DTrans.R90, "MSPULL": db.DTrans.R90, "MSLOAD": db.DTrans.R270}
+
+# channel tracks on Metal3, in the order tried first from the bottom up
+NETS = ("VBN", "FGATE", "START", "VBP")
+PINS = ("VBN", "VBP")
 
 
+# ------------------------------------------------------------------------------
+# Channel between the rows
+# ------------------------------------------------------------------------------
+@dataclass
+class Riser:
+    """A vertical run from a device to its channel track: up from an nMOS, down from a pMOS."""
+    net: str
+    metal: str
+    x: float
+    start: float
+    up: bool
+    width: float = WIRE
+
+    def span(self, track):
+        return (self.start, track + REACH) if self.up else (track - REACH, self.start)
+
+    def boxes(self, track, dx=0.0):
+        """(metal, left, bottom, right, top) of the run and its via pads."""
+        x = self.x + dx
+        half = max(self.width / 2, REACH)
+        low, high = self.span(track)
+        shapes = [(self.metal, x - half, low, x + half, high)]
+        if self.metal == "Metal1":
+            shapes.append(("Metal2", x - STACK_HALF, track - STACK_HALF, x + STACK_HALF, track + STACK_HALF))
+        return shapes
+
+    def draw(self, cell, track):
+        low, high = self.span(track)
+        rect(cell, self.metal, self.x - self.width / 2, low, self.x + self.width / 2, high)
+        via(cell, self.x, track, self.metal, "Metal3")
+
+
+def clear(lower, upper, tracks, dx):
+    """True when the risers keep their metal's spacing, with the upper row moved by dx. Two of one
+    net may also stand in one line, where their vias coincide."""
+    shapes = [(riser.net, riser.x, box) for riser in lower for box in riser.boxes(tracks[riser.net])]
+    shapes += [(riser.net, riser.x + dx, box) for riser in upper for box in riser.boxes(tracks[riser.net], dx)]
+    for (net, x, first), (other, x_other, second) in itertools.combinations(shapes, 2):
+        if first[0] != second[0]:
+            continue
+        space = SPACE[first[0]] - 0.001
+        if (first[1] < second[3] + space and second[1] < first[3] + space and
+                first[2] < second[4] + space and second[2] < first[4] + space):
+            if net != other or abs(x - x_other) > 1e-6:
+                return False
+    return True
+
+
+def channel(lower, upper, track_low, lower_right, upper_right):
+    """Track heights and the shift of the upper row against the lower that clear every riser,
+    narrowest first."""
+    shifts = [snap(step * SHIFT_STEP) for step in range(-SHIFT_STEPS, SHIFT_STEPS + 1)]
+    shifts.sort(key=lambda dx: (max(lower_right + max(0.0, -dx), upper_right + max(0.0, dx)), abs(dx)))
+    orders = list(itertools.permutations(NETS))
+    for dx in shifts:
+        for order in orders:
+            tracks = {net: snap(track_low + index * TRACK_PITCH) for index, net in enumerate(order)}
+            if clear(lower, upper, tracks, dx):
+                return tracks, dx
+    return None, None
+
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
 def folded(layout, resistor, where, height):
     """A chain in as many rows as fit in height, with every full row odd."""
     chain = Chain(layout, resistor, where)
@@ -43,94 +130,227 @@ def folded(layout, resistor, where, height):
     return Chain(layout, resistor, where, per_row=per_row)
 
 
+def centre(box):
+    """Centre of a box on the grid, where a via can stand."""
+    return db.DPoint(snap(box.center().x), snap(box.center().y))
+
+
+def column_left(device):
+    """Left edge of the tap column beside a deep device: an ntap keeps NBL.f from a pMOS."""
+    clear = BULAY_CLEAR if device.kind == "pmos" else 0.0
+    return snap(max(device.box("active").right + clear, device.box("footprint").right + DEVICE_GAP))
+
+
+def column_width(device):
+    return NTAP_WIDTH if device.kind == "pmos" else TAP_MINIMUM
+
+
+def pack(devices, left, deep=()):
+    """Devices side by side from left, with room for a tap column after each deep one."""
+    for device in devices:
+        device.left_at(left)
+        left = device.box("footprint").right + DEVICE_GAP
+        if device in deep:
+            left = column_left(device) + column_width(device) + (BULAY_CLEAR if device.kind == "pmos" else DEVICE_GAP)
+
+
+def stand(devices, turned, bottom):
+    """Gate bands of the flat devices in line, every device on bottom."""
+    flat = [device for device in devices if device not in turned]
+    line = flat[0].box("far").center().y
+    for device in flat[1:]:
+        device.move(dy=line - device.box("far").center().y)
+    rise = bottom - min(device.box("footprint").bottom for device in flat)
+    for device in flat:
+        device.move(dy=rise)
+    for device in devices:
+        if device in turned:
+            device.move(dy=bottom - device.box("footprint").bottom)
+
+
+def hang(devices, turned, bottom):
+    """Gate bands of the flat devices in line and the upright ones level with the highest, so that
+    only the upright ones reach down; the lowest stands on bottom."""
+    flat = [device for device in devices if device not in turned]
+    line = flat[0].box("far").center().y
+    for device in flat[1:]:
+        device.move(dy=line - device.box("far").center().y)
+    top = max(device.box("footprint").top for device in flat)
+    for device in devices:
+        if device in turned:
+            device.move(dy=top - device.box("footprint").top)
+    rise = bottom - min(device.box("footprint").bottom for device in devices)
+    for device in devices:
+        device.move(dy=rise)
+
+
+class Floorplan:
+    """Strings in a ptap ring on the left; beside it an nMOS row on VSS, a channel of Metal3
+    tracks and a pMOS row under VDD."""
+
+    def __init__(self, layout, design):
+        self.layout, self.design = layout, design
+        mos = design.mos
+        self.devices = {}
+        for name, entry in N_ROW:
+            key = f"bias.{entry}"
+            tied = name == "MNDIODE"
+            self.devices[name] = Mos(layout, "nmos", mos[key], key, gate="top", through="odd", gate_via=not tied,
+                                     tie_gate=tied)
+        # the header diode and the mirror are drawn alike, so that only the gate tie differs
+        for name, entry in P_ROW:
+            key = f"bias.{entry}"
+            self.devices[name] = Mos(layout, "pmos", mos[key], key, gate="bottom", through="odd",
+                                     tie_gate=name == "MPDIODE")
+        self.upright = {name: device.orient for name, device in self.devices.items()}
+        self.nmos = [self.devices[name] for name, _ in N_ROW]
+        self.pmos = [self.devices[name] for name, _ in P_ROW]
+        self.mfpass, self.mfsense, self.mssense, self.mspull, self.mctrl, self.mndiode = self.nmos
+        self.msload, self.mfbias, self.mpdiode, self.mmir = self.pmos
+        self.rflr = Chain(layout, design.res["bias.floor"], "bias.floor")
+
+    def choices(self):
+        """Sets of devices to stand upright: each long one, in every combination."""
+        long = []
+        for name in TURNS:
+            box = self.devices[name].box("footprint")
+            if box.width() > box.height():
+                long.append(name)
+        return [set(names) for count in range(len(long) + 1) for names in itertools.combinations(long, count)]
+
+    def arrange(self, names):
+        """Place every device, with those in names standing upright; False where no order of the
+        channel tracks fits."""
+        for name, device in self.devices.items():
+            device.orient = db.DTrans(TURNS[name]) * self.upright[name] if name in names else self.upright[name]
+            device.offset = db.DVector(0, 0)
+        self.turned = turned = [self.devices[name] for name in names]
+        self.ring_bottom = (VSS_RAIL + PTAP_LENGTH) / 2
+        nmos, pmos = self.nmos, self.pmos
+
+        # rows, channel and the pMOS under it
+        stand(nmos, turned, VSS_RAIL + RAIL_GAP)
+        self.track_low = snap(max(device.box("footprint").top for device in nmos) + TRACK_GAP)
+        track_high = snap(self.track_low + TRACK_PITCH * (len(NETS) - 1))
+        hang(pmos, turned, track_high + TRACK_GAP)
+        mos_vdd_low = max(device.box("footprint").top for device in pmos) + SPACE["Metal1"]
+
+        # a tap column beside each device that reaches further from its tap row than LU.a and LU.b allow
+        tap_low = mos_vdd_low + VDD_RAIL - NTAP_ENCLOSURE - NTAP_LENGTH
+        self.deep = [device for device in nmos if device.box("active").top - self.ring_bottom > LATCH_REACH]
+        self.deep += [device for device in pmos if tap_low - device.box("active").bottom > LATCH_REACH]
+        pack(nmos, 0.0, self.deep)
+        pack(pmos, 0.0, self.deep)
+
+        # strings in one ring: degeneration, then floor beside the nMOS that senses it
+        self.chain_low = snap(self.ring_bottom + RING_CLEAR)
+        above_chains = RING_CLEAR + RING_WIDTH + RING_GAP
+        rflr = self.rflr
+        self.rdeg = folded(self.layout, self.design.res["bias.degeneration"], "bias.degeneration",
+                           max(rflr.height, mos_vdd_low - above_chains - self.chain_low))
+        self.ring_left = TAP_INSET
+        self.deg_left = snap(self.ring_left + RING_WIDTH + RING_CLEAR)
+        self.floor_left = snap(self.deg_left + self.rdeg.width + CHAIN_GAP)
+        self.ring_right = snap(self.floor_left + rflr.width + RING_CLEAR + RING_WIDTH)
+        self.ring_top = snap(self.chain_low + max(rflr.height, self.rdeg.height) + RING_CLEAR)
+
+        self.vdd_low = snap(max(mos_vdd_low, self.ring_top + RING_WIDTH + RING_GAP))
+        self.height = snap(self.vdd_low + VDD_RAIL)
+
+        # a taller string leaves the pMOS free to rise under the rail
+        for device in pmos:
+            device.move(dy=self.vdd_low - mos_vdd_low)
+
+        # rows beside the ring, one shifted against the other where the risers demand it
+        dx = self.ring_right + COLUMN_GAP - nmos[0].box("footprint").left
+        for device in nmos:
+            device.move(dx=dx)
+        dx = max(self.ring_right + COLUMN_GAP - pmos[0].box("footprint").left,
+                 self.ring_right + WELL_CLEAR - min(device.box("well").left for device in pmos))
+        for device in pmos:
+            device.move(dx=dx)
+        lower, upper = self.risers()
+        self.tracks, shift = channel(lower, upper, self.track_low, self.right(nmos), self.right(pmos))
+        if self.tracks is None:
+            return False
+        for device in (pmos if shift > 0 else nmos):
+            device.move(dx=abs(shift))
+        self.width = snap(max(self.right(nmos), self.right(pmos)) + MARGIN)
+
+        ntap_low = self.height - NTAP_ENCLOSURE - NTAP_LENGTH
+        self.columns = []
+        for device in self.deep:
+            left = column_left(device)
+            right = left + column_width(device)
+            if device.kind == "pmos":
+                self.columns.append(("ntap1", db.DBox(left, device.box("active").bottom, right, ntap_low - NTAP_GAP)))
+                self.width = snap(max(self.width, right + NTAP_INSET))
+            else:
+                self.columns.append(("ptap1", db.DBox(left, self.ring_bottom, right, device.box("active").top)))
+                self.width = snap(max(self.width, right + MARGIN))
+        return True
+
+    def right(self, devices):
+        return max([device.box("footprint").right for device in devices] +
+                   [device.box("well").right for device in devices if device.well is not None])
+
+    def risers(self):
+        # an upright device keeps its runs as wide as its own bars, beside which they pass
+        def drain(net, device):
+            far = device.box("far")
+            return Riser(net, "Metal1", snap(far.center().x), snap(far.center().y), device.kind == "nmos",
+                         far.width() if device in self.turned else WIRE)
+
+        def gate(net, device):
+            strip = device.box("gate")
+            return Riser(net, "Metal2", snap(strip.left + WIRE / 2), strip.bottom, True)
+
+        lower = [
+            drain("VBP", self.mfpass), gate("FGATE", self.mfpass),
+            drain("FGATE", self.mfsense),
+            drain("START", self.mssense),
+            drain("VBP", self.mspull), gate("START", self.mspull),
+            drain("VBP", self.mctrl),
+            drain("VBN", self.mndiode),
+        ]
+        upper = [
+            drain("START", self.msload),
+            drain("FGATE", self.mfbias),
+            drain("VBP", self.mpdiode),
+            drain("VBN", self.mmir),
+        ]
+        return lower, upper
+
+
+# ------------------------------------------------------------------------------
+# Cell
+# ------------------------------------------------------------------------------
 def draw(layout, top, design):
-    mos, res = design.mos, design.res
+    if design.architecture != "complementary":
+        raise MapleError(f"maple_bias: the layout draws the complementary bias, not the {design.architecture} one")
+    plan = Floorplan(layout, design)
 
-    # ------------------------------------------------------------------------------
-    # Devices
-    # ------------------------------------------------------------------------------
-    mctrl = Mos(layout, "nmos", mos["bias.ctrl_input"], "bias.ctrl_input", gate="top", through="even")
-    mndiode = Mos(layout, "nmos", mos["bias.tail_diode"], "bias.tail_diode", gate="top", through="odd",
-                  gate_via=False, tie_gate=True)
+    # the smallest arrangement, with the fewest devices upright among equals
+    best = None
+    for names in plan.choices():
+        if plan.arrange(names):
+            area = plan.width * plan.height
+            if best is None or area < best[0] - 1e-6:
+                best = (area, names)
+    if best is None:
+        raise MapleError("maple_bias: no order of the channel tracks keeps the risers apart at these sizes")
+    plan.arrange(best[1])
+    width, height, vdd_low = plan.width, plan.height, plan.vdd_low
+    nmos, pmos = plan.nmos, plan.pmos
 
-    # the header diode and the mirror are drawn alike, so that only the gate tie differs
-    pmos_args = dict(gate="bottom", through="odd")
-    mpdiode = Mos(layout, "pmos", mos["bias.header_diode"], "bias.header_diode", tie_gate=True, **pmos_args)
-    mmir = Mos(layout, "pmos", mos["bias.tail_mirror"], "bias.tail_mirror", **pmos_args)
-    nmos, pmos = (mctrl, mndiode), (mpdiode, mmir)
-    devices = nmos + pmos
-
-    # ------------------------------------------------------------------------------
-    # MOS column: matched pMOS pair, each nMOS under the pMOS its drain rises to
-    # ------------------------------------------------------------------------------
-    mmir.left_at(mpdiode.box("footprint").right + DEVICE_GAP)
-    for lower, upper in ((mctrl, mpdiode), (mndiode, mmir)):
-        lower.move(dx=upper.box("far").center().x - lower.box("far").center().x)
-
-    # a wide MCTRL gives way to the left, and its drain link then jogs
-    overlap = mctrl.box("footprint").right + DEVICE_GAP - mndiode.box("footprint").left
-    if overlap > 0:
-        mctrl.move(dx=-overlap)
-
-    n_bottom = VSS_RAIL + RAIL_GAP
-    for device in nmos:
-        device.move(dy=n_bottom - device.box("near").bottom)
-    n_top = max(device.box("far").top for device in nmos)
-    vbn_y = snap(n_top + TRACK_GAP)
-    vbp_y = snap(vbn_y + TRACK_PITCH)
-
-    # both pMOS share one shift, so their gates and drains line up
-    shift = vbp_y + TRACK_GAP - min(device.box("far").bottom for device in pmos)
-    for device in pmos:
-        device.move(dy=shift)
-    mos_vdd_low = max(device.box("near").top for device in pmos) + SPACE["Metal1"]
-
-    # ------------------------------------------------------------------------------
-    # Strings in one ring: floor, then degeneration beside it
-    # ------------------------------------------------------------------------------
-    ring_bottom = (VSS_RAIL + PTAP_LENGTH) / 2
-    chain_low = snap(ring_bottom + RING_CLEAR)
-    above_chains = RING_CLEAR + RING_WIDTH + RING_GAP
-    rflr = folded(layout, res["bias.floor"], "bias.floor", mos_vdd_low - above_chains - chain_low)
-    rdeg = folded(layout, res["bias.degeneration"], "bias.degeneration", rflr.height)
-
-    ring_left = TAP_INSET
-    floor_left = snap(ring_left + RING_WIDTH + RING_CLEAR)
-    deg_left = snap(floor_left + rflr.width + CHAIN_GAP)
-    ring_right = snap(deg_left + rdeg.width + RING_CLEAR + RING_WIDTH)
-    ring_top = snap(chain_low + max(rflr.height, rdeg.height) + RING_CLEAR)
-
-    vdd_low = snap(max(mos_vdd_low, ring_top + RING_WIDTH + RING_GAP))
-    height = snap(vdd_low + VDD_RAIL)
-
-    # a taller string leaves the pMOS free to rise under the rail
-    for device in pmos:
-        device.move(dy=vdd_low - mos_vdd_low)
-
-    # ------------------------------------------------------------------------------
-    # MOS column beside the ring
-    # ------------------------------------------------------------------------------
-    column_left = min(device.box("footprint").left for device in devices)
-    well_left = min(device.box("well").left for device in pmos)
-    dx = max(ring_right + COLUMN_GAP - column_left, ring_right + WELL_CLEAR - well_left)
-    for device in devices:
-        device.move(dx=dx)
-    well_left = snap(well_left + dx)
-    right = max([device.box("footprint").right for device in devices] +
-                [device.box("well").right for device in pmos])
-    width = snap(right + MARGIN)
-
-    # an ntap column beside the pMOS where they hang further from the tap row than LU.a allows
-    ntap_low = height - NTAP_ENCLOSURE - NTAP_LENGTH
-    p_low = min(device.box("active").bottom for device in pmos)
-    ntap_column = None
-    if ntap_low - p_low > LATCH_REACH:
-        p_right = max(device.box("active").right for device in pmos)
-        width = snap(max(width, p_right + BULAY_CLEAR + NTAP_WIDTH + NTAP_INSET))
-        ntap_column = db.DBox(width - NTAP_INSET - NTAP_WIDTH, p_low, width - NTAP_INSET, ntap_low - NTAP_GAP)
+    well_left = snap(min(device.box("well").left for device in pmos))
     well_low = min(device.box("well").bottom for device in pmos)
+    n_active = max(device.box("active").top for device in nmos)
+    if well_low - n_active < NWELL_TO_NACTIV - 1e-9:
+        raise MapleError(f"maple_bias: n-well {well_low - n_active:.3f} um from the nMOS active, under "
+                         f"{NWELL_TO_NACTIV} um")
 
-    for device in devices:
+    for device in nmos + pmos:
         device.draw(top)
 
     # ------------------------------------------------------------------------------
@@ -138,75 +358,112 @@ def draw(layout, top, design):
     # ------------------------------------------------------------------------------
     supplies(top, width, height, vdd_low, ntap_left=well_left + TAP_INSET)
     rect(top, "NWell", well_left, well_low, width, height)
-    bridge(top, "pSD", mpdiode.box("implant"), mmir.box("implant"))
+    # Implants of neighbours are joined only where they share enough height for pSD.a, because a
+    # thinner bridge would be a sliver; apart they keep pSD.b on their own.
+    for first, second in zip(pmos, pmos[1:]):
+        low, high = first.box("implant"), second.box("implant")
+        if first not in plan.deep and min(low.top, high.top) - max(low.bottom, high.bottom) >= IMPLANT_MIN:
+            bridge(top, "pSD", low, high)
 
     for device in pmos:
         strap = device.box("near")
         rect(top, "Metal1", strap.left, strap.bottom, strap.right, vdd_low + 0.01)
-    strap = mndiode.box("near")
-    rect(top, "Metal1", strap.left, VSS_RAIL - 0.01, strap.right, strap.top)
-    if ntap_column:
-        box = ntap_column
-        tap(top, "ntap1", box.left, box.bottom, box.right, box.top)
-        rect(top, "Metal1", box.left + NTAP_METAL, box.top - NTAP_GAP, box.right - NTAP_METAL, vdd_low + 0.01)
+    for device in (plan.mfsense, plan.mssense, plan.mspull, plan.mndiode):
+        strap = device.box("near")
+        rect(top, "Metal1", strap.left, VSS_RAIL - 0.01, strap.right, strap.top)
+    # ntap columns reach up to the rail in Metal1; ptap columns stand on the tap row under VSS
+    for kind, box in plan.columns:
+        tap(top, kind, box.left, box.bottom, box.right, box.top)
+        if kind == "ntap1":
+            rect(top, "Metal1", box.left + NTAP_METAL, box.top - NTAP_GAP, box.right - NTAP_METAL, vdd_low + 0.01)
+        else:
+            rect(top, "Metal1", box.left + RING_INSET, VSS_RAIL - 0.01, box.right - RING_INSET, box.top - RING_INSET)
 
     # The ring stands on the tap row under VSS, whose Activ it abuts, and its sides are tied to the
     # rail in Metal1 because the ptap1 metal stops short of the rail by less than the spacing.
+    ring_left, ring_right, ring_top = plan.ring_left, plan.ring_right, plan.ring_top
     tap(top, "ptap1", ring_left, ring_top, ring_right, ring_top + RING_WIDTH)
     for left in (ring_left, ring_right - RING_WIDTH):
-        tap(top, "ptap1", left, ring_bottom, left + RING_WIDTH, ring_top)
+        tap(top, "ptap1", left, plan.ring_bottom, left + RING_WIDTH, ring_top)
         rect(top, "Metal1", left + RING_INSET, VSS_RAIL - 0.01, left + RING_WIDTH - RING_INSET,
              ring_top + RING_WIDTH - RING_INSET)
 
     # ------------------------------------------------------------------------------
-    # Strings, each entering from VSS
+    # Strings
     # ------------------------------------------------------------------------------
-    floor_ground, floor_end = rflr.draw(top, db.DTrans(floor_left, chain_low))
-    deg_ground, deg_end = rdeg.draw(top, db.DTrans(deg_left, chain_low))
-    for head in (floor_ground, deg_ground):
-        rect(top, "Metal1", head.left, VSS_RAIL - 0.01, head.right, head.top)
+    chain_low, rflr = plan.chain_low, plan.rflr
+    deg_ground, deg_end = plan.rdeg.draw(top, db.DTrans(plan.deg_left, chain_low))
+    rect(top, "Metal1", deg_ground.left, VSS_RAIL - 0.01, deg_ground.right, deg_ground.top)
+
+    # An odd floor string is drawn upside down, so that FLOOR always leaves from the bottom next to
+    # the sensing nMOS and the grounded end meets the top of the ring.
+    if rflr.units % 2:
+        corner = db.DVector(plan.floor_left, chain_low + rflr.height)
+        floor_ground, floor_end = rflr.draw(top, db.DTrans(db.DTrans.M0, corner))
+        rect(top, "Metal1", floor_ground.left, floor_ground.bottom, floor_ground.right,
+             ring_top + RING_WIDTH - RING_INSET)
+    else:
+        floor_ground, floor_end = rflr.draw(top, db.DTrans(plan.floor_left, chain_low))
+        rect(top, "Metal1", floor_ground.left, VSS_RAIL - 0.01, floor_ground.right, floor_ground.top)
 
     # ------------------------------------------------------------------------------
-    # Drain links between the rows
+    # Channel tracks, with VBN and VBP out to the right edge
     # ------------------------------------------------------------------------------
-    ctrl_x = mctrl.box("far").center().x
-    header_x = mpdiode.box("far").center().x
-    rect(top, "Metal1", ctrl_x - WIRE / 2, mctrl.box("far").top - 0.01, ctrl_x + WIRE / 2, vbp_y + WIRE / 2)
-    rect(top, "Metal1", ctrl_x - WIRE / 2, vbp_y - WIRE / 2, header_x + WIRE / 2, vbp_y + WIRE / 2)
-    rect(top, "Metal1", header_x - WIRE / 2, vbp_y - WIRE / 2, header_x + WIRE / 2, mpdiode.box("far").bottom + 0.01)
+    lower, upper = plan.risers()
+    for riser in lower + upper:
+        riser.draw(top, plan.tracks[riser.net])
+    for net in NETS:
+        xs = [riser.x for riser in lower + upper if riser.net == net]
+        y = plan.tracks[net]
+        rect(top, "Metal3", min(xs) - REACH, y - WIRE / 2, width if net in PINS else max(xs) + REACH, y + WIRE / 2)
+        if net in PINS:
+            label(top, net, "Metal3", rect(top, "Metal3", width - PIN_LENGTH, y - WIRE / 2, width, y + WIRE / 2))
 
-    mirror_x = mmir.box("far").center().x
-    rect(top, "Metal1", mirror_x - WIRE / 2, mndiode.box("far").top - 0.01, mirror_x + WIRE / 2,
-         mmir.box("far").bottom + 0.01)
-
-    bridge(top, "Metal2", mpdiode.box("gate"), mmir.box("gate"))
+    # gates on VBP in one Metal2 line from the header diode
+    bridge(top, "Metal2", plan.mfbias.box("gate"), plan.mpdiode.box("gate"))
+    bridge(top, "Metal2", plan.mpdiode.box("gate"), plan.mmir.box("gate"))
 
     # ------------------------------------------------------------------------------
-    # Signal routing
+    # FLOOR: string end, pass source and both sense gates in Metal2
     # ------------------------------------------------------------------------------
-    # NDEG in Metal2 from the degeneration end to the MCTRL source
-    source = mctrl.box("near").center()
-    end = deg_end.center()
+    end = centre(floor_end)
+    source = centre(plan.mfpass.box("near"))
     via(top, end.x, end.y, "Metal1", "Metal2")
-    via(top, source.x, source.y, "Metal1", "Metal2", along="y")
+    via(top, source.x, source.y, "Metal1", "Metal2")
     wire(top, "Metal2", end.x, end.y, end.x, source.y)
-    wire(top, "Metal2", end.x, source.y, source.x, source.y)
+    gates = [plan.mfsense.box("gate"), plan.mssense.box("gate")]
+    wire(top, "Metal2", end.x, source.y, snap(gates[-1].left + WIRE / 2), source.y)
+    for strip in gates:
+        x = snap(strip.left + WIRE / 2)
+        wire(top, "Metal2", x, source.y, x, centre(strip).y)
 
-    # VBP on Metal3 from the floor end over the link to the right edge
-    end = floor_end.center()
+    # ------------------------------------------------------------------------------
+    # NDEG on Metal3 from the degeneration end to the MCTRL source
+    # ------------------------------------------------------------------------------
+    end = centre(deg_end)
+    source = centre(plan.mctrl.box("near"))
     via(top, end.x, end.y, "Metal1", "Metal3")
-    via(top, header_x, vbp_y, "Metal1", "Metal3")
-    wire(top, "Metal3", end.x, end.y, end.x, vbp_y)
-    rect(top, "Metal3", end.x - REACH, vbp_y - WIRE / 2, width, vbp_y + WIRE / 2)
-    label(top, "VBP", "Metal3", rect(top, "Metal3", width - PIN_LENGTH, vbp_y - WIRE / 2, width, vbp_y + WIRE / 2))
+    via(top, source.x, source.y, "Metal1", "Metal3")
+    wire(top, "Metal3", end.x, end.y, end.x, source.y)
+    wire(top, "Metal3", end.x, source.y, source.x, source.y)
 
-    # VBN on Metal3 from the mirror link to the right edge
-    via(top, mirror_x, vbn_y, "Metal1", "Metal3")
-    rect(top, "Metal3", mirror_x - REACH, vbn_y - WIRE / 2, width, vbn_y + WIRE / 2)
-    label(top, "VBN", "Metal3", rect(top, "Metal3", width - PIN_LENGTH, vbn_y - WIRE / 2, width, vbn_y + WIRE / 2))
+    # ------------------------------------------------------------------------------
+    # VCTRL on Metal3 from the MCTRL gate to the right edge
+    # ------------------------------------------------------------------------------
+    strip = centre(plan.mctrl.box("gate"))
+    via(top, strip.x, strip.y, "Metal2", "Metal3")
+    rect(top, "Metal3", strip.x - REACH, strip.y - WIRE / 2, width, strip.y + WIRE / 2)
+    label(top, "VCTRL", "Metal3", rect(top, "Metal3", width - PIN_LENGTH, strip.y - WIRE / 2, width,
+                                       strip.y + WIRE / 2))
 
-    # VCTRL on Metal3 from the MCTRL gate strip to the right edge
-    gate = mctrl.box("gate").center()
-    via(top, gate.x, gate.y, "Metal2", "Metal3")
-    rect(top, "Metal3", gate.x - REACH, gate.y - WIRE / 2, width, gate.y + WIRE / 2)
-    label(top, "VCTRL", "Metal3", rect(top, "Metal3", width - PIN_LENGTH, gate.y - WIRE / 2, width, gate.y + WIRE / 2))
+    # ------------------------------------------------------------------------------
+    # MSLOAD gate to the ring, the nearest VSS
+    # ------------------------------------------------------------------------------
+    strip = plan.msload.box("gate")
+    y = centre(strip).y
+    side = snap(ring_right - RING_WIDTH / 2)
+    tie = snap(min(y, ring_top + RING_WIDTH / 2))
+    rect(top, "Metal2", side - WIRE / 2, y - WIRE / 2, strip.left + 0.01, y + WIRE / 2)
+    if tie < y:
+        wire(top, "Metal2", side, tie, side, y)
+    via(top, side, tie, "Metal1", "Metal2", along="y")
