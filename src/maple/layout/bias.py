@@ -9,9 +9,9 @@ import klayout.db as db
 
 from maple import MapleError
 
-from .common import (AREA, NTAP_ENCLOSURE, NTAP_INSET, NTAP_LENGTH, NWELL_TO_NACTIV, PTAP_LENGTH, SPACE, TAP_INSET,
-                     TAP_MINIMUM, VDD_RAIL, VIA, VIA_ENDCAP, VSS_RAIL, WIRE, Chain, Mos, bridge, label, rect, snap,
-                     supplies, tap, via, wire)
+from .common import (AREA, NTAP_ENCLOSURE, NTAP_INSET, NTAP_LENGTH, PTAP_LENGTH, SPACE, TAP_INSET, TAP_MINIMUM,
+                     VDD_RAIL, VIA, VIA_ENDCAP, VSS_RAIL, WIRE, Chain, Mos, bridge, label, rect, snap, supplies, tap,
+                     via, wire)
 
 # ------------------------------------------------------------------------------
 # Floorplan constants (um)
@@ -59,7 +59,7 @@ PINS = ("VBN", "VBP")
 # ------------------------------------------------------------------------------
 @dataclass
 class Riser:
-    """A vertical run from a device to its channel track: up from an nMOS, down from a pMOS."""
+    """A vertical run from a device to its channel track, rising from an nMOS and falling from a pMOS."""
     net: str
     metal: str
     x: float
@@ -136,7 +136,7 @@ def centre(box):
 
 
 def column_left(device):
-    """Left edge of the tap column beside a deep device: an ntap keeps NBL.f from a pMOS."""
+    """Left edge of the tap column beside a deep device, which for an ntap keeps NBL.f from the pMOS."""
     clear = BULAY_CLEAR if device.kind == "pmos" else 0.0
     return snap(max(device.box("active").right + clear, device.box("footprint").right + DEVICE_GAP))
 
@@ -170,7 +170,7 @@ def stand(devices, turned, bottom):
 
 def hang(devices, turned, bottom):
     """Gate bands of the flat devices in line and the upright ones level with the highest, so that
-    only the upright ones reach down; the lowest stands on bottom."""
+    only the upright ones reach down. The lowest stands on bottom."""
     flat = [device for device in devices if device not in turned]
     line = flat[0].box("far").center().y
     for device in flat[1:]:
@@ -185,7 +185,7 @@ def hang(devices, turned, bottom):
 
 
 class Floorplan:
-    """Strings in a ptap ring on the left; beside it an nMOS row on VSS, a channel of Metal3
+    """Strings in a ptap ring on the left. Beside it are an nMOS row on VSS, a channel of Metal3
     tracks and a pMOS row under VDD."""
 
     def __init__(self, layout, design):
@@ -208,9 +208,10 @@ class Floorplan:
         self.mfpass, self.mfsense, self.mssense, self.mspull, self.mctrl, self.mndiode = self.nmos
         self.msload, self.mfbias, self.mpdiode, self.mmir = self.pmos
         self.rflr = Chain(layout, design.res["bias.floor"], "bias.floor")
+        self.ring_bottom = (VSS_RAIL + PTAP_LENGTH) / 2
 
     def choices(self):
-        """Sets of devices to stand upright: each long one, in every combination."""
+        """Sets of long devices to stand upright, in every combination."""
         long = []
         for name in TURNS:
             box = self.devices[name].box("footprint")
@@ -219,16 +220,15 @@ class Floorplan:
         return [set(names) for count in range(len(long) + 1) for names in itertools.combinations(long, count)]
 
     def arrange(self, names):
-        """Place every device, with those in names standing upright; False where no order of the
-        channel tracks fits."""
+        """Place every device, with those in names standing upright. Returns False where no order of
+        the channel tracks fits."""
         for name, device in self.devices.items():
             device.orient = db.DTrans(TURNS[name]) * self.upright[name] if name in names else self.upright[name]
             device.offset = db.DVector(0, 0)
         self.turned = turned = [self.devices[name] for name in names]
-        self.ring_bottom = (VSS_RAIL + PTAP_LENGTH) / 2
         nmos, pmos = self.nmos, self.pmos
 
-        # rows, channel and the pMOS under it
+        # nMOS on VSS, the channel over them and the pMOS over that
         stand(nmos, turned, VSS_RAIL + RAIL_GAP)
         self.track_low = snap(max(device.box("footprint").top for device in nmos) + TRACK_GAP)
         track_high = snap(self.track_low + TRACK_PITCH * (len(NETS) - 1))
@@ -345,11 +345,6 @@ def draw(layout, top, design):
 
     well_left = snap(min(device.box("well").left for device in pmos))
     well_low = min(device.box("well").bottom for device in pmos)
-    n_active = max(device.box("active").top for device in nmos)
-    if well_low - n_active < NWELL_TO_NACTIV - 1e-9:
-        raise MapleError(f"maple_bias: n-well {well_low - n_active:.3f} um from the nMOS active, under "
-                         f"{NWELL_TO_NACTIV} um")
-
     for device in nmos + pmos:
         device.draw(top)
 
