@@ -113,6 +113,9 @@ table is laid out as in section 1.
        VDD on either side, a clock stuck high, one swinging from 0.6 V to 1.0 V, a glitch and
        half the ring frequency. tests/test_tune_ring.py,
        test_cut_buffer_bias_fails_the_clock_not_the_ring: the buffer's tail gate on VSS in a copy
+       of the netlist gave cnt_clk_fails 7 with dead_points 0 on the source-coupled cells. For the
+       inverter buffer of the complementary cells the same test is
+       test_cut_buffer_pull_up_fails_the_clock_not_the_ring: the driver's pMOS gate on VDD in a copy
        of the netlist gives cnt_clk_fails 7 with dead_points 0.
    * - 9 The steady-swing test compared a window with itself
      - With 4 measured periods the first and last 4 are the same window, so a ring with stage
@@ -194,3 +197,55 @@ table is laid out as in section 1.
        (``maple.wave``), in the tune bench and in ``maple.density`` alike.
      - tests/test_density.py, test_sine_crossings_are_half_a_period_apart (four phases, exactly
        half a period) and test_hand_calculation.
+
+3 Third round
+=============
+
+The delay cell was changed from the source-coupled pair to the complementary stage after the
+rework showed the old cell out of reach on current and INL together. The findings below came from
+a reading of the changed plan against the requirements. The table is laid out as in section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 8 24 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17 The opposition rule passed halves a quarter period apart
+     - With rail-to-rail edges the swing of TP(0)-TN(0) is full once the halves are more than
+       0.8 edge times apart, so a rule on the swings passed halves locked 90 degrees apart, and a
+       mode with three edges in the ring passed the other rules.
+     - medium
+     - In every measured period TP(0) and TN(0) cross VDD/2 in opposite directions within one
+       stage delay of each other, and the period lies within 20 and 24 times the delay from
+       TP(0)-TN(0) to TP(4)-TN(4) (``maple.tune.judge``, ``opposition_fault``, ``mode_fault``).
+     - tests/test_tune.py: complementary halves pass; halves in phase, lagging in phase and
+       90 degrees apart fail; pair skew at 0.98 and 1.02 of the period over 22 in both pairings;
+       a three-edge mode at a ratio of 7.33; ratios at 0.99 and 1.01 of 20 and 24; a glitch; a
+       missing v(tp4). tests/test_tune_ring.py, test_halves_out_of_opposition_are_dead: a copy of
+       the ring without keepers and with cut strings, started with the halves five stages apart,
+       locks 0.37 of a period apart and is dead by the new rule only. No circuit case runs in a
+       three-edge mode, because a three-edge start falls back to the fundamental within about
+       1 ns in the ring and in the cut copy (doc/studies/complementary.rst, section 5).
+   * - 18 The current budget was not shown to survive extraction
+     - The complementary cell was chosen on schematic cells at 1.84 mA at the worst corner. With
+       an extraction factor of 27 to 41 % the ring, bias and strings would reach 2.22 to 2.41 mA,
+       and up to 2.56 mA with the buffer.
+     - medium
+     - The budget is judged on the composed extracted cells with the wiring estimate, and the
+       new cell's own extraction factor is measured.
+     - ``make extracted-supply`` at the 7 corners and ``maple supply --wiring estimate`` on the
+       schematic cells, in doc/studies/complementary.rst, section 3.
+   * - 19 Systematic DNL from code density was mostly counting noise
+     - At 2,000 hits a code the largest of 88 counting errors is 0.062 LSB at the median, most of
+       the 0.1 LSB dnl_sys limit, and a buffer that moves its neighbours by 0.08 LSB reads under
+       the 0.05 LSB load rule about one time in ten.
+     - low
+     - dnl_sys and the buffer's load check are taken from sorted tap crossing times, which carry
+       no counting noise.
+     - The buffer's load check already uses crossing times (``maple.density.neighbour_shift`` in
+       doc/studies/cntbuf.py). dnl_sys comes with the density bench, a later step, and is listed
+       as maple:review:dnl-sys-crossings.
