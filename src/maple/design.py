@@ -16,7 +16,7 @@ MOS = {
     "complementary": {
         "delay": ("inverter_n", "inverter_p", "tail", "header", "keeper_n", "keeper_p"),
         "bias": ("ctrl_input", "header_diode", "tail_mirror", "tail_diode", "floor_bias", "floor_sense", "floor_pass",
-                 "start_load", "start_sense", "start_pull"),
+                 "floor_comp", "start_load", "start_sense", "start_pull"),
         "cntbuf": ("input_n", "input_p", "middle_n", "middle_p", "driver_n", "driver_p"),
     },
     "source_coupled": {

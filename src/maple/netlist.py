@@ -69,9 +69,10 @@ def bias(design):
     """Control current through a degenerated nMOS plus a floor current, both drawn from the header
     diode at VBP and mirrored into the tail diode at VBN.
 
-    The floor is the gate-source voltage of FLOOR_SENSE across the floor resistor, so it rises
-    where the process is slow and falls where it is fast. Its loop has a second state with no
-    current, which the start-up branch leaves by pulling VBP down while the floor node is low.
+    The floor is the gate-source voltage of FLOOR_SENSE, held in weak inversion, across the floor
+    resistor, so it rises where the process is slow and falls where it is fast. MFCOMP loads the
+    loop's high-impedance node for gain margin. The loop has a second state with no current, which
+    the start-up branch leaves by pulling VBP down while VBN is low.
     """
     if design.architecture == "source_coupled":
         return source_coupled_bias(design)
@@ -85,9 +86,10 @@ def bias(design):
         _mos("MFBIAS", "FGATE", "VBP", "VDD", "VDD", "pmos", m["bias.floor_bias"]),
         _mos("MFSENSE", "FGATE", "FLOOR", "VSS", "VSS", "nmos", m["bias.floor_sense"]),
         _mos("MFPASS", "VBP", "FGATE", "FLOOR", "VSS", "nmos", m["bias.floor_pass"]),
+        _mos("MFCOMP", "VDD", "FGATE", "VDD", "VDD", "pmos", m["bias.floor_comp"]),
         *_chain("RFLR", "FLOOR", "VSS", r["bias.floor"]),
         _mos("MSLOAD", "START", "VSS", "VDD", "VDD", "pmos", m["bias.start_load"]),
-        _mos("MSSENSE", "START", "FLOOR", "VSS", "VSS", "nmos", m["bias.start_sense"]),
+        _mos("MSSENSE", "START", "VBN", "VSS", "VSS", "nmos", m["bias.start_sense"]),
         _mos("MSPULL", "VBP", "START", "VSS", "VSS", "nmos", m["bias.start_pull"]),
     ]
 
