@@ -249,3 +249,70 @@ a reading of the changed plan against the requirements. The table is laid out as
      - The buffer's load check already uses crossing times (``maple.density.neighbour_shift`` in
        doc/studies/cntbuf.py). dnl_sys comes with the density bench, a later step, and is listed
        as maple:review:dnl-sys-crossings.
+
+4 Fourth round
+==============
+
+The bias was changed while the complementary cell was sized: the floor became the gate-source
+voltage of an nMOS across an rppd chain in a loop with a start-up branch, and the header and tail
+diodes became three times wider, so the mirror ratio into the stages fell from 24 to 8. A reviewer
+who had no part in the change read the requirements, the plan and a description of the change,
+worked cases on the cell netlists with the kit's models, and reported the five faults below. The
+first loop (MFSENSE 0.9/4 um, floor chain 6 x 1/15 um, start-up sensing FLOOR) is the one reviewed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 8 24 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20 The floor loop did not regulate at 1.08 V
+     - At ss_1v08 and Vctrl 0.3 V MFPASS had 84 mV across it against a saturation voltage of
+       188 mV and MFBIAS 43 mV against 132 mV, the loop gain was -8 to -19 dB at every 1.08 V
+       corner, and FLOOR followed VBP. The floor was 1.65 times larger at ff_1v32 than at ss_1v08,
+       against 1.90 times for a plain rppd floor, so it still grew at fast process.
+     - high
+     - MFSENSE runs in weak inversion (20/1 um, 4 fingers) across a shorter chain (6 x 1/5.65 um),
+       which lowers FLOOR to about 0.2 V and keeps both devices saturated.
+     - ``python3 doc/studies/complementary_bias.py``: the floor is now 25.7 uA at ss_1v08 and
+       23.3 uA at ff_1v32 (a plain rppd floor of the same typical value gives 17.1 and 33.4 uA),
+       and the ring at Vctrl 0.3 V runs at 4.63 ns at ss_1v08 and 2.62 ns at ff_1v32 against
+       6.37 and 2.26 ns with the plain floor, on the schematic cells with the wiring estimate
+       (doc/studies/complementary.rst, section 2).
+   * - 21 The start-up branch turned on in normal operation
+     - At ss_1v08 and -20 C with Vctrl 0.9 V, FLOOR fell to about 0.28 V and MSPULL drew 17.7 uA
+       into the header diode, a current set by MSSENSE's subthreshold current.
+     - low
+     - MSSENSE senses VBN, which lies between 0.40 and 0.79 V in every live state and at 0 V in
+       the dead one.
+     - The reviewer's supply ramps of 1 ns to 10 us with Vctrl held at 0.3 V and stepped from 0 V
+       at the slow, cold and fast, hot crossings, on the changed branch; the crossings of
+       doc/studies/complementary.rst, section 4, all live on the extracted cells.
+   * - 22 The floor loop slowed the bias settling
+     - After a supply step of -50 mV at ff_1v32 with wcs resistors the period took about
+       9 periods to settle with the loop against 2 with a plain floor, and a Vctrl step from 0.9
+       to 0.3 V overshot FLOOR by up to 113 mV.
+     - medium
+     - None in the cell. The loop was remade by findings 20 and 23, and the testbenches measure
+       after their settling periods. The ring's start at tt settles to 0.05 % within 8 ns with
+       the mirror ratio of 8.
+     - ``python3 doc/studies/complementary_bias.py``, part 2 (settling after the kick at the tt
+       operating point). A supply step on the changed loop was not rerun, and is listed in
+       doc/studies/complementary.rst, section 7.
+   * - 23 The floor loop had 5.0 to 6.7 dB of gain margin
+     - At every 1.2 V and 1.32 V corner the loop's phase reached -180 degrees at 0.64 to
+       0.98 GHz, and a 50 mV supply step rang FLOOR at about 550 MHz for 6 to 10 zero crossings.
+     - low
+     - MFCOMP, a pMOS of 2/2 um with its gate on FGATE and its source, drain and well on VDD,
+       adds about 60 fF on the loop's high-impedance node.
+     - The reviewer's loop-gain runs with 60 fF on FGATE gave 19 to 21 dB of gain margin. The
+       margin of the drawn and extracted MFCOMP was not measured again.
+   * - 24 The mirror-ratio change cost current
+     - At the 1.98 ns point the bias drew 104 to 170 uA, 7 to 14 % of the supply current.
+     - low
+     - None. The ratio of 8 keeps the bias lines settling within about 4 periods of the start
+       where a ratio of 24 took about 15, and the supply current stays inside its budget.
+     - ``make extracted-supply`` in doc/studies/complementary.rst, section 3.

@@ -2,8 +2,8 @@
 # complementary_bias.py: floor kinds and bias-line settling
 # ------------------------------------------------------------------------------
 # Run from the repository root after make layout: python3 doc/studies/complementary_bias.py [--jobs 6]
-# Part 1 compares the design file's floor (a MOS gate-source voltage across rppd) with a plain
-# rppd floor from VBP to VSS sized for the same floor current at tt: the floor current with VCTRL
+# Part 1 compares the design file's floor (a weak-inversion MOS gate-source voltage across rppd)
+# with a plain rppd floor from VBP to VSS sized for the same floor current at tt: the floor current with VCTRL
 # at 0 V at the specification's corners and the crossings, and the tune point at VCTRL 0.3 V at
 # ss_1v08, ff_1v32 and the crossings. Part 2 runs one long transient at tt for the design file
 # and for diodes a third as wide (mirror ratio 24 into the stages), and prints the period
@@ -38,7 +38,7 @@ def rppd_floor_bias(design, floor_ohm):
     VBP to VSS of about floor_ohm."""
     lines = []
     for line in netlist.render("maple_bias", design).splitlines():
-        if line.split()[:1] and line.split()[0] in ("XMFBIAS", "XMFSENSE", "XMFPASS", "XMSLOAD", "XMSSENSE", "XMSPULL"):
+        if line.split()[:1] and line.split()[0] in ("XMFBIAS", "XMFSENSE", "XMFPASS", "XMFCOMP", "XMSLOAD", "XMSSENSE", "XMSPULL"):
             continue
         if line.startswith("XRFLR"):
             continue
