@@ -19,7 +19,7 @@ from maple.netlist import PORTS  # noqa: E402
 DRAW = ROOT / "src" / "maple" / "layout" / "draw.py"
 DESIGN = ROOT / "design" / "maple_ring.yaml"
 
-# a longer floor string in more units, a shorter sensing gate, a longer start-up load and wider mirrors
+# a longer floor string in more units, a narrow sensing device, a longer start-up load and narrower mirrors
 BIAS_SECOND = {
     "floor":        "{w: 1u, l: 30u, units: 8}",
     "degeneration": "{w: 1u, l: 5u, units: 2}",
@@ -28,6 +28,14 @@ BIAS_SECOND = {
     "header_diode": "{w: 6u, l: 0.13u, ng: 2}",
     "tail_mirror":  "{w: 6u, l: 0.13u, ng: 2}",
     "ctrl_input":   "{w: 2u, l: 0.5u, ng: 1}",
+}
+
+# small changes to the sizes of the design file, with a larger compensation device
+BIAS_NEAR = {
+    "floor_comp":  "{w: 3u, l: 3u, ng: 1}",
+    "floor_sense": "{w: 16u, l: 1u, ng: 4}",
+    "floor":       "{w: 1u, l: 4u, units: 8}",
+    "ctrl_input":  "{w: 3u, l: 0.25u, ng: 1}",
 }
 
 # long gates on the start-up devices, a short wide floor string and an odd one
@@ -128,7 +136,7 @@ def _bias_expected(design):
     expected = []
     for kind, names in (("nmos", ("floor_pass", "floor_sense", "start_sense", "start_pull", "ctrl_input",
                                   "tail_diode")),
-                        ("pmos", ("start_load", "floor_bias", "header_diode", "tail_mirror"))):
+                        ("pmos", ("start_load", "floor_comp", "floor_bias", "header_diode", "tail_mirror"))):
         for name in names:
             device = sizes.mos[f"bias.{name}"]
             expected.append((kind, round(device.w, 3), round(device.l, 3), device.ng))
@@ -178,6 +186,7 @@ DELAY_SIZES = [
     ("maple_bias", {"header_diode": "{w: 20u, l: 0.13u, ng: 1}", "tail_mirror": "{w: 20u, l: 0.13u, ng: 1}",
                     "ctrl_input": "{w: 18u, l: 2u, ng: 6}", "floor": "{w: 1u, l: 20u, units: 6}"}),
     ("maple_bias", BIAS_SECOND),
+    ("maple_bias", BIAS_NEAR),
     ("maple_bias", BIAS_LONG),
     ("maple_cntbuf", {}),
     ("maple_cntbuf", CNTBUF_SECOND),
@@ -196,7 +205,7 @@ def test_draws_every_port_and_device(tmp_path, cell, entries):
     else:
         sizes = design_file.load(design)
         units = sizes.res["bias.degeneration"].units + sizes.res["bias.floor"].units
-        assert (kinds["nmos"], kinds["pmos"], kinds["rppd"]) == (6, 4, units)
+        assert (kinds["nmos"], kinds["pmos"], kinds["rppd"]) == (6, 5, units)
         assert _bias_sizes(out) == _bias_expected(design)
 
 
@@ -225,7 +234,8 @@ def test_delay_ports_on_the_edges(tmp_path, entries):
     assert (well.left, well.right) == (outline.left, outline.right), "nBuLay does not end at both edges"
 
 
-@pytest.mark.parametrize("entries", [{}, BIAS_SECOND], ids=["maple_bias-today", "maple_bias-second"])
+@pytest.mark.parametrize("entries", [{}, BIAS_SECOND, BIAS_NEAR],
+                         ids=["maple_bias-today", "maple_bias-second", "maple_bias-near"])
 def test_bias_ports_on_the_edges(tmp_path, entries):
     """Bias lines and VCTRL leave on Metal3 at the right edge; the rails span the cell."""
     result, out, _ = _run(tmp_path, "maple_bias", **entries)
@@ -268,6 +278,8 @@ def test_delay_halves_are_mirrored(tmp_path, entries):
     ("maple_bias", "floor_sense", "{l: 4u, ng: 1}", "bias.floor_sense: missing size 'w'"),
     ("maple_bias", "start_load", "{w: 0.15u, ng: 1}", "bias.start_load: missing size 'l'"),
     ("maple_bias", "start_sense", "{w: 2u, l: 0.5u}", "bias.start_sense: missing or garbled count 'ng'"),
+    ("maple_bias", "floor_comp", "{l: 2u, ng: 1}", "bias.floor_comp: missing size 'w'"),
+    ("maple_bias", "floor_comp", "", "bias: missing or garbled entry 'floor_comp'"),
     ("maple_cntbuf", "input_n", "{l: 0.13u, ng: 1}", "cntbuf.input_n: missing size 'w'"),
 ])
 def test_missing_size(tmp_path, cell, key, value, words):
@@ -284,6 +296,8 @@ def test_missing_size(tmp_path, cell, key, value, words):
     ("maple_bias", "start_pull", "{w: 0.3u, l: 1qu, ng: 1}", "bias.start_pull.l"),
     ("maple_bias", "floor_pass", "{w: 1u, l: 0.5u, ng: one}", "bias.floor_pass: missing or garbled count 'ng'"),
     ("maple_bias", "floor_bias", "{w: 1u, l: 0.13u, ng: 1.5}", "bias.floor_bias: missing or garbled count 'ng'"),
+    ("maple_bias", "floor_comp", "{w: 2u, l: 2qu, ng: 1}", "bias.floor_comp.l"),
+    ("maple_bias", "floor_comp", "{w: 2u, l: 2u, ng: two}", "bias.floor_comp: missing or garbled count 'ng'"),
     ("maple_cntbuf", "driver_n", "{w: 2pz, l: 0.13u, ng: 1}", "cntbuf.driver_n.w"),
     ("maple_cntbuf", "middle_p", "{w: 1.2u, l: 0.13u, ng: 0}", "cntbuf.middle_p: missing or garbled count 'ng'"),
 ])
@@ -302,6 +316,8 @@ def test_garbled_size(tmp_path, cell, key, value, words):
      "bias.start_sense: finger width 2.005 um is not a multiple of 10 nm"),
     ("maple_bias", "floor_sense", "{w: 0.3u, l: 4.0025u, ng: 1}", "bias.floor_sense: l 4.0025 um is off the 5 nm grid"),
     ("maple_bias", "start_load", "{w: 0.15u, l: 10.001u, ng: 1}", "bias.start_load: l 10.001 um is off the 5 nm grid"),
+    ("maple_bias", "floor_comp", "{w: 2.005u, l: 2u, ng: 1}",
+     "bias.floor_comp: finger width 2.005 um is not a multiple of 10 nm"),
     ("maple_bias", "degeneration", "{w: 1u, l: 2.0025u, units: 1}",
      "bias.degeneration: l 2.0025 um is off the 5 nm grid"),
     ("maple_cntbuf", "driver_p", "{w: 4.01u, l: 0.13u, ng: 2}", "finger width 2.005 um is not a multiple of 10 nm"),

@@ -43,7 +43,8 @@ SHIFT_STEPS = 60
 # rows from the ring outwards, as (instance, size entry)
 N_ROW = (("MFPASS", "floor_pass"), ("MFSENSE", "floor_sense"), ("MSSENSE", "start_sense"), ("MSPULL", "start_pull"),
          ("MCTRL", "ctrl_input"), ("MNDIODE", "tail_diode"))
-P_ROW = (("MSLOAD", "start_load"), ("MFBIAS", "floor_bias"), ("MPDIODE", "header_diode"), ("MMIR", "tail_mirror"))
+P_ROW = (("MSLOAD", "start_load"), ("MFCOMP", "floor_comp"), ("MFBIAS", "floor_bias"), ("MPDIODE", "header_diode"),
+         ("MMIR", "tail_mirror"))
 
 # Devices with a long gate may stand upright, with the gate strip at the bottom of an nMOS and at
 # the top of MSLOAD, whose strip runs out to the ring.
@@ -130,6 +131,24 @@ def folded(layout, resistor, where, height):
     return Chain(layout, resistor, where, per_row=per_row)
 
 
+def outlet(chain):
+    """Flip of a chain within its own block that puts its last head lowest, then furthest right."""
+    row, column = list(chain.slots())[-1]
+    count = chain.units - row * chain.per_row
+    head = chain.heads[1 if count % 2 else 0].center()
+    point = head + chain.origin + db.DVector(column * chain.pitch, row * chain.row_pitch)
+    block = db.DBox(0, 0, chain.width, chain.height)
+    best = None
+    for code in (db.DTrans.R0, db.DTrans.M0, db.DTrans.M90, db.DTrans.R180):
+        turned = block.transformed(db.DTrans(code))
+        flip = db.DTrans(db.DVector(-turned.left, -turned.bottom)) * db.DTrans(code)
+        moved = flip * point
+        rank = (round(moved.y, 3), -round(moved.x, 3))
+        if best is None or rank < best[0]:
+            best = (rank, flip)
+    return best[1]
+
+
 def centre(box):
     """Centre of a box on the grid, where a via can stand."""
     return db.DPoint(snap(box.center().x), snap(box.center().y))
@@ -157,9 +176,9 @@ def pack(devices, left, deep=()):
 def stand(devices, turned, bottom):
     """Gate bands of the flat devices in line, every device on bottom."""
     flat = [device for device in devices if device not in turned]
-    line = flat[0].box("far").center().y
+    line = flat[0].box("pads").center().y
     for device in flat[1:]:
-        device.move(dy=line - device.box("far").center().y)
+        device.move(dy=line - device.box("pads").center().y)
     rise = bottom - min(device.box("footprint").bottom for device in flat)
     for device in flat:
         device.move(dy=rise)
@@ -172,9 +191,9 @@ def hang(devices, turned, bottom):
     """Gate bands of the flat devices in line and the upright ones level with the highest, so that
     only the upright ones reach down. The lowest stands on bottom."""
     flat = [device for device in devices if device not in turned]
-    line = flat[0].box("far").center().y
+    line = flat[0].box("pads").center().y
     for device in flat[1:]:
-        device.move(dy=line - device.box("far").center().y)
+        device.move(dy=line - device.box("pads").center().y)
     top = max(device.box("footprint").top for device in flat)
     for device in devices:
         if device in turned:
@@ -201,13 +220,12 @@ class Floorplan:
         for name, entry in P_ROW:
             key = f"bias.{entry}"
             self.devices[name] = Mos(layout, "pmos", mos[key], key, gate="bottom", through="odd",
-                                     tie_gate=name == "MPDIODE")
+                                     tie_gate=name == "MPDIODE", shorted=name == "MFCOMP")
         self.upright = {name: device.orient for name, device in self.devices.items()}
         self.nmos = [self.devices[name] for name, _ in N_ROW]
         self.pmos = [self.devices[name] for name, _ in P_ROW]
         self.mfpass, self.mfsense, self.mssense, self.mspull, self.mctrl, self.mndiode = self.nmos
-        self.msload, self.mfbias, self.mpdiode, self.mmir = self.pmos
-        self.rflr = Chain(layout, design.res["bias.floor"], "bias.floor")
+        self.msload, self.mfcomp, self.mfbias, self.mpdiode, self.mmir = self.pmos
         self.ring_bottom = (VSS_RAIL + PTAP_LENGTH) / 2
 
     def choices(self):
@@ -242,12 +260,12 @@ class Floorplan:
         pack(nmos, 0.0, self.deep)
         pack(pmos, 0.0, self.deep)
 
-        # strings in one ring: degeneration, then floor beside the nMOS that senses it
+        # strings in one ring, folded to the rows' height, floor beside its sensing nMOS
         self.chain_low = snap(self.ring_bottom + RING_CLEAR)
-        above_chains = RING_CLEAR + RING_WIDTH + RING_GAP
-        rflr = self.rflr
+        room = mos_vdd_low - (RING_CLEAR + RING_WIDTH + RING_GAP) - self.chain_low
+        self.rflr = rflr = folded(self.layout, self.design.res["bias.floor"], "bias.floor", room)
         self.rdeg = folded(self.layout, self.design.res["bias.degeneration"], "bias.degeneration",
-                           max(rflr.height, mos_vdd_low - above_chains - self.chain_low))
+                           max(rflr.height, room))
         self.ring_left = TAP_INSET
         self.deg_left = snap(self.ring_left + RING_WIDTH + RING_CLEAR)
         self.floor_left = snap(self.deg_left + self.rdeg.width + CHAIN_GAP)
@@ -303,18 +321,20 @@ class Floorplan:
 
         def gate(net, device):
             strip = device.box("gate")
-            return Riser(net, "Metal2", snap(strip.left + WIRE / 2), strip.bottom, True)
+            up = device.kind == "nmos"
+            return Riser(net, "Metal2", snap(strip.left + WIRE / 2), strip.bottom if up else strip.top, up)
 
         lower = [
             drain("VBP", self.mfpass), gate("FGATE", self.mfpass),
             drain("FGATE", self.mfsense),
-            drain("START", self.mssense),
+            drain("START", self.mssense), gate("VBN", self.mssense),
             drain("VBP", self.mspull), gate("START", self.mspull),
             drain("VBP", self.mctrl),
             drain("VBN", self.mndiode),
         ]
         upper = [
             drain("START", self.msload),
+            gate("FGATE", self.mfcomp),
             drain("FGATE", self.mfbias),
             drain("VBP", self.mpdiode),
             drain("VBN", self.mmir),
@@ -390,15 +410,14 @@ def draw(layout, top, design):
     deg_ground, deg_end = plan.rdeg.draw(top, db.DTrans(plan.deg_left, chain_low))
     rect(top, "Metal1", deg_ground.left, VSS_RAIL - 0.01, deg_ground.right, deg_ground.top)
 
-    # An odd floor string is drawn upside down, so that FLOOR always leaves from the bottom next to
-    # the sensing nMOS and the grounded end meets the top of the ring.
-    if rflr.units % 2:
-        corner = db.DVector(plan.floor_left, chain_low + rflr.height)
-        floor_ground, floor_end = rflr.draw(top, db.DTrans(db.DTrans.M0, corner))
+    # The floor string is flipped so that FLOOR leaves from its lowest head, as far right as it can,
+    # next to the sensing nMOS. Its grounded end then meets either the top of the ring or the rail.
+    flip = outlet(rflr)
+    floor_ground, floor_end = rflr.draw(top, db.DTrans(plan.floor_left, chain_low) * flip)
+    if floor_ground.center().y > chain_low + rflr.height / 2:
         rect(top, "Metal1", floor_ground.left, floor_ground.bottom, floor_ground.right,
              ring_top + RING_WIDTH - RING_INSET)
     else:
-        floor_ground, floor_end = rflr.draw(top, db.DTrans(plan.floor_left, chain_low))
         rect(top, "Metal1", floor_ground.left, VSS_RAIL - 0.01, floor_ground.right, floor_ground.top)
 
     # ------------------------------------------------------------------------------
@@ -419,18 +438,17 @@ def draw(layout, top, design):
     bridge(top, "Metal2", plan.mpdiode.box("gate"), plan.mmir.box("gate"))
 
     # ------------------------------------------------------------------------------
-    # FLOOR: string end, pass source and both sense gates in Metal2
+    # FLOOR: string end, pass source and sense gate in Metal2
     # ------------------------------------------------------------------------------
     end = centre(floor_end)
     source = centre(plan.mfpass.box("near"))
+    strip = plan.mfsense.box("gate")
+    x = snap(strip.left + WIRE / 2)
     via(top, end.x, end.y, "Metal1", "Metal2")
     via(top, source.x, source.y, "Metal1", "Metal2")
     wire(top, "Metal2", end.x, end.y, end.x, source.y)
-    gates = [plan.mfsense.box("gate"), plan.mssense.box("gate")]
-    wire(top, "Metal2", end.x, source.y, snap(gates[-1].left + WIRE / 2), source.y)
-    for strip in gates:
-        x = snap(strip.left + WIRE / 2)
-        wire(top, "Metal2", x, source.y, x, centre(strip).y)
+    wire(top, "Metal2", end.x, source.y, x, source.y)
+    wire(top, "Metal2", x, source.y, x, centre(strip).y)
 
     # ------------------------------------------------------------------------------
     # NDEG on Metal3 from the degeneration end to the MCTRL source

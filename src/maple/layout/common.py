@@ -205,11 +205,12 @@ class Mos:
     The columns of one parity (through) pass the gate band to the far strap; the others
     end at the near strap on the opposite side. Gate contacts sit in the band between
     the through columns, and carry a Via1 and a Metal2 strip unless the gate is tied to
-    the far strap in Metal1 (a diode whose drains are the through columns).
+    the far strap in Metal1 (a diode whose drains are the through columns). A shorted
+    device (a MOS capacitor) has every column on the near strap and no far strap.
     """
 
     def __init__(self, layout, kind, device, where, gate="bottom", through="even",
-                 mirror=False, gate_via=True, tie_gate=False, near_gap=SPACE["Metal1"]):
+                 mirror=False, gate_via=True, tie_gate=False, near_gap=SPACE["Metal1"], shorted=False):
         check_mos(where, device)
         self.variant = pcell(layout, kind, {"w": um(device.w), "l": um(device.l), "ng": str(device.ng)})
         self.kind = kind
@@ -218,14 +219,14 @@ class Mos:
             self.orient = db.DTrans(db.DTrans.M90) * self.orient
         self.offset = db.DVector(0, 0)
         self.shapes = []
-        self._build(where, device, through, gate_via, tie_gate, near_gap)
+        self._build(where, device, through, gate_via, tie_gate, near_gap, shorted)
 
     def _add(self, name, x1, y1, x2, y2):
         box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
         self.shapes.append((name, box))
         return box
 
-    def _build(self, where, device, through, gate_via, tie_gate, near_gap):
+    def _build(self, where, device, through, gate_via, tie_gate, near_gap, shorted):
         active = bounds(shapes_of(self.variant, "Activ"))
         fingers = [box for box in shapes_of(self.variant, "GatPoly") if box.height() > active.height()]
         columns = shapes_of(self.variant, "Metal1")
@@ -269,11 +270,17 @@ class Mos:
             strip = grow_to_area(strip, "Metal2", along="x")
             self.gate = self._add("Metal2", strip.left, strip.bottom, strip.right, strip.top)
 
+        self.pads = bounds(pads)
+
         # far strap beyond the gate band, near strap on the other side
+        if shorted:
+            ending, crossing = columns, []
+        self.far = None
         far_top = pad_top - PAD_HEIGHT - SPACE["Metal1"]
         joined = crossing + (pads if tie_gate else [])
-        self.far = self._add("Metal1", min(box.left for box in joined), far_top - STRAP,
-                             max(box.right for box in joined), far_top)
+        if joined:
+            self.far = self._add("Metal1", min(box.left for box in joined), far_top - STRAP,
+                                 max(box.right for box in joined), far_top)
         for column in crossing:
             self._add("Metal1", column.left, far_top - GRID, column.right, column.bottom + GRID)
         if tie_gate:
