@@ -365,3 +365,12 @@ margin of the current row at ss_1v32 (2.30 mA before the counter-clock buffer, a
 already the tightest figure. The next attempt therefore cuts the strings' capacitance to VSS first
 (a narrower unit or fewer heads a string), and then sizes for the extracted load rather than the
 schematic one. A lower swing would cut the current in proportion, and is the other lever.
+
+10 Later changes
+================
+
+The source-coupled cells of this study were replaced by the complementary cells of
+doc/studies/complementary.rst. Its scripts last ran on the source-coupled design at commit 4a39982 or
+earlier. doc/studies/stage_gain.py now measures the design file's complementary stage, and
+doc/studies/variants.py names devices that only tests/cases/source_coupled.yaml still holds, so it
+stops on the design file and runs when that file is given as its last argument.

@@ -338,3 +338,12 @@ without its ring, fails it with "string N0: no closed ptap ring round it".
 Two cases are listed misses in tests/test_guard_ring.py. Rings tied to separate VSS islands each
 pass, because the check does not ask that a cell's VSS labels be one net, and a device other than
 a MOS gate or a poly resistor (a MIM capacitor) inside a string's ring is not seen.
+
+7 Later changes
+===============
+
+The differential-pair buffer and the source-coupled cells of this study were replaced by the
+inverter buffer and the complementary cells of doc/studies/complementary.rst. doc/studies/cntbuf.py
+now runs on the inverter buffer. The supply testbench's second source of section 4, the DC balance
+of the ring, does not apply to a ring that draws current only while it switches, and was replaced
+by the tune testbench's current at the same Vctrl (tests/test_supply.py).

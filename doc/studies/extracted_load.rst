@@ -549,3 +549,14 @@ ends them with a step below the printed resolution. The first runs of this study
 those files in six of the 21 corner runs, and the reader now keeps the later of two rows with equal times
 (``maple.wave.read_wrdata``, tests/test_tune.py, test_repeated_time_keeps_the_later_row). A time
 that falls still fails. The figures of those corners were read again from the same files.
+
+8 Later changes
+===============
+
+The source-coupled cells of this study were replaced by the complementary cells of
+doc/studies/complementary.rst. Its figures came from ``maple tune`` and ``maple probe`` on the
+source-coupled design file at the commits named above. The same commands run on its schematic cells
+with ``--design tests/cases/source_coupled.yaml``, but the tune testbench now also applies the
+opposition rule, which the source-coupled taps fail: at tt and 0.6 V their single-ended crossings
+of VDD/2 lie 158 ps apart against the 63 ps that one stage delay allows (one run at commit
+a3a8cef). The group names of ``--mismatch`` follow the design file's architecture.

@@ -661,3 +661,11 @@ design file) as the current figure.
 - The model's dynamic factors (1.10 for the pair, 2.44 for the biased load, 1.15 for all devices)
   were calibrated on the base and checked on two attempts. A load of another kind would need them
   measured again.
+
+11 Later changes
+================
+
+The source-coupled cells of this study were replaced by the complementary cells of
+doc/studies/complementary.rst. doc/studies/trade.py still runs and prints the figures of sections 3
+and 4 (checked on commit bb36d8b). doc/studies/stage_gain.py now measures the design file's
+complementary stage, so the stage gain of section 8 was last produced at commit 4a39982.
