@@ -49,7 +49,7 @@ def test_schematic_groups():
     assert sorted(groups["inverter"]) == ["XMNN", "XMNP", "XMPN", "XMPP"]
     assert groups["tail"] == ["XMTAIL"] and groups["header"] == ["XMHEAD"]
     assert sorted(groups["keeper"]) == ["XMKNN", "XMKNP", "XMKPN", "XMKPP"]
-    assert len(groups["bias"]) == 10 + DESIGN.res["bias.degeneration"].units + DESIGN.res["bias.floor"].units
+    assert len(groups["bias"]) == 11 + DESIGN.res["bias.degeneration"].units + DESIGN.res["bias.floor"].units
     assert len(groups["interp"]) == 20
     assert len(groups["cntbuf"]) == 10
     assert set(groups) == set(probe.GROUPS["complementary"])
