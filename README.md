@@ -45,7 +45,10 @@ also holds the Vctrl of the 1.98 ns point at tt and the slope of the logarithm o
 there, from which the supply testbench starts its search.
 
 signoff runs two testbenches on the ring. The tune testbench sweeps Vctrl from 0.3 to 0.9 V and
-prints the period figures, the dead points and cnt_clk_fails, the number of live points at which
+judges each point live by the rules of the plan's testbench conditions, among them that TP0 and TN0
+cross VDD/2 in opposite directions within one stage delay and that the period is 20 to 24 times
+the delay from TP0-TN0 to TP4-TN4. It prints the period figures, the dead points and
+cnt_clk_fails, the number of live points at which
 CNT_CLK does not cross 20 % and 80 % of VDD once each way in every measured period. That figure is
 held at 0 by a row of signoff/maple_ring.toml and gates neither liveness nor the operating point.
 The supply testbench (benches/supply_run.py, a signoff command) finds the 1.98 ns point by a
@@ -74,8 +77,8 @@ file. Four more targets run studies outside CI on the drawn cells.
 |---|---|
 | `make extracted-tune [WIRING=none]` | the tune testbench at the 7 corners on the ring's schematic over the extracted cells, with an estimate of the ring's own wiring |
 | `make extracted-supply [WIRING=none]` | the supply testbench at the 7 corners on the same composition, with the counter-clock buffer fed apart to give its share |
-| `make probe VCTRL=0.715 [NETLIST=extracted] [MISMATCH=pair]` | 40 mismatch samples at ss_1v08 and a fixed VCTRL, with DNL, INL, the half-period difference and the yield |
-| `make op [CORNERS=tt,ss_1v08] [NETLIST=extracted]` | the VCTRL, current, swing, crossing slope and bins at the 1.98 ns point of each corner, found by a secant search on the mismatch probe's deck |
+| `make probe VCTRL=0.667 NETLIST=extracted [MISMATCH=inverter]` | 40 mismatch samples at ss_1v08 and a fixed VCTRL, with DNL, INL, the half-period difference and the yield |
+| `make op [CORNERS=tt,ss_1v08] [NETLIST=extracted]` | the VCTRL, current, swing, crossing slope and bins at the 1.98 ns point of each corner, found by a secant search on the mismatch probe's deck from the design file's tuning entry |
 
 They call the package's own commands, `maple tune`, `maple supply`, `maple probe` and `maple op`, which run plain ngspice
 with one thread a run and take `--jobs` for the number of runs at a time. The extracted cells
@@ -100,17 +103,18 @@ The package `maple` has the console script `maple`, with the commands `render`, 
 `probe` and `op`; `tune`, `supply` and `op` take `--corner-file` for corners outside the specification, such as
 the crossings of doc/studies/crossings.toml. `maple.size.trade` and `maple.size.offset` hold the arithmetic of the trade between the
 ring's current and its half-period spread, and the stage offset from the kit's mismatch, which
-`maple size ring` will use. The commands `maple lut`, `maple size`, `maple cace`, `maple mc` and `maple cal` are not
+`maple size ring` will use. The design file names its delay-cell architecture (`complementary`, or
+`source_coupled` for the earlier cells kept in tests/cases/source_coupled.yaml), and every command
+takes `--design`. The commands `maple lut`, `maple size`, `maple cace`, `maple mc` and `maple cal` are not
 built yet and are listed in signoff/pending.
 
 ## 4 Specification and open items
 
 The specification is the locked file signoff/maple_ring.limits.toml, which
 signoff/maple_ring.toml includes. Every row, cell, view, command and fault that is not met or not
-built yet is a row of signoff/pending, with its reason. The design study of the central cells is
-doc/studies/central_cells.rst, the measurements of those cells after extraction and under
-mismatch are in doc/studies/extracted_load.rst, their rework for the extracted load and for
-matching is in doc/studies/rework.rst, the counter-clock buffer, the supply current and the
-guard-ring check are in doc/studies/counter_clock.rst, the measured run times are in
-doc/run_times.rst, and
+built yet is a row of signoff/pending, with its reason. The complementary cells of section 1,
+their bias, their figures on the extracted cells and their comparison with the source-coupled
+cells are in doc/studies/complementary.rst. The earlier studies describe the source-coupled cells
+that came before: doc/studies/central_cells.rst, extracted_load.rst, rework.rst and
+counter_clock.rst. The measured run times are in doc/run_times.rst, and
 doc/design_review.rst lists each design-review finding and the test or run that covers it.
