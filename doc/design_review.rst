@@ -255,10 +255,10 @@ a reading of the changed plan against the requirements. The table is laid out as
 
 The bias was changed while the complementary cell was sized: the floor became the gate-source
 voltage of an nMOS across an rppd chain in a loop with a start-up branch, and the header and tail
-diodes became three times wider, so the mirror ratio into the stages fell from 24 to 8. A reviewer
-who had no part in the change read the requirements, the plan and a description of the change,
-worked cases on the cell netlists with the kit's models, and reported the five faults below. The
-first loop (MFSENSE 0.9/4 um, floor chain 6 x 1/15 um, start-up sensing FLOOR) is the one reviewed.
+diodes became three times wider, so the mirror ratio into the stages fell from 24 to 8. A review
+made apart from the change read the requirements, the plan and a description of the change, ran
+cases on the cell netlists with the kit's models, and found the five faults below. The first
+loop (MFSENSE 0.9/4 um, floor chain 6 x 1/15 um, start-up sensing FLOOR) is the one reviewed.
 
 .. list-table::
    :header-rows: 1
@@ -288,7 +288,7 @@ first loop (MFSENSE 0.9/4 um, floor chain 6 x 1/15 um, start-up sensing FLOOR) i
      - low
      - MSSENSE senses VBN, which lies between 0.40 and 0.79 V in every live state and at 0 V in
        the dead one.
-     - The reviewer's supply ramps of 1 ns to 10 us with Vctrl held at 0.3 V and stepped from 0 V
+     - The review's supply ramps of 1 ns to 10 us with Vctrl held at 0.3 V and stepped from 0 V
        at the slow, cold and fast, hot crossings, on the changed branch; the crossings of
        doc/studies/complementary.rst, section 4, all live on the extracted cells.
    * - 22 The floor loop slowed the bias settling
@@ -301,14 +301,14 @@ first loop (MFSENSE 0.9/4 um, floor chain 6 x 1/15 um, start-up sensing FLOOR) i
        the mirror ratio of 8.
      - ``python3 doc/studies/complementary_bias.py``, part 2 (settling after the kick at the tt
        operating point). A supply step on the changed loop was not rerun, and is listed in
-       doc/studies/complementary.rst, section 7.
+       doc/studies/complementary.rst, section 9.
    * - 23 The floor loop had 5.0 to 6.7 dB of gain margin
      - At every 1.2 V and 1.32 V corner the loop's phase reached -180 degrees at 0.64 to
        0.98 GHz, and a 50 mV supply step rang FLOOR at about 550 MHz for 6 to 10 zero crossings.
      - low
      - MFCOMP, a pMOS of 2/2 um with its gate on FGATE and its source, drain and well on VDD,
        adds about 60 fF on the loop's high-impedance node.
-     - The reviewer's loop-gain runs with 60 fF on FGATE gave 19 to 21 dB of gain margin. The
+     - The review's loop-gain runs with 60 fF on FGATE gave 19 to 21 dB of gain margin. The
        margin of the drawn and extracted MFCOMP was not measured again.
    * - 24 The mirror-ratio change cost current
      - At the 1.98 ns point the bias drew 104 to 170 uA, 7 to 14 % of the supply current.

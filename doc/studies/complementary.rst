@@ -259,7 +259,8 @@ each process at equal VCTRL).
      - -26.0 %
      - -28.7 %
 
-The stage gain at balance (``maple.size.offset``, schematic) is 48.8 at ff_1v32 and 0.3 V, far
+The stage gain at balance (``maple.size.offset``, schematic cells of the final design, commit
+d4f1b2c) is 47.8 at ff_1v32 and 0.3 V, 50.9 at tt and 0.474 V and 44.5 at ss_1v08 and 0.667 V, far
 over the 1.3 of the budget, because the keeper adds positive feedback.
 
 3.2 Supply current
@@ -391,19 +392,81 @@ into opposition within the first period, because the strings join outP(k) to out
 ========
 
 ``python3 doc/studies/keeper.py`` scales both keeper devices together and runs the tune point.
-KEEPER_RESULT
+It ran at commit a3a8cef on the schematic cells of the final design with the wiring estimate,
+98 runs (build/runs-keeper.log). The factor is the width of both keeper devices against the drawn
+0.3 and 0.6 um. A stage stops switching when the period leaves the 10 ns limit of the liveness
+rule or the run shows fewer than 12 rising crossings.
 
-The ring never latched within the widths tried. A wider keeper slows it, and the tune point dies
-when its period passes the 10 ns liveness limit, which happens first at ss_1v08 and 0.3 V, not at
-ff_1v32, because the ring is slowest there. The strings alone hold the halves apart at every
-corner and from every start, with the keeper removed. With the strings cut, the narrowest keeper
-that holds the halves apart at ff_1v32 and 0.3 V from a quarter-period start is 0.9 times the drawn
-one on the schematic and 0.8 times on the extracted cells, so the drawn keeper holds them with a
-margin of 1.11 and 1.25 in width. At tt and at ss_1v08 and 0.9 V the narrowest keeper that can be
-drawn (half the width) holds them. The drawn keeper costs 8 to 9 % of period at ff_1v32 and 0.3 V
-and 3 to 4 % at ss_1v08 and 0.9 V against no keeper. The extracted and cut-string figures come from
-the run at commit 424d247, whose bias was the first one of section 2 (mirror ratio 24). The
-cut-string margins and the speed cost depend on the delay cell, which has not changed since.
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - last live factor
+     - first dead factor
+     - margin of the drawn keeper
+   * - ff_1v32, 0.3 V, strings drawn
+     - 38.9 (9.84 ns)
+     - 43.2 (10.58 ns)
+     - 38.9
+   * - ss_1v08, 0.3 V, strings drawn
+     - 13.1 (9.87 ns)
+     - 14.5 (10.51 ns)
+     - 13.1
+
+.. list-table::
+   :header-rows: 1
+
+   * - case (halves held apart)
+     - strings drawn
+     - strings cut
+   * - ff_1v32, 0.3 V, in-phase start
+     - every factor, keeper removed too
+     - from 0.5; with the keeper removed the ring does not start
+   * - ff_1v32, 0.3 V, quarter-period start
+     - every factor, keeper removed too
+     - from 0.8 (0.767 out of opposition); margin 1.25 to 1.30
+   * - tt, 0.6 V, both starts
+     - every factor, keeper removed too
+     - from 0.5, the narrowest drawn
+   * - ss_1v08, 0.9 V, both starts
+     - every factor, keeper removed too
+     - from 0.5, the narrowest drawn
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, Vctrl
+     - no keeper
+     - 0.5 x
+     - drawn
+     - 2 x
+   * - ff_1v32, 0.3 V
+     - 2.371 ns (-9.5 %)
+     - 2.530 ns
+     - 2.619 ns
+     - 2.884 ns (+10.1 %)
+   * - ss_1v08, 0.9 V
+     - 1.474 ns (-4.1 %)
+     - 1.506 ns
+     - 1.536 ns
+     - 1.599 ns (+4.1 %)
+
+The ring never latched within the widths tried. A wider keeper slows it, and a stage stops
+switching when the period passes the 10 ns liveness limit, which happens first at ss_1v08 and
+0.3 V (13.1 to 14.5 times the drawn width), not at ff_1v32 (38.9 to 43.2 times), because the ring
+is slowest there. Past about 50 times at ff_1v32 and 16 times at ss_1v08 the ring no longer makes
+12 rising crossings in the run. The strings alone hold the halves apart at every corner and from
+every start, with the keeper removed. With the strings cut, the narrowest keeper that holds the
+halves apart at ff_1v32 and 0.3 V from a quarter-period start is 0.8 times the drawn one, so the
+drawn keeper holds them with a margin of 1.25 to 1.30 in width; with the strings cut and no keeper
+the ring does not start from an in-phase start and runs out of opposition from a quarter-period
+start. The periods of the first transient
+(30 ns) and of a 150 ns transient agree within 0.6 %.
+
+The same study on the extracted cells ran at commit 424d247, with the first bias of section 2
+(mirror ratio 24), and was not rerun on the final bias: a stage stopped switching at 6.87 to 6.93
+times at ss_1v08 and 0.3 V and at 43.2 to 47.7 times at ff_1v32 and 0.3 V, and with the strings cut
+the quarter-period start held from 0.8 times.
 
 7 Models
 ========
