@@ -21,19 +21,24 @@ LAYERS = {
     "Via2":    (29, 0),
     "Metal3":  (30, 0),
     "NWell":   (31, 0),
+    "Via3":    (49, 0),
+    "Metal4":  (50, 0),
+    "Via4":    (66, 0),
+    "Metal5":  (67, 0),
 }
-PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2)}
-TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
-METALS = ("Metal1", "Metal2", "Metal3")
-CUTS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2"}
+PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2), "Metal5": (67, 2)}
+TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25)}
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+CUTS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3",
+        ("Metal4", "Metal5"): "Via4"}
 
 GRID = 0.005
 CONT = 0.16
 POLY_ENCLOSURE = 0.07
 VIA = 0.19
 VIA_ENDCAP = 0.05
-SPACE = {"Metal1": 0.22, "Metal2": 0.24, "Metal3": 0.24}
-AREA = {"Metal1": 0.09, "Metal2": 0.144, "Metal3": 0.144}
+SPACE = {"Metal1": 0.22, "Metal2": 0.24, "Metal3": 0.24, "Metal4": 0.24, "Metal5": 0.24}
+AREA = {"Metal1": 0.09, "Metal2": 0.144, "Metal3": 0.144, "Metal4": 0.144, "Metal5": 0.144}
 NWELL_TO_NACTIV = 0.31
 TAP_MINIMUM = 0.78
 

@@ -16,7 +16,8 @@ import klayout.db as db  # noqa: E402
 from maple import MapleError  # noqa: E402
 from maple import design as design_file  # noqa: E402
 
-GENERATORS = {"maple_delay": "delay", "maple_bias": "bias", "maple_interp": "interp", "maple_cntbuf": "cntbuf"}
+GENERATORS = {"maple_delay": "delay", "maple_bias": "bias", "maple_interp": "interp", "maple_cntbuf": "cntbuf",
+              "maple_ring": "ring"}
 
 
 def main(cell_name, design_path, out_path):
