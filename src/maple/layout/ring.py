@@ -20,25 +20,29 @@ ROUTE        = 0.2      # Metal4 and Metal5 routes
 PIN_LENGTH   = 0.4
 EDGE_MARGIN  = 1.0
 
-# Metal5 tracks beside a string row, outwards from its edge: the source stage's N output, the
-# destination stage's N output, and both P outputs on the outermost track.
-TRACK_B      = 0.8
-TRACK_C      = 1.5
-TRACK_A      = 2.2
+# Metal5 tracks beside a string row, outwards from its edge. The source stage's N output and the
+# destination stage's N output swing in opposite directions, so their tracks lie farthest apart,
+# with both P outputs between them.
+TRACK_B      = 0.6
+TRACK_A      = 1.5
+TRACK_C      = 2.4
 
-# Metal4 risers inside a string's side edges: the near one carries the P output
+# Metal4 risers inside a string's side edges. Each stage's P and N outputs swing in opposite
+# directions, so their risers stand 2 um apart, the P riser near the edge.
 RISER_NEAR   = 0.15
-RISER_FAR    = 0.65
+RISER_FAR    = 2.1
 
 # stage pins: Metal3 out into the gap beside the cell, then up to Metal5
 STACK_P      = 0.5
-STACK_N      = 1.2
+STACK_N      = 1.6
 STACK_WIDTH  = 0.22     # over the via pads, so a short stack leaves no notch
+STACK_MINIMUM = 0.7     # length of a stack's Metal4 for M4.d
 
 # Metal5 lanes over the stage row, from the row's centre line. Forward stages (left to right)
 # use the upper lanes and backward stages the lower ones, symmetric about the centre line, so
 # that a net whose risers both go up has the same riser length as one whose risers both go down.
-LANES = {("forward", "P"): 1.2, ("forward", "N"): 0.4, ("backward", "N"): -0.4, ("backward", "P"): -1.2}
+# The P and N lanes of one direction lie 2 um apart.
+LANES = {("forward", "P"): 2.6, ("forward", "N"): 0.6, ("backward", "N"): -0.6, ("backward", "P"): -2.6}
 
 # bias jogs beside maple_bias, counted from its right edge
 BIAS_GAP     = 4.0
@@ -46,10 +50,10 @@ JOG_VCTRL    = 0.8
 JOG_VBN      = 1.6
 JOG_VBP      = 2.4
 
-# counter-clock buffer stubs: Metal3 in the channel under the first upper string
-BUFFER_GAP   = 0.6
-STUB_LOW     = 1.0
-STUB_HIGH    = 0.45
+# counter-clock buffer beside the first upper string, its Metal3 stubs over that string's edge
+BUFFER_GAP   = 0.45
+BUFFER_DROP  = 0.5      # below the upper string row
+BUFFER_CLEAR = 0.35     # P stub's end short of the N riser
 
 # supplies
 SPINE        = 0.5      # VSS spine from the block's left edge
@@ -110,7 +114,7 @@ class Floorplan:
         (self.delay_w, self.delay_h), (self.interp_w, self.interp_h) = sizes["maple_delay"], sizes["maple_interp"]
         self.bias_w, self.bias_h = sizes["maple_bias"]
         self.buffer_w, self.buffer_h = sizes["maple_cntbuf"]
-        if 2 * PITCH < self.interp_w + 2 * RISER_FAR or PITCH < self.delay_w + 2 * (STACK_N + 0.6):
+        if 2 * PITCH < self.interp_w + 0.5 or PITCH < self.delay_w + 2 * (STACK_N + 0.6):
             raise MapleError(f"maple_ring: a stage pitch of {PITCH} um does not hold the drawn cells")
         if self.bias_h + 2.0 > self.delay_h:
             raise MapleError("maple_ring: maple_bias is taller than the stage row")
@@ -182,6 +186,7 @@ class Ring:
         sizes = {name: (cell.dbbox().width(), cell.dbbox().height()) for name, cell in self.cells.items()}
         self.plan = Floorplan(design, sizes)
         self.stage_points = {}     # (stage, polarity): x of every point on its lane
+        self.risers = {}           # (stage, polarity): (x, track y) of every riser
         self.lane_of = {}
 
     def place(self, name, trans):
@@ -222,6 +227,9 @@ class Ring:
                 lane_y = self.lane_y(net_stage, polarity)
                 via(self.top, x, y, "Metal3", "Metal4", along="y")
                 wire(self.top, "Metal4", x, y, x, lane_y, STACK_WIDTH)
+                middle = (y + lane_y) / 2
+                rect(self.top, "Metal4", x - STACK_WIDTH / 2, middle - STACK_MINIMUM / 2, x + STACK_WIDTH / 2,
+                     middle + STACK_MINIMUM / 2)
                 via(self.top, x, lane_y, "Metal4", "Metal5", along="y")
                 self.stage_points.setdefault((net_stage, polarity), []).append(x)
 
@@ -283,9 +291,7 @@ class Ring:
             riser = snap(edge + inward * offset)
             wire(self.top, "Metal5", x, y, riser, y, ROUTE)
             via(self.top, riser, y, "Metal4", "Metal5", along="x")
-            lane_y = self.lane_y(*net)
-            wire(self.top, "Metal4", riser, y, riser, lane_y, ROUTE)
-            via(self.top, riser, lane_y, "Metal4", "Metal5", along="x")
+            self.risers.setdefault(net, []).append((riser, y))
             self.stage_points.setdefault(net, []).append(riser)
 
         # taps out to the edge, stage outputs included
@@ -318,9 +324,20 @@ class Ring:
     # Lanes over the stage row
     # ------------------------------------------------------------------------------
     def lanes(self):
-        for (stage, polarity), points in self.stage_points.items():
-            y = self.lane_y(stage, polarity)
-            wire(self.top, "Metal5", min(points), y, max(points), y, ROUTE)
+        spans = {net: [min(points), max(points)] for net, points in self.stage_points.items()}
+        for net, (low, high) in spans.items():
+            y = self.lane_y(*net)
+            wire(self.top, "Metal5", low, y, high, y, ROUTE)
+
+        # A net whose risers all come from one side has them run on to the centre line, so that
+        # every stage output carries the riser length of a net fed from both string rows.
+        for net, risers in self.risers.items():
+            lane_y = self.lane_y(*net)
+            sides = {track_y > self.plan.middle for _, track_y in risers}
+            for x, track_y in risers:
+                end = self.plan.middle if len(sides) == 1 else lane_y
+                wire(self.top, "Metal4", x, track_y, x, end, ROUTE)
+                via(self.top, x, lane_y, "Metal4", "Metal5", along="x")
 
     # ------------------------------------------------------------------------------
     # Bias, buffer and supplies
@@ -366,47 +383,40 @@ class Ring:
             rect(self.top, "Metal1", x - STRAP / 2, bias_vdd.top - 0.1, x + STRAP / 2, vdd.bottom + 0.1)
 
     def buffer_block(self):
+        """maple_cntbuf turned a quarter, its inputs facing the first upper string's source risers."""
         plan = self.plan
         upper_left = plan.x(1) - plan.interp_w / 2
-        left = snap(upper_left - BUFFER_GAP - plan.buffer_w)
-        trans = db.DTrans(db.DVector(left, plan.upper_string))
+        right = snap(upper_left - BUFFER_GAP)
+        bottom = snap(plan.upper_string - BUFFER_DROP)
+        trans = db.DTrans(db.DTrans.R90, db.DVector(right, bottom))
         self.place("maple_cntbuf", trans)
         found = self.pins["maple_cntbuf"]
 
-        # inputs to the first upper string's source risers, stubs of equal length
+        # inputs across to the risers; the P stub runs on to match the N stub's length
         risers = {"P": snap(upper_left + RISER_NEAR), "N": snap(upper_left + RISER_FAR)}
         ports = {"P": pin(found, "maple_cntbuf", "INP", trans).box, "N": pin(found, "maple_cntbuf", "INN", trans).box}
-        levels = {"P": snap(plan.upper_string - STUB_LOW), "N": snap(plan.upper_string - STUB_HIGH)}
-        lengths = {polarity: (ports[polarity].bottom - levels[polarity]) + (risers[polarity] - ports[polarity].center().x)
-                   for polarity in "PN"}
-        longest = max(lengths.values())
         for polarity in "PN":
-            port, riser, y = ports[polarity], risers[polarity], levels[polarity]
-            x = port.center().x
-            wire(self.top, "Metal3", x, port.bottom + 0.1, x, y, 0.3)
-            end = snap(riser + (longest - lengths[polarity]))
-            wire(self.top, "Metal3", x, y, end, y, ROUTE)
+            port, riser = ports[polarity], risers[polarity]
+            y = port.center().y
+            end = riser if polarity == "N" else snap(risers["N"] - BUFFER_CLEAR)
+            wire(self.top, "Metal3", port.left + 0.1, y, end, y, ROUTE)
             via(self.top, riser, y, "Metal3", "Metal4", along="x")
 
         # CNT_CLK up to the top edge
         out = pin(found, "maple_cntbuf", "OUT", trans).box
-        x = snap(out.right + 0.3)
-        rect(self.top, "Metal2", out.left, out.bottom, x + 0.25, out.top)
-        via(self.top, x, out.center().y, "Metal2", "Metal3", along="y")
-        rect(self.top, "Metal3", x - 0.15, out.center().y - 0.2, x + 0.15, plan.height)
+        x, y = out.center().x, out.center().y
+        via(self.top, x, y, "Metal2", "Metal3", along="y")
+        rect(self.top, "Metal3", x - 0.15, y - 0.2, x + 0.15, plan.height)
         label(self.top, "CNT_CLK", "Metal3", db.DBox(x - 0.15, plan.height - PIN_LENGTH, x + 0.15, plan.height))
 
-        # supplies: VSS along to the spine, VDD down to the stage row's rail
+        # VSS up to the top rail, VDD down to the stage row's rail
         vss = pin(found, "maple_cntbuf", "VSS", trans).box
         vdd = pin(found, "maple_cntbuf", "VDD", trans).box
-        rect(self.top, "Metal1", SPINE - 0.3, vss.bottom, vss.left + 0.1, vss.top)
-        x = snap(left - 0.8)
-        rect(self.top, "Metal1", x - 0.3, vdd.bottom, vdd.left + 0.1, vdd.top)
+        x = vss.center().x
+        via(self.top, x, vss.top - 0.3, "Metal1", "Metal2", along="y")
+        wire(self.top, "Metal2", x, vss.top - 0.3, x, plan.height - RAIL_INSET, RAIL_WIDTH)
         stage_vdd = pin(self.pins["maple_delay"], "maple_delay", "VDD", self.delay_trans[plan.order[0]]).box
-        via(self.top, x, vdd.center().y, "Metal1", "Metal2", along="y")
-        via(self.top, x, stage_vdd.center().y, "Metal1", "Metal2", along="y")
-        wire(self.top, "Metal2", x, vdd.center().y, x, stage_vdd.center().y, RAIL_WIDTH)
-        self.buffer_vss = vss
+        rect(self.top, "Metal1", vdd.left, stage_vdd.top - 0.1, vdd.right, vdd.bottom + 0.1)
 
     def ground(self):
         """VSS rails in Metal2 along both edges, joined by the spine on the left."""
@@ -417,8 +427,7 @@ class Ring:
         rect(self.top, "Metal2", SPINE - RAIL_WIDTH / 2, RAIL_INSET, SPINE + RAIL_WIDTH / 2, plan.height - RAIL_INSET)
         first = self.delay_trans[plan.order[0]]
         vss = pin(self.pins["maple_delay"], "maple_delay", "VSS", first).box
-        for y in (vss.center().y, self.buffer_vss.center().y):
-            via(self.top, SPINE, y, "Metal1", "Metal2", along="y")
+        via(self.top, SPINE, vss.center().y, "Metal1", "Metal2", along="y")
         label(self.top, "VSS", "Metal2", db.DBox(SPINE - RAIL_WIDTH / 2, RAIL_INSET, SPINE + RAIL_WIDTH / 2, RAIL_INSET + 1.0))
 
 
