@@ -204,3 +204,55 @@ at a time, 13.4 core-minutes for the 7 corners on the extracted cells, about 2 m
 ``make extracted-tune`` on the same commit, with the buffer in the ring, took 23 min 2 s with 4
 corners at a time, 79 core-minutes, against the 70 of attempt 2 without it. The cut-bias test of
 tests/test_tune_ring.py runs the 7 tune points of the schematic as 7 decks, 2 at a time, in 151 s.
+
+9 Complementary cells
+=====================
+
+The runs of doc/studies/complementary.rst were chained on commit a3a8cef on the 8-core machine,
+one thread an ngspice run; the times below are from the modification times of their outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - At a time
+     - Wall time
+     - Per run
+   * - ``maple tune`` on the extracted cells with the wiring estimate, 7 corners
+     - 7
+     - 9 min 30 s
+     - 363 to 568 s a corner (ss_1v08 the longest), 51 core-minutes in all
+   * - ``maple supply``, the same cells, 7 corners
+     - 7
+     - 1 min 50 s
+     - under 110 s a corner
+   * - ``maple op``, the same cells, 7 corners
+     - 7
+     - 2 min 33 s
+     - under 153 s a corner
+   * - ``maple probe`` at ss_1v08, 40 samples, the same cells
+     - 7
+     - 3 min 16 s
+     - about 34 s a sample
+   * - the crossings of architecture 8 (doc/studies/crossings.toml), the same cells
+     - 5
+     - 9 min 2 s
+     -
+   * - doc/studies/startup.py
+     - 6
+     - 8 min 8 s
+     -
+   * - doc/studies/keeper.py, 98 runs on the schematic
+     - 6
+     - 10 min 56 s
+     - 11 to 131 s a run
+
+``signoff run`` on commit d4f1b2c, with the 8 cores, took 2 min 46 s and ended SIGNOFF OPEN with
+drc, lvs and pex PASS for the four drawn cells and both faults caught. .ci/run on a clean clone of
+commit e3ca646, with an empty HOME and limited to 2 cores by taskset, took 18 min 33 s: pytest
+took 7 min 48 s for 472 tests and 2 expected failures, the specification rows (7 tune and 7 supply
+runs on the schematic) 607 s, DRC of the four drawn cells 139 s and the two faults 23 s.
+
+The tune testbench on the complementary cells costs 51 core-minutes on the extracted cells against
+the 79 of the source-coupled cells with the buffer (section 8): the faster ring needs fewer
+nanoseconds of transient for the same number of periods.
