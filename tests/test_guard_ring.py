@@ -381,6 +381,18 @@ def test_ring_counts_its_strings(tmp_path):
     assert last(report) == f"guard_ring: FAIL found 2 strings, the design has {2 * SIZES.stages} in maple_ring"
 
 
+def test_strings_of_placed_cells_stay_apart(tmp_path):
+    sketch = Sketch("maple_ring")
+    pair(sketch)
+    ring = Sketch("maple_ring")
+    child = ring.layout.create_cell("maple_interp")
+    child.copy_tree(sketch.top)
+    for x in (0, 80000):
+        ring.top.insert(db.CellInstArray(child.cell_index(), db.Trans(x, 0)))
+    report = run(tmp_path, ring, cell="maple_ring")
+    assert last(report) == f"guard_ring: FAIL found 4 strings, the design has {2 * SIZES.stages} in maple_ring"
+
+
 def test_expected_strings():
     assert guard_ring.expected_strings("maple_interp", SIZES) == 2
     assert guard_ring.expected_strings("maple_ring", SIZES) == 2 * SIZES.stages

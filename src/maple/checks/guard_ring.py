@@ -84,6 +84,10 @@ def read_layout(path, cell_name):
     cell = layout.cell(cell_name)
     if cell is None:
         raise MapleError(f"{path}: no cell {cell_name}")
+
+    # Nets are probed in one circuit, so every placed cell is flattened into the top one; read
+    # hierarchically, the nets of two instances of a cell would be the same net.
+    cell.flatten(-1, True)
     return layout, cell
 
 
