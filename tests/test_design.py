@@ -28,6 +28,7 @@ def changed(tmp_path, edit):
 @pytest.mark.parametrize("text, unit, value", [
     ("22.5ps", "s", 22.5e-12), ("2u", "m", 2e-6), ("2um", "m", 2e-6), ("0.13u", "m", 0.13e-6),
     ("25ns", "s", 25e-9), ("0.6", "", 0.6), ("10k", "", 1e4), ("1meg", "", 1e6), (5, "", 5.0),
+    ("170.59a", "f", 170.59e-18), ("0.3ff", "f", 0.3e-15),
 ])
 def test_units_parse(text, unit, value):
     assert units.parse(text, unit) == pytest.approx(value)

@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import MapleError, bench, compose, kit, netlist, oppoint, probe, supply, tune, units, wiring
+from . import MapleError, bench, compose, kit, netlist, oppoint, probe, supply, tune, units, wirecap, wiring
 from . import design as design_file
 
 
@@ -53,6 +53,14 @@ def build_parser():
     current.add_argument("--corners", default="all", help="corner names with commas between them, or all")
     current.add_argument("--corner-file", help="TOML file whose [[corner]] tables replace the specification's corners")
     current.add_argument("--out", default="build/supply")
+
+    taps = commands.add_parser("wirecap", help="tap-net capacitance of the extracted ring against the wiring estimate")
+    taps.add_argument("netlist", nargs="?", default="build/extracted/maple_ring.spice", help="flat extracted maple_ring")
+    taps.add_argument("--design", default=str(design_file.DEFAULT))
+    taps.add_argument("--schematic", default="cells/maple_ring.spice", help="the ring's schematic, beside its cells'")
+    taps.add_argument("--extracted", default="build/extracted", help="folder of signoff's extracted drawn cells")
+    taps.add_argument("--gds", default="build/gds", help="folder of the drawn cells, for the wiring estimate")
+    taps.add_argument("--csv", help="also write the table of tap nets to this file")
     return parser
 
 
@@ -190,6 +198,31 @@ def run_supply(arguments):
         raise MapleError(f"no supply figure at {', '.join(failed)}")
 
 
+def run_wirecap(arguments):
+    design = design_file.load(arguments.design)
+    ring, rows = wirecap.measure(arguments.netlist, arguments.schematic, arguments.extracted, design.stages, design.taps)
+    groups = wirecap.group(rows, design.taps)
+    plan = compose.wiring_plan(design, arguments.gds)
+    wirecap.attach_estimate(rows, wirecap.estimate(design, plan))
+    if arguments.csv:
+        wirecap.write_csv(arguments.csv, rows)
+
+    print(f"ring: {arguments.netlist}, {ring.capacitors} capacitors; cells subtracted: "
+          f"{', '.join(wirecap.DRAWN)} from {arguments.extracted}")
+    print("\n".join(wirecap.net_table(rows)))
+    print()
+    print("\n".join(wirecap.group_table(groups)))
+    print()
+    print(f"wiring estimate: stage output {plan.output_ff:.3f} fF, inner tap {plan.tap_ff:.3f} fF, "
+          f"buffer stub on TP0 and TN0 {plan.buffer_ff:.3f} fF")
+    print("\n".join(wirecap.estimate_table(groups)))
+    print()
+    print(wirecap.estimate_summary(groups, design.taps))
+    print(wirecap.summary(groups))
+    if arguments.csv:
+        print(f"wrote {arguments.csv}")
+
+
 def main(argv=None):
     try:
         arguments = build_parser().parse_args(sys.argv[1:] if argv is None else argv)
@@ -205,6 +238,8 @@ def main(argv=None):
             run_op(arguments)
         elif arguments.command == "supply":
             run_supply(arguments)
+        elif arguments.command == "wirecap":
+            run_wirecap(arguments)
     except MapleError as error:
         print(f"maple: {error}", file=sys.stderr)
         return 1

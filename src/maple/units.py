@@ -6,10 +6,10 @@ import re
 from . import MapleError
 
 PREFIXES = {
-    "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+    "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
     "": 1.0, "k": 1e3, "meg": 1e6, "g": 1e9,
 }
-VALUE = re.compile(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(meg|[fpnumkg]?)([a-zA-Z]*)\s*$")
+VALUE = re.compile(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(meg|[afpnumkg]?)([a-zA-Z]*)\s*$")
 
 
 def parse(text, unit=""):

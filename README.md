@@ -100,12 +100,16 @@ The project needs the tools below. They are on the machine, except the Python pa
 | Python 3.11 | the `maple` package, with NumPy, PyYAML and pytest |
 
 The package `maple` has the console script `maple`, with the commands `render`, `tune`, `supply`,
-`probe` and `op`; `tune`, `supply` and `op` take `--corner-file` for corners outside the specification, such as
+`probe`, `op` and `wirecap`; `tune`, `supply` and `op` take `--corner-file` for corners outside the specification, such as
 the crossings of doc/studies/crossings.toml. `maple.size.trade` and `maple.size.offset` hold the arithmetic of the trade between the
 ring's current and its half-period spread, and the stage offset from the kit's mismatch, which
 `maple size ring` will use. The design file names its delay-cell architecture (`complementary`, or
 `source_coupled` for the earlier cells kept in tests/cases/source_coupled.yaml), and every command
-takes `--design`. The commands `maple lut`, `maple size`, `maple cace`, `maple mc` and `maple cal` are not
+takes `--design`. `maple wirecap` reads the flat extraction of the whole ring
+(build/extracted/maple_ring.spice), subtracts what the extracted cells put on each tap net, and
+tabulates the ring's own wiring on the 88 tap nets by tap position, with every net more than
+0.3 fF from the mean of its position marked, against the wiring estimate of the composition.
+It exits 0 when the table is made, whether the aim is met or not. The commands `maple lut`, `maple size`, `maple cace`, `maple mc` and `maple cal` are not
 built yet and are listed in signoff/pending.
 
 ## 4 Specification and open items
