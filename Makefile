@@ -15,8 +15,8 @@ export PDK_ROOT     ?= /opt/pdk
 export PDK          ?= ihp-sg13g2
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-DRAWN    := maple_delay maple_bias maple_interp maple_cntbuf
-CELLS    := $(DRAWN) maple_ring
+DRAWN    := maple_delay maple_bias maple_interp maple_cntbuf maple_ring
+CELLS    := $(DRAWN)
 LAYOUTS  := $(DRAWN:%=build/gds/%.gds)
 SOURCES  := $(wildcard src/maple/*.py) $(wildcard src/maple/layout/*.py)
 
@@ -59,9 +59,10 @@ signoff: netlists layout
 extract: netlists layout
 	signoff extract $(CONFIG) $(DRAWN)
 
-# ptap guard ring round each interpolator string
-check-guard: build/gds/maple_interp.gds
-	PYTHONPATH=src $(PYTHON) -m maple.checks.guard_ring --design $(DESIGN) --cell maple_interp $<
+# ptap guard ring round each interpolator string, in the cell and in the ring
+check-guard: build/gds/maple_interp.gds build/gds/maple_ring.gds
+	PYTHONPATH=src $(PYTHON) -m maple.checks.guard_ring --design $(DESIGN) --cell maple_interp build/gds/maple_interp.gds
+	PYTHONPATH=src $(PYTHON) -m maple.checks.guard_ring --design $(DESIGN) --cell maple_ring build/gds/maple_ring.gds
 
 # ------------------------------------------------------------------------------
 # studies on the extracted cells, outside CI
@@ -88,7 +89,7 @@ probe: netlists $(if $(filter extracted,$(NETLIST)),extract)
 	    $(if $(filter extracted,$(NETLIST)),--extracted build/extracted --wiring $(WIRING)) \
 	    --out build/probe/$(CORNER)-$(or $(NETLIST),schematic)-$(MISMATCH)
 
-test: netlists layout check-guard
+test: netlists layout check-guard extract
 	$(PYTHON) -m pytest -q
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"

@@ -13,7 +13,7 @@ from maple import MapleError, wirecap, wiring
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "wirecap"
-FIXTURES = ROOT / "tests" / "fixtures"
+EXTRACTED = ROOT / "build" / "extracted"
 SCHEMATIC = ROOT / "cells" / "maple_ring.spice"
 HERE = {**os.environ, "PYTHONPATH": str(ROOT / "src")}
 
@@ -51,17 +51,34 @@ def test_value_forms_and_continuations():
     assert forms.instances == [("X1", ["A", "B", "VSS"], "RPPD")]
 
 
-def test_fixture_net_by_hand():
-    # P4 of the extracted maple_interp: Cw57 9.79a to P0, Cw63 40.19a to P1, Cw77 34.4a to P2,
-    # Cw88 317.13a to P3, Cw99 259a to VSS, Cw100 21.37a to net_7_67_3_105, Cw101 2.69a to pa,
-    # Cw102 7.53a to pb, Cw103 13.81a to pc, Cw104 49.39a to pd
-    interp = wirecap.read(FIXTURES / "maple_interp.spice", "maple_interp")
-    neighbours = interp.neighbours("P4")
-    assert sum(neighbours.values()) == pytest.approx(0.75530, abs=1e-6)
-    assert neighbours["VSS"] == pytest.approx(0.259, abs=1e-6)
-    assert max(neighbours, key=neighbours.get) == "P3"
-    assert len(neighbours) == 10
-    assert interp.capacitors == 205
+def hand_sum(path, net):
+    """Capacitance on one net, added up line by line apart from the reader."""
+    total = 0.0
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if line.startswith("C") and net in fields[1:3]:
+            total += float(fields[3]) * 1e15
+    return total
+
+
+def extracted(name):
+    path = EXTRACTED / f"{name}.spice"
+    assert path.is_file(), f"{path} is missing: make extract writes it"
+    return path
+
+
+def test_extracted_cell_net_by_hand():
+    interp = wirecap.read(extracted("maple_interp"), "maple_interp")
+    assert sum(interp.neighbours("P4").values()) == pytest.approx(hand_sum(extracted("maple_interp"), "P4"), abs=1e-6)
+
+
+def test_extracted_ring_own_wiring_by_hand():
+    # TP8 is the output of XD2 and the input of XD3, P0 of XI2 and N4 of XI1
+    _, rows = wirecap.measure(extracted("maple_ring"), ROOT / "cells" / "maple_ring.spice", EXTRACTED, 11, 4)
+    own = next(row for row in rows if row.net == "TP8").own_ff
+    cells = (hand_sum(extracted("maple_delay"), "OUTP") + hand_sum(extracted("maple_delay"), "INP")
+             + hand_sum(extracted("maple_interp"), "P0") + hand_sum(extracted("maple_interp"), "N4"))
+    assert own == pytest.approx(hand_sum(extracted("maple_ring"), "TP8") - cells, abs=1e-6)
 
 
 @pytest.mark.parametrize("edit, words", [

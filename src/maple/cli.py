@@ -77,9 +77,13 @@ def _netlist_options(command):
 # ------------------------------------------------------------------------------
 def composed(arguments):
     design = design_file.load(arguments.design)
+    if arguments.wiring == "drawn" and not arguments.extracted:
+        raise MapleError("--wiring drawn takes the ring's own extraction from the --extracted folder")
     plan = compose.wiring_plan(design, arguments.gds) if arguments.wiring == "estimate" else None
-    cells = compose.cells(design, arguments.extracted, plan)
+    cells = compose.cells(design, arguments.extracted, plan, ring=arguments.wiring == "drawn")
     netlists = "extracted " + ", ".join(compose.DRAWN) if arguments.extracted else "schematic"
+    if arguments.wiring == "drawn":
+        netlists = "extracted maple_ring, drawn whole"
     lines = [f"netlist: {netlists}; ring wiring: {arguments.wiring}; solver: {'klu' if arguments.extracted else 'sparse'}"]
     if plan:
         lines.append(f"wiring estimate: pitch {plan.pitch:.2f} um, {plan.rows} string rows, stage output "

@@ -7,7 +7,7 @@ from pathlib import Path
 from . import MapleError, netlist, wiring
 
 DRAWN = ("maple_delay", "maple_bias", "maple_interp", "maple_cntbuf")
-WIRING = ("none", "estimate")
+WIRING = ("none", "estimate", "drawn")
 
 
 def subckt_ports(text, cell):
@@ -46,12 +46,36 @@ def wiring_plan(design, gds_folder="build/gds"):
     return wiring.plan(design.stages, sizes["maple_delay"], sizes["maple_interp"], wiring.metal())
 
 
-def cells(design, extracted=None, plan=None):
+def drawn_ring(design, folder):
+    """The flat extraction of the drawn maple_ring, with its own wiring."""
+    path = Path(folder) / "maple_ring.spice"
+    try:
+        text = path.read_text()
+    except OSError:
+        raise MapleError(f"{path}: missing; run make extract first") from None
+    try:
+        ports = subckt_ports(text, "maple_ring")
+    except MapleError as error:
+        raise MapleError(f"{path}: {error}") from None
+    if ports != subckt_ports(netlist.render("maple_ring", design), "maple_ring"):
+        raise MapleError(f"{path}: ports differ from the schematic's")
+    if re.search(r"^\s*X\S*\s.*\bmaple_(delay|bias|interp|cntbuf)\s*$", text, re.M | re.I):
+        raise MapleError(f"{path}: not flat, it calls a cell of its own")
+    return text
+
+
+def cells(design, extracted=None, plan=None, ring=False):
     """Cell netlists keyed by name: schematics, the drawn cells from the extracted folder where
-    one is given, and the estimated wiring as capacitors inside maple_ring where a plan is."""
+    one is given, the estimated wiring as capacitors inside maple_ring where a plan is, and the
+    drawn ring's own extraction in place of maple_ring where ring is set."""
     found = {cell: netlist.render(cell, design) for cell in netlist.CELLS}
     if extracted:
         found.update(extracted_cells(design, extracted))
+    if ring:
+        if not extracted or plan:
+            raise MapleError("the drawn ring needs the extracted folder and no wiring estimate")
+        found["maple_ring"] = drawn_ring(design, extracted)
+        return found
     if plan:
         ring = found["maple_ring"]
         end = ".ends maple_ring"
