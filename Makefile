@@ -10,6 +10,7 @@ WIRING   ?= estimate
 CORNER   ?= ss_1v08
 SAMPLES  ?= 40
 MISMATCH ?= all
+SEED     ?= 1
 
 export PDK_ROOT     ?= /opt/pdk
 export PDK          ?= ihp-sg13g2
@@ -37,7 +38,14 @@ BENCHES  := benches/tune.sp benches/probe.sp benches/supply.sp
 
 netlists: $(CELLS:%=cells/%.spice) $(BENCHES)
 
-$(CELLS:%=cells/%.spice) $(BENCHES) &: $(DESIGN) $(SOURCES)
+# The chosen design file's name and content. The stamp is rewritten only when either differs from
+# the last run's, so that the views follow DESIGN=other.yaml even when that file is older.
+build/design.stamp: FORCE
+	@mkdir -p build && { echo '$(DESIGN)'; cat '$(DESIGN)'; } > $@.new && \
+	    if cmp -s $@.new $@; then rm -f $@.new; else mv -f $@.new $@; fi
+FORCE:
+
+$(CELLS:%=cells/%.spice) $(BENCHES) &: build/design.stamp $(SOURCES)
 	$(MAPLE) render --design $(DESIGN) --cells cells --benches benches
 
 layout: $(LAYOUTS)
@@ -45,7 +53,7 @@ layout: $(LAYOUTS)
 # The kit's PCell library preprocesses its modules into fixed file names in the temporary folder
 # and deletes them, so two KLayout runs at once (make -j, signoff's fault builds) break each
 # other. Each run gets a temporary folder of its own.
-build/gds/%.gds: $(DESIGN) $(SOURCES)
+build/gds/%.gds: build/design.stamp $(SOURCES)
 	@scratch=$$(mktemp -d) && echo "klayout -zz -r src/maple/layout/draw.py -rd cell=$* -rd design=$(DESIGN) -rd out=$@" && \
 	    TMPDIR=$$scratch $(KLAYOUT) -zz -r src/maple/layout/draw.py -rd cell=$* -rd design=$(DESIGN) -rd out=$@; \
 	    status=$$?; rm -rf $$scratch; exit $$status
@@ -66,7 +74,12 @@ check-guard: build/gds/maple_interp.gds
 # ------------------------------------------------------------------------------
 # studies on the extracted cells, outside CI
 # ------------------------------------------------------------------------------
-# tune testbench at the 7 corners on the extracted cells; WIRING=none leaves out the estimate
+# The wiring estimate is on by default on the extracted cells (WIRING=estimate, as maple's own
+# default with --extracted) and never on the schematic; WIRING=none leaves it out.
+EXTRACTED = $(if $(filter extracted,$(NETLIST)),--extracted build/extracted --wiring $(WIRING))
+NETNAME   = $(if $(filter extracted,$(NETLIST)),extracted-$(WIRING),schematic)
+
+# tune testbench at the 7 corners on the extracted cells
 extracted-tune: extract
 	$(MAPLE) tune --extracted build/extracted --wiring $(WIRING) --jobs $(JOBS) --out build/tune/extracted-$(WIRING)
 
@@ -77,16 +90,13 @@ extracted-supply: extract
 # operating point by secant search: make op [CORNERS=tt,ss_1v08] [NETLIST=extracted]
 CORNERS  ?= all
 op: netlists $(if $(filter extracted,$(NETLIST)),extract)
-	$(MAPLE) op --corners $(CORNERS) --jobs $(JOBS) \
-	    $(if $(filter extracted,$(NETLIST)),--extracted build/extracted --wiring $(WIRING)) \
-	    --out build/op/$(or $(NETLIST),schematic)-$(WIRING)
+	$(MAPLE) op --corners $(CORNERS) --jobs $(JOBS) $(EXTRACTED) --out build/op/$(NETNAME)
 
-# mismatch probe: make probe VCTRL=0.715 [NETLIST=extracted] [MISMATCH=pair] [CORNER=ss_1v08]
+# mismatch probe: make probe [NETLIST=extracted] [VCTRL=0.6672] [SEED=1] [MISMATCH=inverter] [CORNER=ss_1v08]
+# Without VCTRL the probe first finds the operating point of the chosen netlist at CORNER.
 probe: netlists $(if $(filter extracted,$(NETLIST)),extract)
-	$(if $(VCTRL),,$(error set VCTRL, the operating point of the chosen netlist at $(CORNER)))
-	$(MAPLE) probe --corner $(CORNER) --vctrl $(VCTRL) --samples $(SAMPLES) --mismatch $(MISMATCH) --jobs $(JOBS) \
-	    $(if $(filter extracted,$(NETLIST)),--extracted build/extracted --wiring $(WIRING)) \
-	    --out build/probe/$(CORNER)-$(or $(NETLIST),schematic)-$(MISMATCH)
+	$(MAPLE) probe --corner $(CORNER) $(if $(VCTRL),--vctrl $(VCTRL)) --seed $(SEED) --samples $(SAMPLES) \
+	    --mismatch $(MISMATCH) --jobs $(JOBS) $(EXTRACTED) --out build/probe/$(CORNER)-$(NETNAME)-$(MISMATCH)
 
 test: netlists layout check-guard
 	$(PYTHON) -m pytest -q

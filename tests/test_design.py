@@ -168,7 +168,11 @@ def test_cli_render_matches_committed(tmp_path):
     (["probe", "--vctrl", "0.7", "--mismatch", "nokit"], "unknown device group"),
     (["probe", "--vctrl", "0.7", "--corner", "nokit"], "unknown corner"),
     (["probe", "--vctrl", "0.7", "--samples", "0"], "at least 1"),
-    (["probe"], "required"),
+    (["probe", "--vctrl", "0.7", "--seed", "0"], "at least 1"),
+    (["probe", "--vctrl", "0.7", "--seed", "2147483647", "--samples", "2"], "over ngspice's 2147483647"),
+    (["probe", "--vctrl", "0.7", "--seed", "1.5"], "invalid int value"),
+    (["probe", "--extracted", "absent"], "absent: no such folder of extracted cells; run make extract first"),
+    (["op", "--extracted", "absent"], "run make extract first"),
 ])
 def test_tune_and_probe_refuse_with_one_line(tmp_path, arguments, words):
     done = subprocess.run([sys.executable, "-m", "maple.cli", *arguments, "--out", str(tmp_path / "out")],

@@ -141,3 +141,27 @@ def test_command_refuses(arguments, message, capsys, tmp_path):
     assert error.count("\n") == 1
     assert __import__("re").search(message, error)
     assert not (tmp_path / "op").exists()
+
+
+# ------------------------------------------------------------------------------
+# One run's figures
+# ------------------------------------------------------------------------------
+def test_measure_reads_the_probe_file_once(tmp_path, monkeypatch):
+    from pathlib import Path
+
+    from maple import design, probe, wave
+    from synthetic import CODES, LSB, tap_waves, write_wrdata
+
+    loaded = design.load(Path(__file__).resolve().parents[1] / "design" / "maple_ring.yaml")
+    write_wrdata(tmp_path / "probe.dat", *tap_waves(np.full(CODES, LSB), periods=3), supply=2.25e-3)
+    reads = []
+    reader = wave.read_wrdata
+    monkeypatch.setattr(wave, "read_wrdata", lambda path, *rest: reads.append(path) or reader(path, *rest))
+    point = oppoint.measure(tmp_path, loaded, 0.6)
+    assert reads == [tmp_path / "probe.dat"]
+
+    # the same figures as the probe's own reading of the file
+    _, period, current, _ = probe.measure(tmp_path, loaded)
+    assert (point.vctrl, point.period, point.current) == (0.6, period, current)
+    assert point.period == pytest.approx(CODES * LSB, rel=1e-9) and point.current == pytest.approx(2.25e-3, rel=1e-9)
+    assert point.swing > 0 and point.slope > 0 and len(point.positions) == loaded.taps

@@ -214,3 +214,76 @@ def test_mismatch_follows_the_group(tmp_path):
     assert abs(everything.half_difference) > 1.5
     assert abs(strings.half_difference) < 0.1
     assert everything.period == pytest.approx(strings.period, rel=0.1)
+
+
+# ------------------------------------------------------------------------------
+# Command: seeds and the operating point
+# ------------------------------------------------------------------------------
+def fake_probe_run(calls):
+    def run(design_, corner, cells, vctrl, seeds, folder, jobs=1, klu=False):
+        calls.append({"vctrl": vctrl, "seeds": list(seeds), "folder": folder, "cells": cells})
+        return [probe.Sample(seed, 2e-9, 0.2, 0.5, 0.4, 0.1, 2e-3, True, positions=(22.5e-12,) * 4) for seed in seeds]
+    return run
+
+
+@pytest.mark.parametrize("option", ["--seed", "--first-seed"])
+def test_probe_seeds_start_at_the_first_seed(option, tmp_path, monkeypatch, capsys):
+    from maple import cli
+    calls = []
+    monkeypatch.setattr(probe, "run", fake_probe_run(calls))
+    assert cli.main(["probe", "--vctrl", "0.6672", option, "41", "--samples", "3", "--out", str(tmp_path / "p")]) == 0
+    assert calls[0]["seeds"] == [41, 42, 43] and calls[0]["vctrl"] == pytest.approx(0.6672)
+    assert "seeds 41 to 43" in capsys.readouterr().out
+
+
+def test_probe_last_seed_at_the_limit(tmp_path, monkeypatch, capsys):
+    from maple import cli
+    calls = []
+    monkeypatch.setattr(probe, "run", fake_probe_run(calls))
+    assert cli.main(["probe", "--vctrl", "0.6", "--seed", str(probe.MAX_SEED), "--samples", "1",
+                     "--out", str(tmp_path / "p")]) == 0
+    assert calls[0]["seeds"] == [2**31 - 1]
+    assert cli.main(["probe", "--vctrl", "0.6", "--seed", str(probe.MAX_SEED - 1), "--samples", "3",
+                     "--out", str(tmp_path / "p")]) == 1
+    assert "last seed 2147483648" in capsys.readouterr().err and len(calls) == 1
+
+
+def test_probe_default_seeds(tmp_path, monkeypatch):
+    from maple import cli
+    calls = []
+    monkeypatch.setattr(probe, "run", fake_probe_run(calls))
+    assert cli.main(["probe", "--vctrl", "0.6", "--samples", "40", "--out", str(tmp_path / "p")]) == 0
+    assert calls[0]["seeds"] == list(range(1, 41))
+
+
+def test_probe_without_vctrl_takes_the_operating_point(tmp_path, monkeypatch, capsys):
+    # the search of maple op at the probe's corner, from the design file's tuning entry, on the
+    # cells without mismatch restricted; the probe then runs at its Vctrl to 0.1 mV
+    from maple import cli, oppoint
+    searches, calls = [], []
+
+    def search(design_, corners, cells, folder, jobs=1, klu=False, first=None, second=None, slope=None):
+        searches.append({"corners": [corner.name for corner in corners], "folder": folder, "first": first,
+                         "slope": slope, "cells": cells})
+        return {"ss_1v08": oppoint.Result((), 0.667234, 2.1e-3, 1.08, 5e9, (22.5e-12,) * 4)}
+
+    monkeypatch.setattr(oppoint, "run", search)
+    monkeypatch.setattr(probe, "run", fake_probe_run(calls))
+    out = tmp_path / "p"
+    assert cli.main(["probe", "--samples", "2", "--mismatch", "inverter", "--out", str(out)]) == 0
+    assert searches[0]["corners"] == ["ss_1v08"] and searches[0]["folder"] == f"{out}-op"
+    assert searches[0]["first"] == DESIGN.tuning.vctrl and searches[0]["slope"] == DESIGN.tuning.slope
+    assert "mm_ok" not in searches[0]["cells"]["maple_delay"] and "mm_ok" in calls[0]["cells"]["maple_delay"]
+    assert calls[0]["vctrl"] == 0.6672
+    assert "Vctrl 0.6672 V" in capsys.readouterr().out
+
+
+def test_probe_without_operating_point_refuses(tmp_path, monkeypatch, capsys):
+    from maple import cli, oppoint
+    calls = []
+    monkeypatch.setattr(oppoint, "run", lambda *_, **__: {"ss_1v08": MapleError("1.98 ns is not reached")})
+    monkeypatch.setattr(probe, "run", fake_probe_run(calls))
+    assert cli.main(["probe", "--out", str(tmp_path / "p")]) == 1
+    error = capsys.readouterr().err
+    assert error == "maple: no operating point at ss_1v08: 1.98 ns is not reached\n"
+    assert not calls

@@ -140,3 +140,59 @@ def test_extracted_cells(tmp_path):
     (tmp_path / "maple_delay.spice").write_text(text.replace(".ends maple_delay", ""))
     with pytest.raises(MapleError, match="no .ends"):
         compose.cells(DESIGN, extracted=tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# What needs make extract and make layout first, and the default of the wiring
+# ------------------------------------------------------------------------------
+def extracted_folder(folder, cells=compose.DRAWN):
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        (folder / f"{cell}.spice").write_text(netlist.render(cell, DESIGN).replace(f"* {cell}\n", "* extracted\n"))
+    return folder
+
+
+def test_missing_extraction_names_make_extract(tmp_path):
+    with pytest.raises(MapleError, match=r"absent: no such folder of extracted cells; run make extract first"):
+        compose.cells(DESIGN, extracted=tmp_path / "absent")
+    folder = extracted_folder(tmp_path / "part", compose.DRAWN[:-1])
+    with pytest.raises(MapleError, match=r"maple_cntbuf.spice: missing; run make extract first"):
+        compose.cells(DESIGN, extracted=folder)
+
+
+def test_missing_layout_names_make_layout(tmp_path):
+    with pytest.raises(MapleError, match=r"maple_delay.gds: missing, needed by the wiring estimate; run make layout first"):
+        compose.wiring_plan(DESIGN, tmp_path)
+
+
+@pytest.mark.parametrize("command", ["tune", "supply", "op", "probe"])
+def test_missing_extraction_comes_before_the_layout(command, tmp_path, capsys):
+    # with --extracted the wiring estimate is on, but a missing extraction is reported first
+    from maple import cli
+    extra = ["--vctrl", "0.6"] if command == "probe" else []
+    assert cli.main([command, *extra, "--extracted", str(tmp_path / "absent"), "--gds", str(tmp_path / "nogds"),
+                     "--out", str(tmp_path / "out")]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "run make extract first" in error
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("arguments, wiring", [
+    ([], "none"),
+    (["--extracted", "{folder}"], "estimate"),
+    (["--extracted", "{folder}", "--wiring", "none"], "none"),
+    (["--wiring", "estimate"], "estimate"),
+])
+def test_wiring_default_follows_the_netlist(arguments, wiring, tmp_path, monkeypatch):
+    # as in the Makefile: the estimate on the extracted cells unless WIRING=none, never by default
+    # on the schematic
+    from maple import cli
+    folder = extracted_folder(tmp_path / "extracted")
+    planned = []
+    monkeypatch.setattr(compose, "wiring_plan", lambda design_, gds: planned.append(gds) or plan_of(7.5, 1.25))
+    parsed = cli.build_parser().parse_args(["tune", *[word.format(folder=folder) for word in arguments]])
+    _, cells, lines = cli.composed(parsed)
+    assert f"ring wiring: {wiring};" in lines[0]
+    assert len(planned) == (wiring == "estimate")
+    assert sum(line.startswith("CW") for line in cells["maple_ring"].splitlines()) == (88 if wiring == "estimate" else 0)
+    assert cells["maple_delay"].startswith("* extracted") == ("--extracted" in arguments)

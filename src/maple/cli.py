@@ -34,9 +34,11 @@ def build_parser():
     samples = commands.add_parser("probe", help="mismatch samples at one corner and a fixed Vctrl")
     _netlist_options(samples)
     samples.add_argument("--corner", default="ss_1v08")
-    samples.add_argument("--vctrl", required=True, help="control voltage, such as 0.715 or 715mV")
+    samples.add_argument("--vctrl", help="control voltage, such as 0.667 or 667mV; by default the corner's "
+                                         "operating point, found first by the search of maple op")
     samples.add_argument("--samples", type=int, default=40)
-    samples.add_argument("--first-seed", type=int, default=1)
+    samples.add_argument("--seed", "--first-seed", dest="first_seed", type=int, default=1, metavar="SEED",
+                         help="first seed; the samples take the seeds seed to seed + samples - 1")
     samples.add_argument("--mismatch", default="all", help=f"device group with mismatch on: {', '.join(probe.MISMATCH)}")
     samples.add_argument("--out", default="build/probe")
 
@@ -59,7 +61,8 @@ def build_parser():
 def _netlist_options(command):
     command.add_argument("--design", default=str(design_file.DEFAULT))
     command.add_argument("--extracted", help="folder of signoff's extracted drawn cells")
-    command.add_argument("--wiring", default="none", choices=compose.WIRING, help="estimate of the ring's own wiring")
+    command.add_argument("--wiring", choices=compose.WIRING,
+                         help="estimate of the ring's own wiring; by default estimate with --extracted, else none")
     command.add_argument("--gds", default="build/gds", help="folder of the drawn cells, for the wiring estimate")
     command.add_argument("--jobs", type=int, default=1, help="ngspice runs at a time, one thread each")
 
@@ -68,9 +71,15 @@ def _netlist_options(command):
 # Commands
 # ------------------------------------------------------------------------------
 def composed(arguments):
+    """The design, the cell netlists and the lines that say what they are made of. The wiring
+    estimate is on by default with --extracted and off on the schematic, as in the Makefile."""
+    if arguments.wiring is None:
+        arguments.wiring = "estimate" if arguments.extracted else "none"
     design = design_file.load(arguments.design)
+    cells = compose.cells(design, arguments.extracted)
     plan = compose.wiring_plan(design, arguments.gds) if arguments.wiring == "estimate" else None
-    cells = compose.cells(design, arguments.extracted, plan)
+    if plan:
+        cells = compose.with_wiring(cells, design, plan)
     netlists = "extracted " + ", ".join(compose.DRAWN) if arguments.extracted else "schematic"
     lines = [f"netlist: {netlists}; ring wiring: {arguments.wiring}; solver: {'klu' if arguments.extracted else 'sparse'}"]
     if plan:
@@ -131,11 +140,19 @@ def run_probe(arguments):
         raise MapleError(f"unknown corner {arguments.corner!r}; the specification has {', '.join(known)}")
     if arguments.samples < 1 or arguments.first_seed < 1:
         raise MapleError("samples and the first seed must be at least 1")
-    vctrl = units.parse(arguments.vctrl, "V")
-    cells = probe.restrict(cells, arguments.mismatch, design.architecture)
+    if arguments.first_seed + arguments.samples - 1 > probe.MAX_SEED:
+        raise MapleError(f"the last seed {arguments.first_seed + arguments.samples - 1} is over ngspice's {probe.MAX_SEED}")
+    if arguments.jobs < 1:
+        raise MapleError("jobs must be at least 1")
+    vctrl = None if arguments.vctrl is None else units.parse(arguments.vctrl, "V")
+    restricted = probe.restrict(cells, arguments.mismatch, design.architecture)
     seeds = range(arguments.first_seed, arguments.first_seed + arguments.samples)
-    print("\n".join(lines + [f"corner {arguments.corner}, Vctrl {vctrl:g} V, mismatch on {arguments.mismatch}, "
-                             f"seeds {seeds[0]} to {seeds[-1]}"]), flush=True)
+    print("\n".join(lines), flush=True)
+    if vctrl is None:
+        vctrl = operating_point(design, known[arguments.corner], cells, f"{arguments.out}-op", bool(arguments.extracted))
+    print(f"corner {arguments.corner}, Vctrl {vctrl:g} V, mismatch on {arguments.mismatch}, "
+          f"seeds {seeds[0]} to {seeds[-1]}", flush=True)
+    cells = restricted
 
     samples = probe.run(design, known[arguments.corner], cells, vctrl, seeds, arguments.out,
                         arguments.jobs, klu=bool(arguments.extracted))
@@ -150,6 +167,19 @@ def run_probe(arguments):
               + " ".join(f"{value:.2f}" for value in found["positions_ps"]))
     if found["failed_runs"]:
         raise MapleError(f"{found['failed_runs']} of {found['samples']} sample runs failed")
+
+
+def operating_point(design, corner, cells, folder, klu):
+    """Vctrl of the 1.98 ns point at one corner by the search of maple op from the design file's
+    tuning entry, without mismatch; its runs are kept in folder."""
+    print(f"operating point at {corner.name} by secant search from the tuning entry, runs in {folder}", flush=True)
+    found = oppoint.run(design, [corner], cells, folder, 1, klu=klu, first=design.tuning.vctrl,
+                        second=None, slope=design.tuning.slope)[corner.name]
+    if isinstance(found, Exception):
+        raise MapleError(f"no operating point at {corner.name}: {found}")
+    print(oppoint.HEADER)
+    print(oppoint.line(corner.name, found), flush=True)
+    return round(found.vctrl, 4)
 
 
 def run_op(arguments):

@@ -22,6 +22,8 @@ def subckt_ports(text, cell):
 
 def extracted_cells(design, folder):
     """The drawn cells from signoff's extraction, each with the schematic's ports."""
+    if not Path(folder).is_dir():
+        raise MapleError(f"{folder}: no such folder of extracted cells; run make extract first")
     found = {}
     for cell in DRAWN:
         path = Path(folder) / f"{cell}.spice"
@@ -42,7 +44,11 @@ def extracted_cells(design, folder):
 
 def wiring_plan(design, gds_folder="build/gds"):
     """The wiring estimate from the drawn cells' sizes and the kit's metal capacitance."""
-    sizes = {cell: wiring.cell_size(Path(gds_folder) / f"{cell}.gds") for cell in ("maple_delay", "maple_interp")}
+    paths = {cell: Path(gds_folder) / f"{cell}.gds" for cell in ("maple_delay", "maple_interp")}
+    for path in paths.values():
+        if not path.is_file():
+            raise MapleError(f"{path}: missing, needed by the wiring estimate; run make layout first")
+    sizes = {cell: wiring.cell_size(path) for cell, path in paths.items()}
     return wiring.plan(design.stages, sizes["maple_delay"], sizes["maple_interp"], wiring.metal())
 
 
@@ -52,10 +58,13 @@ def cells(design, extracted=None, plan=None):
     found = {cell: netlist.render(cell, design) for cell in netlist.CELLS}
     if extracted:
         found.update(extracted_cells(design, extracted))
-    if plan:
-        ring = found["maple_ring"]
-        end = ".ends maple_ring"
-        if ring.count(end) != 1:
-            raise MapleError("maple_ring netlist has no single .ends")
-        found["maple_ring"] = ring.replace(end, "\n".join(wiring.capacitors(design, plan) + [end]))
-    return found
+    return with_wiring(found, design, plan) if plan else found
+
+
+def with_wiring(cells, design, plan):
+    """The cell netlists with the estimated wiring as capacitors inside maple_ring."""
+    ring = cells["maple_ring"]
+    end = ".ends maple_ring"
+    if ring.count(end) != 1:
+        raise MapleError("maple_ring netlist has no single .ends")
+    return {**cells, "maple_ring": ring.replace(end, "\n".join(wiring.capacitors(design, plan) + [end]))}

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MapleError, bench, density, kit, probe, wave
+from . import MapleError, bench, kit, probe, wave
 
 TARGET    = 1.98e-9
 TOLERANCE = 0.002     # of the target period
@@ -124,8 +124,9 @@ def slope_at_zero(time, vd, hysteresis=wave.HYSTERESIS):
 
 def measure(folder, design, vctrl):
     """Period, current, swing and crossing slope of TP0-TN0, and the bins by tap position."""
-    found, period, current, _ = probe.measure(folder, design)
-    time, differentials, _ = density.read_taps(Path(folder) / "probe.dat", design.stages * design.taps)
+    record = probe.read(folder, design)
+    found, period, current, _ = probe.figures(design, *record)
+    time, differentials, _ = record
     start, end = time[0], time[-1]
     return Point(vctrl, period, current, wave.swing(time, differentials[0], start, end),
                  slope_at_zero(time, differentials[0]), tuple(found.stage_bins.mean(axis=0)))

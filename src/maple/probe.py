@@ -28,6 +28,7 @@ DELAY_GATES = {
 }
 GROUPS = {architecture: (*dict.fromkeys(gates.values()), "bias", "interp", "cntbuf")
           for architecture, gates in DELAY_GATES.items()}
+MAX_SEED = 2**31 - 1    # ngspice's .option seed is a C int
 MISMATCH = ("all", "none", *dict.fromkeys(group for groups in GROUPS.values() for group in groups))
 
 
@@ -94,11 +95,21 @@ def restrict(cells, keep, architecture="complementary"):
 # ------------------------------------------------------------------------------
 # Samples
 # ------------------------------------------------------------------------------
+def read(folder, design):
+    """Time, the differential voltage of every tap pair, and all columns of one probe run's
+    probe.dat."""
+    return density.read_taps(Path(folder) / "probe.dat", design.stages * design.taps, ("i(vsup)",))
+
+
 def measure(folder, design):
     """Figures of one probe run from its probe.dat, judged against the specification's DNL and
     INL rows."""
-    path = Path(folder) / "probe.dat"
-    time, differentials, columns = density.read_taps(path, design.stages * design.taps, ("i(vsup)",))
+    return figures(design, *read(folder, design))
+
+
+def figures(design, time, differentials, columns):
+    """Figures of one probe run from its record, as read(): the linearity, period, supply current
+    and whether the DNL and INL rows are met."""
     crossings = density.tap_crossings(time, differentials)
     widths, periods = density.code_widths(crossings, design.stages * design.taps)
     found = density.linearity(widths, design.stages, design.taps)

@@ -66,23 +66,53 @@ Two commands cover the work.
 
 The last line of `make ring` is signoff's verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, signoff/pending, which CI prints.
+Their run times on a clean clone are given below, and doc/run_times.rst gives the parts.
+
+| command | run time |
+|---|---|
+| `make ring` | RINGTIME |
+| `make test` | TESTTIME |
+
+`make test` needs no `make install`. The Makefile runs the package from the clone as
+`PYTHONPATH=src python3 -m maple.cli`, and tests/conftest.py puts src/ first on the tests' path, so
+only NumPy, PyYAML, pytest and KLayout's Python module must be importable. The console script
+`maple` exists only after `make install`.
 
 Other targets are `make install`, `make netlists`, `make layout`, `make signoff`,
 `make extract` and `make check-guard`, which runs `maple.checks.guard_ring` on the drawn
 maple_interp: every string must lie inside its own closed ptap ring, which encloses no other
 string or device and reaches VSS, with the rings matched one to one to the strings of the design
-file. Four more targets run studies outside CI on the drawn cells.
+file. The netlists and layouts are made again whenever the name or the content of the chosen design
+file changes (build/design.stamp), so `make layout DESIGN=other.yaml` draws other.yaml even when
+it is older than the layouts in build/gds. Four more targets run studies outside CI on the drawn
+cells.
 
 | command | result |
 |---|---|
 | `make extracted-tune [WIRING=none]` | the tune testbench at the 7 corners on the ring's schematic over the extracted cells, with an estimate of the ring's own wiring |
 | `make extracted-supply [WIRING=none]` | the supply testbench at the 7 corners on the same composition, with the counter-clock buffer fed apart to give its share |
-| `make probe VCTRL=0.667 NETLIST=extracted [MISMATCH=inverter]` | 40 mismatch samples at ss_1v08 and a fixed VCTRL, with DNL, INL, the half-period difference and the yield |
+| `make probe [NETLIST=extracted] [VCTRL=0.6672] [SEED=1] [MISMATCH=inverter]` | 40 mismatch samples (SAMPLES) at ss_1v08 (CORNER) and one VCTRL with the seeds SEED to SEED + 39, giving DNL, INL, the half-period difference and the yield. Without VCTRL the corner's operating point on the chosen netlist is found first, as by `make op`. |
 | `make op [CORNERS=tt,ss_1v08] [NETLIST=extracted]` | the VCTRL, current, swing, crossing slope and bins at the 1.98 ns point of each corner, found by a secant search on the mismatch probe's deck from the design file's tuning entry |
 
 They call the package's own commands, `maple tune`, `maple supply`, `maple probe` and `maple op`, which run plain ngspice
-with one thread a run and take `--jobs` for the number of runs at a time. The extracted cells
-are simulated with ngspice's KLU solver, because the floating rppd bodies of the extraction
+with one thread a run and take `--jobs` for the number of runs at a time. `maple probe` takes
+`--seed` for the first seed and finds the operating point itself when `--vctrl` is left out.
+
+The probe is meant to run at the 1.98 ns point. At ss_1v08 that point is 0.6672 V on the extracted
+cells with the wiring estimate (`maple op` at commit a3a8cef, in the study of the complementary
+cells, section 3.3) and 0.5487 V on the schematic (`maple op --corners ss_1v08` at commit e3ca646).
+`NETLIST=extracted` and the two extracted targets run `make extract` first. `make ring`,
+`make test` and CI never run it.
+
+The wiring estimate is on by default with the extracted cells and off on the schematic. This holds
+for the Makefile, whose WIRING=estimate is passed only with the extracted cells, and for the
+commands, which take the estimate when `--extracted` is given without `--wiring`. WIRING=none or
+`--wiring none` leaves it out. The estimate reads the drawn cells in build/gds.
+
+`--extracted build/extracted` reads signoff's extraction, which `make extract` writes, so
+`make extract` must run before such a command is typed by hand. Without it the command stops with
+the line `maple: build/extracted: no such folder of extracted cells; run make extract first`.
+The extracted cells are simulated with ngspice's KLU solver, because the floating rppd bodies of the extraction
 make the default solver about 14 times slower.
 
 ## 3 Tools
