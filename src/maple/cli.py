@@ -152,9 +152,8 @@ def run_probe(arguments):
         vctrl = operating_point(design, known[arguments.corner], cells, f"{arguments.out}-op", bool(arguments.extracted))
     print(f"corner {arguments.corner}, Vctrl {vctrl:g} V, mismatch on {arguments.mismatch}, "
           f"seeds {seeds[0]} to {seeds[-1]}", flush=True)
-    cells = restricted
 
-    samples = probe.run(design, known[arguments.corner], cells, vctrl, seeds, arguments.out,
+    samples = probe.run(design, known[arguments.corner], restricted, vctrl, seeds, arguments.out,
                         arguments.jobs, klu=bool(arguments.extracted))
     print("\n".join(probe.table(samples)))
     found = probe.summary(samples)
