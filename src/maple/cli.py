@@ -34,9 +34,11 @@ def build_parser():
     samples = commands.add_parser("probe", help="mismatch samples at one corner and a fixed Vctrl")
     _netlist_options(samples)
     samples.add_argument("--corner", default="ss_1v08")
-    samples.add_argument("--vctrl", required=True, help="control voltage, such as 0.715 or 715mV")
+    samples.add_argument("--vctrl", help="control voltage, such as 0.667 or 667mV; by default the corner's "
+                                         "operating point, found first by the search of maple op")
     samples.add_argument("--samples", type=int, default=40)
-    samples.add_argument("--first-seed", type=int, default=1)
+    samples.add_argument("--seed", "--first-seed", dest="first_seed", type=int, default=1, metavar="SEED",
+                         help="first seed; the samples take the seeds seed to seed + samples - 1")
     samples.add_argument("--mismatch", default="all", help=f"device group with mismatch on: {', '.join(probe.MISMATCH)}")
     samples.add_argument("--out", default="build/probe")
 
@@ -67,7 +69,8 @@ def build_parser():
 def _netlist_options(command):
     command.add_argument("--design", default=str(design_file.DEFAULT))
     command.add_argument("--extracted", help="folder of signoff's extracted drawn cells")
-    command.add_argument("--wiring", default="none", choices=compose.WIRING, help="estimate of the ring's own wiring")
+    command.add_argument("--wiring", choices=compose.WIRING,
+                         help="the ring's own wiring: none, the estimate, or the drawn ring's extraction; by default estimate with --extracted, else none")
     command.add_argument("--gds", default="build/gds", help="folder of the drawn cells, for the wiring estimate")
     command.add_argument("--jobs", type=int, default=1, help="ngspice runs at a time, one thread each")
 
@@ -76,11 +79,17 @@ def _netlist_options(command):
 # Commands
 # ------------------------------------------------------------------------------
 def composed(arguments):
+    """The design, the cell netlists and the lines that say what they are made of. The wiring
+    estimate is on by default with --extracted and off on the schematic, as in the Makefile."""
+    if arguments.wiring is None:
+        arguments.wiring = "estimate" if arguments.extracted else "none"
     design = design_file.load(arguments.design)
     if arguments.wiring == "drawn" and not arguments.extracted:
         raise MapleError("--wiring drawn takes the ring's own extraction from the --extracted folder")
+    cells = compose.cells(design, arguments.extracted, ring=arguments.wiring == "drawn")
     plan = compose.wiring_plan(design, arguments.gds) if arguments.wiring == "estimate" else None
-    cells = compose.cells(design, arguments.extracted, plan, ring=arguments.wiring == "drawn")
+    if plan:
+        cells = compose.with_wiring(cells, design, plan)
     netlists = "extracted " + ", ".join(compose.DRAWN) if arguments.extracted else "schematic"
     if arguments.wiring == "drawn":
         netlists = "extracted maple_ring, drawn whole"
@@ -143,13 +152,20 @@ def run_probe(arguments):
         raise MapleError(f"unknown corner {arguments.corner!r}; the specification has {', '.join(known)}")
     if arguments.samples < 1 or arguments.first_seed < 1:
         raise MapleError("samples and the first seed must be at least 1")
-    vctrl = units.parse(arguments.vctrl, "V")
-    cells = probe.restrict(cells, arguments.mismatch, design.architecture)
+    if arguments.first_seed + arguments.samples - 1 > probe.MAX_SEED:
+        raise MapleError(f"the last seed {arguments.first_seed + arguments.samples - 1} is over ngspice's {probe.MAX_SEED}")
+    if arguments.jobs < 1:
+        raise MapleError("jobs must be at least 1")
+    vctrl = None if arguments.vctrl is None else units.parse(arguments.vctrl, "V")
+    restricted = probe.restrict(cells, arguments.mismatch, design.architecture)
     seeds = range(arguments.first_seed, arguments.first_seed + arguments.samples)
-    print("\n".join(lines + [f"corner {arguments.corner}, Vctrl {vctrl:g} V, mismatch on {arguments.mismatch}, "
-                             f"seeds {seeds[0]} to {seeds[-1]}"]), flush=True)
+    print("\n".join(lines), flush=True)
+    if vctrl is None:
+        vctrl = operating_point(design, known[arguments.corner], cells, f"{arguments.out}-op", bool(arguments.extracted))
+    print(f"corner {arguments.corner}, Vctrl {vctrl:g} V, mismatch on {arguments.mismatch}, "
+          f"seeds {seeds[0]} to {seeds[-1]}", flush=True)
 
-    samples = probe.run(design, known[arguments.corner], cells, vctrl, seeds, arguments.out,
+    samples = probe.run(design, known[arguments.corner], restricted, vctrl, seeds, arguments.out,
                         arguments.jobs, klu=bool(arguments.extracted))
     print("\n".join(probe.table(samples)))
     found = probe.summary(samples)
@@ -162,6 +178,19 @@ def run_probe(arguments):
               + " ".join(f"{value:.2f}" for value in found["positions_ps"]))
     if found["failed_runs"]:
         raise MapleError(f"{found['failed_runs']} of {found['samples']} sample runs failed")
+
+
+def operating_point(design, corner, cells, folder, klu):
+    """Vctrl of the 1.98 ns point at one corner by the search of maple op from the design file's
+    tuning entry, without mismatch; its runs are kept in folder."""
+    print(f"operating point at {corner.name} by secant search from the tuning entry, runs in {folder}", flush=True)
+    found = oppoint.run(design, [corner], cells, folder, 1, klu=klu, first=design.tuning.vctrl,
+                        second=None, slope=design.tuning.slope)[corner.name]
+    if isinstance(found, Exception):
+        raise MapleError(f"no operating point at {corner.name}: {found}")
+    print(oppoint.HEADER)
+    print(oppoint.line(corner.name, found), flush=True)
+    return round(found.vctrl, 4)
 
 
 def run_op(arguments):
