@@ -26,7 +26,7 @@ MAPLE    := PYTHONPATH=src $(PYTHON) -m maple.cli
 .PHONY: ring install netlists layout signoff extract check-guard extracted-tune extracted-supply op probe test clean
 
 # main job: the last line is signoff's verdict
-ring: install netlists layout signoff
+ring: install netlists layout extract signoff
 
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'

@@ -1,0 +1,152 @@
+=======================================================================
+maple_ring layout
+=======================================================================
+
+1 Floorplan
+===========
+
+The whole ring is drawn by src/maple/layout/ring.py from the design file, with the four cells of
+the study of the complementary cells placed as they are. The 11 stages stand in one row in the
+interleaved order 1 11 2 10 3 9 4 8 5 7 6 at a pitch of 16 um. Stages 1 to 6 run left to right on
+the even slots, and stages 7 to 11 run right to left on the odd slots, mirrored. One row of string
+pairs (maple_interp) lies above the stage row and one below it. The upper row holds the strings of
+the connections 1-2 to 5-6, each centred over the two pitches that its wire spans. The lower row
+holds those of 6-7 to 10-11 and 11-1. Each pair is turned so that its tap pins face the nearer edge
+of the block, and mirrored so that its source end faces the stage that drives it. maple_bias sits at
+the left end of the stage row, and maple_cntbuf, turned a quarter, sits left of the first upper
+string.
+
+The block measures 227.8 x 47.5 um, 10,823 um2 (``signoff run``, commit COMMIT_FINAL), against
+the area target of 12,000 um2 and the limit of 20,000 um2. The rows from the bottom edge are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Height (um)
+     - Contents
+   * - lower tap channel
+     - 3.0
+     - tap pins on Metal4, three Metal5 tracks of the string ends, the Metal2 VSS rail
+   * - lower strings
+     - 6.71
+     - six maple_interp, each in its own ptap rings
+   * - gap
+     - 1.4
+     - Metal1 straps from the string rings to the stage row's VSS rail
+   * - stage row
+     - 25.3
+     - eleven maple_delay, maple_bias, four Metal5 lanes of the stage outputs
+   * - gap
+     - 1.4
+     -
+   * - upper strings
+     - 6.71
+     - five maple_interp and maple_cntbuf
+   * - upper tap channel
+     - 3.0
+     - as the lower one
+
+2 Routing
+=========
+
+Each stage output joins the next stage's input, the source end of one string pair and the
+destination end of another. The string ends are pins on the tap edge of maple_interp, so each end
+runs outwards on Metal4 to a Metal5 track in the tap channel, along it to a side edge of the string
+pair, and back across the string row on a Metal4 riser to a Metal5 lane over the stage row. The
+stage pins reach the lanes through Metal3 stubs into the gaps between the stages and Metal4 stacks.
+The P riser stands 0.15 um inside the side edge and the N riser 2.1 um inside it, and the P and N
+lanes of one direction lie 2 um apart, because a stage's two outputs swing in opposite directions
+and their coupling counts twice. A net whose two risers come from the same string row runs them on
+to the centre line of the stage row, so that every output carries the riser length of a net fed
+from both rows. The inner taps run straight out on Metal4 to their pins at the block edge, next to
+their string, in floorplan order.
+
+The counter-clock buffer's inputs reach the two source risers of the first upper string with Metal3
+stubs over that string's edge. The P stub runs on to match the N stub's length. VBN and VBP run from
+maple_bias along the stage row's Metal2 lines, VCTRL leaves on Metal3 at the bottom edge and
+CNT_CLK at the top edge. VSS is a Metal2 rail along both edges, joined by a spine at the left edge,
+with drops to the outer ring of every string pair, and VDD is the stage row's Metal1 rail.
+
+``signoff run`` passes drc, lvs and pex on maple_ring at commit COMMIT_FINAL, and ``make
+check-guard`` finds the 22 strings of the ring each in its own closed ptap ring tied to VSS. The
+guard-ring check reads the layout flattened, so that the nets of two placed string pairs stay apart.
+
+3 Tap-net capacitance
+=====================
+
+``maple wirecap`` sums the capacitance on every tap net of the flat extraction of the ring
+(``signoff extract``), less what the separately extracted cells put on the ports joined to it, and
+groups the 88 nets by tap position and polarity. The routing trial was the first drawing (commit
+1488bbf). Its stage outputs ran their P and N risers 0.5 um apart and their lanes 0.8 um apart,
+and the buffer's stubs ran under the first upper string from a buffer placed upright. The finished
+ring is commit COMMIT_FINAL. The table gives the mean of each group and its largest deviation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Trial mean (fF)
+     - Trial deviation (fF)
+     - Finished mean (fF)
+     - Finished deviation (fF)
+     - Estimate (fF)
+   * - P0, stage outputs
+     - 14.18
+     - +2.13 (TP0)
+     - 7.10
+     - +1.06 (TP0)
+     - 7.78
+   * - N0, stage outputs
+     - 19.59
+     - -1.35 (TN20)
+     - 10.78
+     - -1.14 (TN20)
+     - 7.78
+   * - P1 to P3, inner taps
+     - 0.31 to 0.32
+     - 0.001
+     - 0.32
+     - 0.001
+     - 1.16
+   * - N1 to N3, inner taps
+     - 0.29 to 0.32
+     - 0.005
+     - 0.30 to 0.33
+     - 0.005
+     - 1.16
+
+The aim of every tap net within 0.3 fF of its position's mean is met on all 66 inner taps in both
+drawings. It is missed on 13 stage outputs in the trial and on 7 in the finished ring: TP0 (+1.06),
+TP40 (+0.88), TN20 (-1.14) and the four backward outputs TP24 to TP36 at -0.32 to -0.33 fF. TP0 carries
+the buffer's stubs, and TP0, TP20 and TP40 are the outputs of the stages at the turns of the
+interleaved order (1, 6 and 11), whose wires differ from the others in shape: the outputs of stages
+1 and 6 feed one string from each row, and that of stage 11 runs a lane 4.8 um longer than the
+rest. Matching them needs stubs that are not drawn yet.
+
+In the trial each stage output coupled 12.7 fF to its own complement (TP8 to TN8), of which 1.7 fF
+is inside the delay cells. Moving the P and N risers 2 um apart and the lanes 2 um apart brought it
+to 5.1 fF and the own wiring of the outputs to 7.1 and 10.8 fF. The N outputs carry more because
+the string pair's pins of its N ends lie 15 to 20 um from the side edge that they leave by.
+
+The wiring estimate of the composition (src/maple/wiring.py) put 7.78 fF on each stage output and
+1.16 fF on each inner tap, all to VSS. The drawn ring's own wiring is 0.91 and 1.39 times the
+estimate on the P and N outputs and 0.27 times on the inner taps, whose pins sit at the string's
+edge. The estimate took no coupling between the outputs, which the drawn ring has. The figures of
+section 4 replace the composition with its estimate by the flat extraction of the drawn ring.
+
+4 Figures after extraction
+==========================
+
+RESULTS
+
+5 Attempts
+==========
+
+ATTEMPTS
+
+6 Open points
+=============
+
+OPEN

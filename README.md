@@ -36,7 +36,7 @@ The cells are listed below.
 | maple_bias | V-to-I with floor current and start-up, header and tail diodes | schematic, layout |
 | maple_interp | P and N strings of one stage | schematic, layout |
 | maple_cntbuf | counter-clock buffer on TP0, TN0 | schematic, layout |
-| maple_ring | 11 maple_delay, maple_bias, 11 maple_interp, maple_cntbuf | schematic |
+| maple_ring | 11 maple_delay, maple_bias, 11 maple_interp, maple_cntbuf | schematic, layout |
 
 The sizes have one source, design/maple_ring.yaml. The schematics in cells/, the testbenches in
 benches/ and the layouts in build/gds/ are all rendered from it. The cell netlists and the
@@ -61,8 +61,8 @@ Two commands cover the work.
 
 | command | result |
 |---|---|
-| `make ring` | installs the package, renders netlists and layouts, runs `signoff run signoff/maple_ring.toml` |
-| `make test` | runs `make check-guard`, pytest and `signoff run signoff/maple_ring.toml` whole, then prints signoff/pending |
+| `make ring` | installs the package, renders netlists and layouts, extracts the drawn cells, runs `signoff run signoff/maple_ring.toml` |
+| `make test` | runs `make check-guard` and `make extract`, pytest and `signoff run signoff/maple_ring.toml` whole, then prints signoff/pending |
 
 The last line of `make ring` is signoff's verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, signoff/pending, which CI prints.
@@ -80,7 +80,7 @@ only NumPy, PyYAML, pytest and KLayout's Python module must be importable. The c
 
 Other targets are `make install`, `make netlists`, `make layout`, `make signoff`,
 `make extract` and `make check-guard`, which runs `maple.checks.guard_ring` on the drawn
-maple_interp: every string must lie inside its own closed ptap ring, which encloses no other
+maple_interp and on the drawn maple_ring: every string must lie inside its own closed ptap ring, which encloses no other
 string or device and reaches VSS, with the rings matched one to one to the strings of the design
 file. The netlists and layouts are made again whenever the name or the content of the chosen design
 file changes (build/design.stamp), so `make layout DESIGN=other.yaml` draws other.yaml even when
@@ -101,13 +101,15 @@ with one thread a run and take `--jobs` for the number of runs at a time. `maple
 The probe is meant to run at the 1.98 ns point. At ss_1v08 that point is 0.6672 V on the extracted
 cells with the wiring estimate (`maple op` at commit a3a8cef, in the study of the complementary
 cells, section 3.3) and 0.5487 V on the schematic (`maple op --corners ss_1v08` at commit e3ca646).
-`NETLIST=extracted` and the two extracted targets run `make extract` first. `make ring`,
-`make test` and CI never run it.
+`NETLIST=extracted` and the two extracted targets run `make extract` first, and so do `make ring`,
+`make test` and CI.
 
 The wiring estimate is on by default with the extracted cells and off on the schematic. This holds
 for the Makefile, whose WIRING=estimate is passed only with the extracted cells, and for the
 commands, which take the estimate when `--extracted` is given without `--wiring`. WIRING=none or
-`--wiring none` leaves it out. The estimate reads the drawn cells in build/gds.
+`--wiring none` leaves it out. The estimate reads the drawn cells in build/gds. WIRING=drawn or
+`--wiring drawn` replaces the composition by the flat extraction of the drawn ring
+(build/extracted/maple_ring.spice), which holds the ring's own wiring.
 
 `--extracted build/extracted` reads signoff's extraction, which `make extract` writes, so
 `make extract` must run before such a command is typed by hand. Without it the command stops with
