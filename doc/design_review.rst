@@ -135,8 +135,13 @@ table is laid out as in section 1.
      - high
      - The two short wires and their tap wiring are lengthened to two pitches, and the extracted
        capacitance of every stage-to-stage and tap net is compared across the stages.
-     - Later step: the ring's layout. Listed as maple:review:wire-match. The wiring estimate of
-       doc/studies/extracted_load.rst already gives every stage output two pitches.
+     - ``maple wirecap`` on the extraction of the routing trial (commit 1488bbf) and of the drawn
+       ring (commit 1cc9cbe), doc/studies/ring_layout.rst, sections 3 and 5. Every inner tap,
+       those of the strings at the two short connections included, carries 0.30 to 0.33 fF of the
+       ring's own wiring, within 0.005 fF of its position's mean. The outputs of the stages at the
+       turns (1, 6 and 11) differ from their position's mean by up to 1.14 fF, which the
+       0.3 fF aim misses; maple:review:wire-match stays listed until dnl_sys from crossing times
+       judges them with the density bench.
    * - 11 The cells missed the current limit after extraction
      - The ring of extracted cells needed 2.62 to 3.24 mA at 1.98 ns, and more with the ring's
        own wiring, against the 2.2 mA budget.
