@@ -268,6 +268,37 @@ def test_delay_halves_are_mirrored(tmp_path, entries):
 
 
 # ------------------------------------------------------------------------------
+# Guard rings
+# ------------------------------------------------------------------------------
+def _outside_rings(out):
+    """Gates of each kind that no closed tap ring of the matching kind holds."""
+    import klayout.db as db
+
+    _, regions, _ = _flat(out)
+    active, implant, well, poly = (regions.get(spec, db.Region()) for spec in ((1, 0), (14, 0), (31, 0), (5, 0)))
+    gates = active & poly
+    found = {}
+    for kind, taps, group in (("ptap", (active & implant) - well - poly, gates - well),
+                              ("ntap", (active & well) - implant - poly, gates & well)):
+        holes = db.Region()
+        for polygon in taps.merged().each():
+            for index in range(polygon.holes()):
+                holes.insert(db.Polygon(list(polygon.each_point_hole(index))))
+        assert not group.is_empty(), f"no gates for the {kind} ring to hold"
+        found[kind] = group - holes
+    return found
+
+
+@pytest.mark.parametrize("cell, entries", [("maple_delay", entries) for entries in DELAY_SIZES])
+def test_mos_groups_in_rings(tmp_path, cell, entries):
+    """Every nFET gate lies inside a closed ptap ring and every pFET gate inside a closed ntap ring."""
+    result, out, _ = _run(tmp_path, cell, **entries)
+    assert result.returncode == 0, result.stderr
+    for kind, stray in _outside_rings(out).items():
+        assert stray.is_empty(), f"{kind}: gates outside every ring at {stray.bbox().to_dtype(0.001)}"
+
+
+# ------------------------------------------------------------------------------
 # Bad sizes
 # ------------------------------------------------------------------------------
 @pytest.mark.parametrize("cell, key, value, words", [

@@ -51,6 +51,18 @@ NTAP_LENGTH = 1.00
 NTAP_INSET = 0.24
 NTAP_ENCLOSURE = 0.25
 
+# guard rings one contact wide, each closed by the tap row under its rail
+RING_WIDTH     = 0.30
+RING_METAL     = 0.26
+RING_IMPLANT   = 0.03    # ptap pSD over its Activ
+RING_CLEAR     = 0.20    # device Metal1 to ring Activ, M1.b over the ring metal
+CONTACT_PITCH  = 0.345
+CONTACT_SPACE  = 0.18
+WELL_TO_PTAP   = 0.24    # NW.f
+P_RING_CLEAR   = 0.21    # Act.b, pMOS to the ntap ring
+N_RING_CLEAR   = 0.33    # pSD.j, ptap ring implant to an nFET gate
+IMPLANT_CLEAR  = 0.03    # pSD.d1, pMOS implant to the ntap ring
+
 # The drawn gate pad holds one contact and one Via1 with the end caps both need.
 PAD_WIDTH = 0.26
 PAD_HEIGHT = 0.38
@@ -345,13 +357,18 @@ def rail(cell, net, x1, x2, y1, y2, metal="Metal1"):
 def supplies(cell, width, height, vdd_low, ntap_left=NTAP_INSET):
     """VSS rail with its ptap row at the bottom, VDD rail from vdd_low to the top with its ntap row.
 
-    The ntap's nBuLay ends exactly at both edges, so that abutted cells merge it (NBL.b).
+    The ntap's nBuLay ends exactly at both edges, so that abutted cells merge it (NBL.b). Returns
+    the Activ of the ptap and the ntap row.
     """
     rail(cell, "VSS", 0, width, 0, VSS_RAIL)
     rail(cell, "VDD", 0, width, vdd_low, height)
-    tap(cell, "ptap1", TAP_INSET, (VSS_RAIL - PTAP_LENGTH) / 2, width - TAP_INSET, (VSS_RAIL + PTAP_LENGTH) / 2)
-    ntap_low = height - NTAP_ENCLOSURE - NTAP_LENGTH
-    tap(cell, "ntap1", ntap_left, ntap_low, width - NTAP_INSET, ntap_low + NTAP_LENGTH)
+    ptap_row = db.DBox(TAP_INSET, snap((VSS_RAIL - PTAP_LENGTH) / 2), snap(width - TAP_INSET),
+                       snap((VSS_RAIL + PTAP_LENGTH) / 2))
+    ntap_low = snap(height - NTAP_ENCLOSURE - NTAP_LENGTH)
+    ntap_row = db.DBox(snap(ntap_left), ntap_low, snap(width - NTAP_INSET), snap(ntap_low + NTAP_LENGTH))
+    for kind, row in (("ptap1", ptap_row), ("ntap1", ntap_row)):
+        tap(cell, kind, row.left, row.bottom, row.right, row.top)
+    return ptap_row, ntap_row
 
 
 def tap(cell, kind, x1, y1, x2, y2):
@@ -364,6 +381,69 @@ def tap(cell, kind, x1, y1, x2, y2):
     variant = pcell(cell.layout(), kind, {"w": um(width), "l": um(length)})
     place(cell, variant, db.DTrans(snap(x1), snap(y1)))
     return variant
+
+
+def spread(start, end, pitch=CONTACT_PITCH):
+    """Grid points from start to end, both included, at least pitch apart less one grid step.
+
+    The points are placed from both ends inwards, so that a run and its mirror image coincide.
+    """
+    low, high = round(start / GRID), round(end / GRID)
+    steps = math.floor((high - low) / (pitch / GRID) + 1e-9)
+    if steps < 1:
+        return [snap((low + high) // 2 * GRID)]
+    if steps % 2 == 0 and (high - low) % 2:
+        steps -= 1
+    points = []
+    for index in range(steps + 1):
+        if 2 * index <= steps:
+            points.append(low + (high - low) * index // steps)
+        else:
+            points.append(high - (high - low) * (steps - index) // steps)
+    return [snap(point * GRID) for point in points]
+
+
+def guard_ring(cell, kind, row, reach):
+    """A ptap or ntap ring one contact wide, closed by the kit's tap row under a rail.
+
+    The sides stand on the row's ends and run to the free side, whose inner edge is at y =
+    reach. The row keeps its own contacts, so those of the sides stop a contact space short
+    of it. Returns the ring's hole.
+    """
+    if kind not in ("ptap", "ntap"):
+        raise MapleError(f"no guard ring of kind {kind!r}")
+    half = RING_WIDTH / 2
+    if reach > row.top:
+        hole = db.DBox(row.left + RING_WIDTH, row.top, row.right - RING_WIDTH, reach)
+        outer = db.DBox(row.left, row.bottom, row.right, snap(reach + RING_WIDTH))
+        free, near = snap(reach + half), snap(row.top + CONTACT_SPACE + CONT / 2)
+    else:
+        hole = db.DBox(row.left + RING_WIDTH, reach, row.right - RING_WIDTH, row.bottom)
+        outer = db.DBox(row.left, snap(reach - RING_WIDTH), row.right, row.top)
+        free, near = snap(reach - half), snap(row.bottom - CONTACT_SPACE - CONT / 2)
+    if hole.width() <= 0 or (near - free) * (row.center().y - reach) <= 0:
+        raise MapleError(f"{kind} ring at ({outer.left:.3f}, {outer.bottom:.3f}) has no room inside")
+
+    def ring_of(box, inset):
+        return db.Region(box.enlarged(-inset, -inset).to_itype(cell.layout().dbu)) - \
+            db.Region(hole.enlarged(inset, inset).to_itype(cell.layout().dbu))
+
+    layout = cell.layout()
+    cell.shapes(layer(layout, "Activ")).insert(ring_of(outer, 0))
+    cell.shapes(layer(layout, "Metal1")).insert(ring_of(outer, (RING_WIDTH - RING_METAL) / 2))
+    if kind == "ptap":
+        cell.shapes(layer(layout, "pSD")).insert(ring_of(outer, -RING_IMPLANT))
+
+    # contacts on the centre line, along the free side and down both ends to the row
+    sides = (snap(outer.left + half), snap(outer.right - half))
+    for x in spread(*sides):
+        rect(cell, "Cont", x - CONT / 2, free - CONT / 2, x + CONT / 2, free + CONT / 2)
+    run = spread(min(free, near), max(free, near))
+    run = run[1:] if free < near else run[:-1]
+    for x in sides:
+        for y in run:
+            rect(cell, "Cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
+    return hole
 
 
 # ------------------------------------------------------------------------------

@@ -5,8 +5,9 @@ import math
 
 from maple import MapleError
 
-from .common import (GRID, NWELL_TO_NACTIV, PAD_HEIGHT, SPACE, STRAP, VDD_RAIL, VIA, VIA_ENDCAP, VSS_RAIL, WIRE,
-                     Mos, bounds, label, rect, snap, supplies, via, wire)
+from .common import (GRID, IMPLANT_CLEAR, N_RING_CLEAR, NTAP_INSET, NWELL_TO_NACTIV, P_RING_CLEAR, PAD_HEIGHT,
+                     RING_CLEAR, RING_WIDTH, SPACE, STRAP, TAP_INSET, VDD_RAIL, VIA, VIA_ENDCAP, VSS_RAIL, WELL_TO_PTAP,
+                     WIRE, Mos, bounds, guard_ring, label, rect, snap, supplies, via, wire)
 
 # ------------------------------------------------------------------------------
 # Floorplan constants (um)
@@ -19,6 +20,9 @@ BAND        = SPACE["Metal1"] + PAD_HEIGHT / 2
 KEEPER_BAND = STRAP / 2 + BAND
 REACH       = VIA / 2 + VIA_ENDCAP
 PIN_LENGTH  = 2 * WIRE
+
+# nMOS drain bar to pMOS drain bar, across the free sides of both rings
+RING_SPAN   = 2 * RING_CLEAR + 2 * RING_WIDTH + WELL_TO_PTAP + NTAP_INSET
 
 # Metal3 tracks: INP over the inverter's gate band, INN over the tail bar, and each output on
 # the row of the keeper gate strips, which keeps the two inputs and the two outputs well apart.
@@ -122,8 +126,19 @@ def draw(layout, top, design):
     for device in (tail, header):
         device.move(dx=-device.box("active").center().x)
 
-    extent = max(max(abs(device.box("footprint").left), device.box("footprint").right) for device in devices)
-    centre = snap(math.ceil((extent + EDGE_MARGIN) / 0.025) * 0.025)
+    def reach(device, name):
+        box = device.box(name)
+        return max(abs(box.left), box.right)
+
+    # each MOS group inside its ring's sides
+    extent = max(reach(device, "footprint") for device in devices) + EDGE_MARGIN
+    for device in devices:
+        if device.kind == "pmos":
+            inside = max(reach(device, "footprint") + P_RING_CLEAR, reach(device, "implant") + IMPLANT_CLEAR)
+            extent = max(extent, NTAP_INSET + RING_WIDTH + inside)
+        else:
+            extent = max(extent, TAP_INSET + RING_WIDTH + reach(device, "footprint") + N_RING_CLEAR)
+    centre = snap(math.ceil(extent / 0.025) * 0.025)
     width = 2 * centre
     for device in devices:
         device.move(dx=centre)
@@ -132,7 +147,7 @@ def draw(layout, top, design):
         return snap(centre + half.sign * distance)
 
     # ------------------------------------------------------------------------------
-    # Rows from VSS upwards: tail, nMOS, pMOS, header
+    # Rows from VSS upwards: tail, nMOS, both rings' free sides, pMOS, header
     # ------------------------------------------------------------------------------
     tail.move(dy=VSS_RAIL - tail.box("far").top)
     tail_low = tail.box("near").bottom
@@ -140,11 +155,14 @@ def draw(layout, top, design):
     rise = max(max(half.inverter_n.box("near").bottom - half.inverter_n.box("far").bottom,
                    half.keeper_n.box("far").bottom - half.keeper_n.box("near").bottom) for half in halves)
     out_low = snap(tail_low + rise)
+    ptap_reach = snap(out_low + STRAP + RING_CLEAR)
+    ntap_reach = snap(ptap_reach + RING_WIDTH + WELL_TO_PTAP + NTAP_INSET + RING_WIDTH)
+    p_out_low = snap(out_low + STRAP + RING_SPAN)
     for half in halves:
         half.inverter_n.move(dy=out_low - half.inverter_n.box("near").bottom)
         half.keeper_n.move(dy=out_low - half.keeper_n.box("far").bottom)
-        half.inverter_p.move(dy=out_low - half.inverter_p.box("near").bottom)
-        half.keeper_p.move(dy=out_low - half.keeper_p.box("far").bottom)
+        half.inverter_p.move(dy=p_out_low - half.inverter_p.box("near").bottom)
+        half.keeper_p.move(dy=p_out_low - half.keeper_p.box("far").bottom)
 
     head_low = max(max(half.inverter_p.box("far").bottom, half.keeper_p.box("near").bottom) for half in halves)
     header.move(dy=head_low - header.box("near").bottom)
@@ -153,7 +171,7 @@ def draw(layout, top, design):
 
     pmos = [header] + [device for half in halves for device in (half.inverter_p, half.keeper_p)]
     nmos = [tail] + [device for half in halves for device in (half.inverter_n, half.keeper_n)]
-    well_low = min(device.box("well").bottom for device in pmos)
+    well_low = snap(ntap_reach - RING_WIDTH - NTAP_INSET)
     n_top = max(device.box("active").top for device in nmos)
     if well_low - n_top < NWELL_TO_NACTIV - 1e-9:
         raise MapleError(f"maple_delay: n-well {well_low - n_top:.3f} um from the nMOS active, under "
@@ -163,9 +181,11 @@ def draw(layout, top, design):
         device.draw(top)
 
     # ------------------------------------------------------------------------------
-    # Supplies, well and implant
+    # Supplies, rings, well and implant
     # ------------------------------------------------------------------------------
-    supplies(top, width, height, vdd_low)
+    ptap_row, ntap_row = supplies(top, width, height, vdd_low)
+    guard_ring(top, "ptap", ptap_row, ptap_reach)
+    guard_ring(top, "ntap", ntap_row, ntap_reach)
     rect(top, "NWell", 0, well_low, width, height)
 
     # One implant over every pMOS, because the gaps between their own are under the pSD spacing.
@@ -196,13 +216,13 @@ def draw(layout, top, design):
         pieces += [strap, riser]
     rect(top, "Metal1", min(box.left for box in pieces), head_low, max(box.right for box in pieces), head_top)
 
-    out_y = snap(out_low + STRAP / 2)
+    # one drain bar in each ring, joined at the drop
     for half in halves:
-        pieces = [half.inverter_n.box("near"), half.inverter_p.box("near"),
-                  half.keeper_n.box("far"), half.keeper_p.box("far")]
         drop = at(half, half.drop)
-        rect(top, "Metal1", min(min(box.left for box in pieces), drop - REACH), out_low,
-             max(max(box.right for box in pieces), drop + REACH), out_low + STRAP)
+        for low, pieces in ((out_low, (half.inverter_n.box("near"), half.keeper_n.box("far"))),
+                            (p_out_low, (half.inverter_p.box("near"), half.keeper_p.box("far")))):
+            rect(top, "Metal1", min(min(box.left for box in pieces), drop - REACH), low,
+                 max(max(box.right for box in pieces), drop + REACH), low + STRAP)
 
     # ------------------------------------------------------------------------------
     # Bias lines edge to edge on Metal2
@@ -228,9 +248,11 @@ def draw(layout, top, design):
         label(top, net, "Metal3", rect(top, "Metal3", 0, track_y - WIRE / 2, PIN_LENGTH, track_y + WIRE / 2))
 
     # ------------------------------------------------------------------------------
-    # Outputs: drop from each bar to its Metal3 track, which also feeds the far keepers
+    # Outputs: drop from both bars to the Metal3 track, which also feeds the far keepers
     # ------------------------------------------------------------------------------
-    tracks = {"OUTP": snap(out_y + OUT_JOG), "OUTN": snap(out_y - OUT_JOG)}
+    n_out_y = snap(out_low + STRAP / 2)
+    p_out_y = snap(p_out_low + STRAP / 2)
+    tracks = {"OUTP": snap(p_out_y + OUT_JOG), "OUTN": snap(n_out_y - OUT_JOG)}
     for half in halves:
         x = at(half, half.keeper_line)
         low, high = half.keeper_n.box("gate"), half.keeper_p.box("gate")
@@ -243,8 +265,9 @@ def draw(layout, top, design):
     for half, keepers, net in ((halves[0], halves[1], "OUTP"), (halves[1], halves[0], "OUTN")):
         y = tracks[net]
         x = at(half, half.drop)
-        via(top, x, out_y, "Metal1", "Metal2")
-        wire(top, "Metal2", x, out_y, x, y)
+        via(top, x, n_out_y, "Metal1", "Metal2")
+        via(top, x, p_out_y, "Metal1", "Metal2")
+        wire(top, "Metal2", x, min(y, n_out_y), x, max(y, p_out_y))
         via(top, x, y, "Metal2", "Metal3")
         via(top, at(keepers, keepers.keeper_line), y, "Metal2", "Metal3")
         rect(top, "Metal3", start, y - WIRE / 2, width, y + WIRE / 2)
