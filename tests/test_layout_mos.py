@@ -289,7 +289,11 @@ def _outside_rings(out):
     return found
 
 
-@pytest.mark.parametrize("cell, entries", [("maple_delay", entries) for entries in DELAY_SIZES])
+@pytest.mark.parametrize("cell, entries", [
+    *(("maple_delay", entries) for entries in DELAY_SIZES),
+    ("maple_cntbuf", {}),
+    ("maple_cntbuf", CNTBUF_SECOND),
+])
 def test_mos_groups_in_rings(tmp_path, cell, entries):
     """Every nFET gate lies inside a closed ptap ring and every pFET gate inside a closed ntap ring."""
     result, out, _ = _run(tmp_path, cell, **entries)

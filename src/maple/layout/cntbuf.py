@@ -5,15 +5,16 @@ import math
 
 from maple import MapleError
 
-from .common import (NTAP_ENCLOSURE, NTAP_LENGTH, PTAP_LENGTH, SPACE, STRAP, VDD_RAIL, VIA, VIA_ENDCAP, VSS_RAIL,
-                     WIRE, Mos, bounds, label, rect, shapes_of, snap, supplies, via, wire)
+from .common import (GRID, IMPLANT_CLEAR, N_RING_CLEAR, NTAP_ENCLOSURE, NTAP_INSET, NTAP_LENGTH, P_RING_CLEAR,
+                     PTAP_LENGTH, RING_CLEAR, RING_IMPLANT, RING_WIDTH, STRAP, VDD_RAIL, VIA, VIA_ENDCAP, VSS_RAIL,
+                     WELL_TO_PTAP, WIRE, Mos, bounds, guard_ring, label, rect, shapes_of, snap, supplies, via, wire)
 
 # ------------------------------------------------------------------------------
 # Floorplan constants (um)
 # ------------------------------------------------------------------------------
 EDGE_MARGIN  = 0.40
 CENTRE_GAP   = 1.60    # INP to INN, which swing in opposite directions
-STAGE_GAP    = 0.70    # pSD.b between pMOS implants, NW.d at a well step
+STAGE_GAP    = 0.70    # pSD.b between pMOS implants
 TAP_TO_GATE  = 0.40    # ptap active to nMOS gate, pSD.j over the tap's pSD
 IMPLANT_GAP  = 0.25    # pMOS pSD to the ntap row, over pSD.d
 TAP_TOP      = (VSS_RAIL + PTAP_LENGTH) / 2
@@ -21,6 +22,7 @@ NTAP_ROW     = VDD_RAIL - NTAP_ENCLOSURE - NTAP_LENGTH
 REACH        = VIA / 2 + VIA_ENDCAP
 SIDE_PAD     = VIA / 2 + 0.01
 PIN_LENGTH   = 2 * WIRE
+DRAIN_REACH  = max(STRAP / 2, REACH)    # drain via pad beyond the centre of its strap
 
 # one row of stages on each side of the centre line, from the centre outwards
 SIDES = (
@@ -33,10 +35,11 @@ SIDES = (
 # Inverter stage
 # ------------------------------------------------------------------------------
 class Stage:
-    """An nMOS below and a pMOS above, gates facing each other across the shared drain strap.
+    """An nMOS below and a pMOS above, gates facing each other across both guard rings.
 
-    Both devices have a drain column on the outer side, away from the centre line. The output
-    leaves outwards from it, and the gate line runs one contact pitch further in.
+    Both devices have a drain column on the outer side, away from the centre line, and their
+    drain straps are joined over the rings in Metal2 on that column. The output leaves
+    outwards from it, and the gate line runs one contact pitch further in.
     """
 
     def __init__(self, layout, design, name, sign):
@@ -88,21 +91,13 @@ class Stage:
     def drain_x(self):
         return self.columns(self.lower)[-1].center().x
 
-    def drain_y(self):
-        return self.lower.box("far").top
+    def drains(self):
+        return self.lower.box("far").center().y, self.upper.box("far").center().y
 
 
 def devices_of(stages):
     for stage in stages:
         yield from stage.devices
-
-
-def fill_notch(cell, first, second):
-    """Close a gap under the Metal2 space between two boxes of one net that overlap in x."""
-    low, high = max(first.left, second.left), min(first.right, second.right)
-    gap = max(first.bottom, second.bottom) - min(first.top, second.top)
-    if high > low and 0 < gap < SPACE["Metal2"]:
-        rect(cell, "Metal2", low, min(first.top, second.top), high, max(first.bottom, second.bottom))
 
 
 # ------------------------------------------------------------------------------
@@ -125,18 +120,33 @@ def draw(layout, top, design):
             stage.inner_at(edge)
             edge = stage.outer(stage.footprint()) + sign * STAGE_GAP
 
+    # each MOS group inside its ring's sides
     left = min(stage.footprint().left for stage in every) - EDGE_MARGIN
-    left = snap(math.floor(left / 0.025) * 0.025)
     right = max(stage.footprint().right for stage in every) + EDGE_MARGIN
-    width = snap(math.ceil((right - left) / 0.025) * 0.025)
+    for device in devices_of(every):
+        footprint = device.box("footprint")
+        if device.kind == "pmos":
+            implant, side = device.box("implant"), NTAP_INSET + RING_WIDTH
+            left = min(left, footprint.left - P_RING_CLEAR - side, implant.left - IMPLANT_CLEAR - side)
+            right = max(right, footprint.right + P_RING_CLEAR + side, implant.right + IMPLANT_CLEAR + side)
+        else:
+            side = RING_IMPLANT + RING_WIDTH + N_RING_CLEAR
+            left, right = min(left, footprint.left - side), max(right, footprint.right + side)
+    left = snap(math.floor(left / GRID) * GRID)
+    width = snap(math.ceil((right - left) / GRID) * GRID)
     for device in devices_of(every):
         device.move(dx=-left)
 
     # ------------------------------------------------------------------------------
-    # Rows on the VSS rail
+    # Rows on the VSS rail: nMOS, both rings' free sides, pMOS
     # ------------------------------------------------------------------------------
     for stage in every:
         stage.stand_at(TAP_TOP + TAP_TO_GATE)
+    ptap_reach = snap(max(stage.drains()[0] for stage in every) + DRAIN_REACH + RING_CLEAR)
+    ntap_reach = snap(ptap_reach + RING_WIDTH + WELL_TO_PTAP + NTAP_INSET + RING_WIDTH)
+    crossing = snap((ptap_reach + ntap_reach) / 2)
+    for stage in every:
+        stage.upper.move(dy=ntap_reach + RING_CLEAR + DRAIN_REACH - stage.drains()[1])
 
     implant_top = max(stage.upper.box("implant").top for stage in every)
     vdd_low = snap(implant_top + IMPLANT_GAP - NTAP_ROW)
@@ -146,17 +156,15 @@ def draw(layout, top, design):
         device.draw(top)
 
     # ------------------------------------------------------------------------------
-    # Supplies and wells
+    # Supplies, rings and well
     # ------------------------------------------------------------------------------
-    supplies(top, width, height, vdd_low)
-
-    # One well piece per stage from its own pMOS, split halfway across each gap. The gaps keep
-    # a taller neighbour's nMOS over NW.d from the step.
-    row = sorted(every, key=lambda stage: stage.footprint().left)
-    splits = [0.0] + [snap((first.footprint().right + second.footprint().left) / 2)
-                      for first, second in zip(row, row[1:])] + [width]
-    for stage, low, high in zip(row, splits, splits[1:]):
-        rect(top, "NWell", low, stage.upper.box("well").bottom, high, height)
+    # The free sides' contacts mirror about the centre line, as the input stages do. The ptap
+    # ring's sides stand at the edges, outside the tap row, because the ring puts the cell on its
+    # side between the stage row and the top rail, where its width is short.
+    ptap_row, ntap_row = supplies(top, width, height, vdd_low)
+    guard_ring(top, "ptap", ptap_row, ptap_reach, anchor=-left, sides=(RING_IMPLANT, width - RING_IMPLANT))
+    guard_ring(top, "ntap", ntap_row, ntap_reach, anchor=-left)
+    rect(top, "NWell", 0, snap(ntap_reach - RING_WIDTH - NTAP_INSET), width, height)
 
     # pMOS sources up to VDD; the nMOS source straps lie in the VSS rail
     for stage in every:
@@ -164,11 +172,18 @@ def draw(layout, top, design):
         rect(top, "Metal1", strap.left, min(strap.bottom, vdd_low), strap.right, vdd_low + STRAP)
 
     # ------------------------------------------------------------------------------
-    # Gate lines and outputs on Metal2
+    # Drains, gate lines and outputs on Metal2
     # ------------------------------------------------------------------------------
-    # Each output leaves through a via turned upright, because the gate line of its own stage
-    # passes one contact pitch inside it. The gate line of the next stage runs on to meet it
-    # where that stage sits higher or lower.
+    # Each drain strap leaves through a via turned upright, because the gate line of its own
+    # stage passes one contact pitch inside it. The output crosses to the gate line of the next
+    # stage between the two rings.
+    for stage in every:
+        x = stage.drain_x()
+        low, high = stage.drains()
+        via(top, x, low, "Metal1", "Metal2", along="y")
+        via(top, x, high, "Metal1", "Metal2", along="y")
+        wire(top, "Metal2", x, low, x, high)
+
     inputs = {}
     for side, stages in sides.items():
         incoming = None
@@ -184,23 +199,17 @@ def draw(layout, top, design):
                 inputs[side] = (x, ends[0])
             else:
                 start, y = incoming
-                run = rect(top, "Metal2", min(start, x) - SIDE_PAD, y - WIRE / 2, max(start, x) + SIDE_PAD,
-                           y + WIRE / 2)
+                rect(top, "Metal2", min(start, x) - SIDE_PAD, y - WIRE / 2, max(start, x) + SIDE_PAD, y + WIRE / 2)
                 ends.append(y)
-                for strip in strips:
-                    fill_notch(top, run, strip)
             wire(top, "Metal2", x, min(ends), x, max(ends))
 
-            # BP is left open
-            incoming = (stage.drain_x(), stage.drain_y())
-            if stage is not sides["P"][-1]:
-                via(top, *incoming, "Metal1", "Metal2", along="y")
+            # BP, the last output of the P side, goes no further
+            incoming = (stage.drain_x(), crossing)
 
     # ------------------------------------------------------------------------------
     # Ports
     # ------------------------------------------------------------------------------
-    driver = sides["N"][-1]
-    start, y = driver.drain_x(), driver.drain_y()
+    start, y = sides["N"][-1].drain_x(), crossing
     line = rect(top, "Metal2", start - SIDE_PAD, y - WIRE / 2, width, y + WIRE / 2)
     label(top, "OUT", "Metal2", rect(top, "Metal2", width - PIN_LENGTH, line.bottom, width, line.top))
 

@@ -60,7 +60,7 @@ CONTACT_PITCH  = 0.345
 CONTACT_SPACE  = 0.18
 WELL_TO_PTAP   = 0.24    # NW.f
 P_RING_CLEAR   = 0.21    # Act.b, pMOS to the ntap ring
-N_RING_CLEAR   = 0.33    # pSD.j, ptap ring implant to an nFET gate
+N_RING_CLEAR   = 0.21    # pSD.d, nMOS to the ptap ring; Act.c then keeps its gates past pSD.j
 IMPLANT_CLEAR  = 0.03    # pSD.d1, pMOS implant to the ntap ring
 
 # The drawn gate pad holds one contact and one Via1 with the end caps both need.
@@ -403,23 +403,28 @@ def spread(start, end, pitch=CONTACT_PITCH):
     return [snap(point * GRID) for point in points]
 
 
-def guard_ring(cell, kind, row, reach):
+def guard_ring(cell, kind, row, reach, anchor=None, sides=None):
     """A ptap or ntap ring one contact wide, closed by the kit's tap row under a rail.
 
-    The sides stand on the row's ends and run to the free side, whose inner edge is at y =
-    reach. The row keeps its own contacts, so those of the sides stop a contact space short
-    of it. Returns the ring's hole.
+    The sides stand on the row's ends, or overlap them from the outer edges given in sides,
+    and run to the free side, whose inner edge is at y = reach. The row keeps its own
+    contacts, so those of the sides stop a contact space short of it. With an anchor, the
+    free side's contacts stand on a pitch about that x, so that they mirror about it. Returns
+    the ring's hole.
     """
     if kind not in ("ptap", "ntap"):
         raise MapleError(f"no guard ring of kind {kind!r}")
+    left, right = sides or (row.left, row.right)
+    if left + RING_WIDTH <= row.left or right - RING_WIDTH >= row.right:
+        raise MapleError(f"{kind} ring sides at x {left:.3f} and {right:.3f} miss the ends of its tap row")
     half = RING_WIDTH / 2
     if reach > row.top:
-        hole = db.DBox(row.left + RING_WIDTH, row.top, row.right - RING_WIDTH, reach)
-        outer = db.DBox(row.left, row.bottom, row.right, snap(reach + RING_WIDTH))
+        hole = db.DBox(left + RING_WIDTH, row.top, right - RING_WIDTH, reach)
+        outer = db.DBox(left, row.bottom, right, snap(reach + RING_WIDTH))
         free, near = snap(reach + half), snap(row.top + CONTACT_SPACE + CONT / 2)
     else:
-        hole = db.DBox(row.left + RING_WIDTH, reach, row.right - RING_WIDTH, row.bottom)
-        outer = db.DBox(row.left, snap(reach - RING_WIDTH), row.right, row.top)
+        hole = db.DBox(left + RING_WIDTH, reach, right - RING_WIDTH, row.bottom)
+        outer = db.DBox(left, snap(reach - RING_WIDTH), right, row.top)
         free, near = snap(reach - half), snap(row.bottom - CONTACT_SPACE - CONT / 2)
     if hole.width() <= 0 or (near - free) * (row.center().y - reach) <= 0:
         raise MapleError(f"{kind} ring at ({outer.left:.3f}, {outer.bottom:.3f}) has no room inside")
@@ -436,7 +441,13 @@ def guard_ring(cell, kind, row, reach):
 
     # contacts on the centre line, along the free side and down both ends to the row
     sides = (snap(outer.left + half), snap(outer.right - half))
-    for x in spread(*sides):
+    along = spread(*sides)
+    if anchor is not None:
+        low = math.floor((anchor - sides[0]) / CONTACT_PITCH)
+        high = math.floor((sides[1] - anchor) / CONTACT_PITCH)
+        along = [snap(anchor + step * CONTACT_PITCH) for step in range(-low, high + 1)]
+        along = [sides[0]] + [x for x in along if min(x - sides[0], sides[1] - x) >= CONTACT_PITCH - 1e-9] + [sides[1]]
+    for x in along:
         rect(cell, "Cont", x - CONT / 2, free - CONT / 2, x + CONT / 2, free + CONT / 2)
     run = spread(min(free, near), max(free, near))
     run = run[1:] if free < near else run[:-1]

@@ -52,8 +52,10 @@ JOG_VBP      = 2.4
 
 # counter-clock buffer beside the first upper string, its Metal3 stubs over that string's edge
 BUFFER_GAP   = 0.45
-BUFFER_DROP  = 0.5      # below the upper string row
+BUFFER_DROP  = 0.5      # below the upper string row, or lower where the top rail demands it
 BUFFER_CLEAR = 0.35     # P stub's end short of the N riser
+BUFFER_RAIL  = 0.24     # M2.b, the buffer's OUT pin to the top VSS rail
+BUFFER_FLOOR = 0.62     # NW.b, the buffer's n-well to the stage row's
 
 # supplies
 SPINE        = 0.5      # VSS spine from the block's left edge
@@ -131,6 +133,12 @@ class Floorplan:
         self.first = snap(self.bias_x + self.bias_w + BIAS_GAP + self.interp_w / 2)
         self.width = snap(self.x(self.stages - 1) + self.interp_w / 2 + EDGE_MARGIN)
         self.bias_y = snap(self.row + (self.delay_h - self.bias_h) / 2)
+
+        # counter-clock buffer turned a quarter, its OUT pin on its upper edge
+        under_rail = self.height - RAIL_INSET - RAIL_WIDTH / 2 - BUFFER_RAIL
+        self.buffer_y = snap(min(self.upper_string - BUFFER_DROP, under_rail - self.buffer_w))
+        if self.buffer_y < self.row + self.delay_h + BUFFER_FLOOR:
+            raise MapleError("maple_ring: maple_cntbuf does not fit between the stage row and the top rail")
 
     def x(self, slot):
         return self.first + slot * PITCH
@@ -387,8 +395,7 @@ class Ring:
         plan = self.plan
         upper_left = plan.x(1) - plan.interp_w / 2
         right = snap(upper_left - BUFFER_GAP)
-        bottom = snap(plan.upper_string - BUFFER_DROP)
-        trans = db.DTrans(db.DTrans.R90, db.DVector(right, bottom))
+        trans = db.DTrans(db.DTrans.R90, db.DVector(right, plan.buffer_y))
         self.place("maple_cntbuf", trans)
         found = self.pins["maple_cntbuf"]
 
