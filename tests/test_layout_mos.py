@@ -293,6 +293,7 @@ def _outside_rings(out):
     *(("maple_delay", entries) for entries in DELAY_SIZES),
     ("maple_cntbuf", {}),
     ("maple_cntbuf", CNTBUF_SECOND),
+    *(("maple_bias", entries) for entries in ({}, BIAS_SECOND, BIAS_NEAR, BIAS_LONG)),
 ])
 def test_mos_groups_in_rings(tmp_path, cell, entries):
     """Every nFET gate lies inside a closed ptap ring and every pFET gate inside a closed ntap ring."""

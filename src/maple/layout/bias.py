@@ -9,18 +9,18 @@ import klayout.db as db
 
 from maple import MapleError
 
-from .common import (AREA, NTAP_ENCLOSURE, NTAP_INSET, NTAP_LENGTH, PTAP_LENGTH, SPACE, TAP_INSET, TAP_MINIMUM,
-                     VDD_RAIL, VIA, VIA_ENDCAP, VSS_RAIL, WIRE, Chain, Mos, bridge, label, rect, snap, supplies, tap,
-                     via, wire)
+from .common import (ACTIVE_CLEAR, NTAP_ENCLOSURE, NTAP_INSET, NTAP_LENGTH, PTAP_LENGTH, RING_WIDTH, SPACE, TAP_INSET,
+                     TAP_MINIMUM, VDD_RAIL, VIA, VIA_ENDCAP, VSS_RAIL, WIRE, Chain, Mos, bridge, guard_ring,
+                     label, rect, ring_clearance, snap, supplies, tap, via, wire)
 
 # ------------------------------------------------------------------------------
 # Floorplan constants (um)
 # ------------------------------------------------------------------------------
 MARGIN      = 0.40
 RAIL_GAP    = 0.40
-RING_WIDTH  = TAP_MINIMUM
+STRING_RING = TAP_MINIMUM
 RING_INSET  = 0.14    # ptap1 Metal1 inside its Activ
-RING_CLEAR  = 0.35    # EXTB.c to the ring pSD, which lies 0.03 outside its Activ
+CHAIN_CLEAR = 0.35    # EXTB.c to the ring pSD, which lies 0.03 outside its Activ
 RING_GAP    = 0.30    # ring top to the VDD rail
 CHAIN_GAP   = 0.45    # Sal.b between the two strings, whose SalBlock reaches their outline
 COLUMN_GAP  = 1.00
@@ -36,7 +36,6 @@ NTAP_WIDTH  = 1.00    # NBL.a
 IMPLANT_MIN = 0.31    # pSD.a
 PIN_LENGTH  = 2 * WIRE
 REACH       = VIA / 2 + VIA_ENDCAP
-STACK_HALF  = snap(math.sqrt(AREA["Metal2"]) / 2 + 0.01)
 SHIFT_STEP  = 0.05
 SHIFT_STEPS = 60
 
@@ -60,31 +59,38 @@ PINS = ("VBN", "VBP")
 # ------------------------------------------------------------------------------
 @dataclass
 class Riser:
-    """A vertical run from a device to its channel track, rising from an nMOS and falling from a pMOS."""
+    """A vertical Metal2 run from a device to its channel track, rising from an nMOS and falling from a pMOS.
+
+    A drain's run leaves its Metal1 strap through a via, turned upright with the strap of an upright
+    device, so that it crosses the guard rings above Metal1.
+    """
     net: str
-    metal: str
     x: float
     start: float
     up: bool
     width: float = WIRE
+    strap: bool = False
+    upright: bool = False
 
     def span(self, track):
-        return (self.start, track + REACH) if self.up else (track - REACH, self.start)
+        foot = 0.0
+        if self.strap:
+            foot = REACH if self.upright else VIA / 2 + 0.01
+        return (self.start - foot, track + REACH) if self.up else (track - REACH, self.start + foot)
 
     def boxes(self, track, dx=0.0):
-        """(metal, left, bottom, right, top) of the run and its via pads."""
+        """(metal, left, bottom, right, top) of the run with its via pads."""
         x = self.x + dx
         half = max(self.width / 2, REACH)
         low, high = self.span(track)
-        shapes = [(self.metal, x - half, low, x + half, high)]
-        if self.metal == "Metal1":
-            shapes.append(("Metal2", x - STACK_HALF, track - STACK_HALF, x + STACK_HALF, track + STACK_HALF))
-        return shapes
+        return [("Metal2", x - half, low, x + half, high)]
 
     def draw(self, cell, track):
         low, high = self.span(track)
-        rect(cell, self.metal, self.x - self.width / 2, low, self.x + self.width / 2, high)
-        via(cell, self.x, track, self.metal, "Metal3")
+        rect(cell, "Metal2", self.x - self.width / 2, low, self.x + self.width / 2, high)
+        if self.strap:
+            via(cell, self.x, self.start, "Metal1", "Metal2", along="y" if self.upright else "x")
+        via(cell, self.x, track, "Metal2", "Metal3")
 
 
 def clear(lower, upper, tracks, dx):
@@ -204,8 +210,9 @@ def hang(devices, turned, bottom):
 
 
 class Floorplan:
-    """Strings in a ptap ring on the left. Beside it are an nMOS row on VSS, a channel of Metal3
-    tracks and a pMOS row under VDD."""
+    """Strings in a ptap ring on the left. Beside it are an nMOS row on VSS in a ptap ring that
+    shares the strings' right side, a channel of Metal3 tracks, and a pMOS row under VDD in an
+    ntap ring inside the well."""
 
     def __init__(self, layout, design):
         self.layout, self.design = layout, design
@@ -238,8 +245,8 @@ class Floorplan:
         return [set(names) for count in range(len(long) + 1) for names in itertools.combinations(long, count)]
 
     def arrange(self, names):
-        """Place every device, with those in names standing upright. Returns False where no order of
-        the channel tracks fits."""
+        """Place every device, with those in names standing upright, and the free sides of the MOS rings.
+        Returns False where no order of the channel tracks fits."""
         for name, device in self.devices.items():
             device.orient = db.DTrans(TURNS[name]) * self.upright[name] if name in names else self.upright[name]
             device.offset = db.DVector(0, 0)
@@ -261,30 +268,34 @@ class Floorplan:
         pack(pmos, 0.0, self.deep)
 
         # strings in one ring, folded to the rows' height, floor beside its sensing nMOS
-        self.chain_low = snap(self.ring_bottom + RING_CLEAR)
-        room = mos_vdd_low - (RING_CLEAR + RING_WIDTH + RING_GAP) - self.chain_low
+        self.chain_low = snap(self.ring_bottom + CHAIN_CLEAR)
+        room = mos_vdd_low - (CHAIN_CLEAR + STRING_RING + RING_GAP) - self.chain_low
         self.rflr = rflr = folded(self.layout, self.design.res["bias.floor"], "bias.floor", room)
         self.rdeg = folded(self.layout, self.design.res["bias.degeneration"], "bias.degeneration",
                            max(rflr.height, room))
         self.ring_left = TAP_INSET
-        self.deg_left = snap(self.ring_left + RING_WIDTH + RING_CLEAR)
+        self.deg_left = snap(self.ring_left + STRING_RING + CHAIN_CLEAR)
         self.floor_left = snap(self.deg_left + self.rdeg.width + CHAIN_GAP)
-        self.ring_right = snap(self.floor_left + rflr.width + RING_CLEAR + RING_WIDTH)
-        self.ring_top = snap(self.chain_low + max(rflr.height, self.rdeg.height) + RING_CLEAR)
+        self.ring_right = snap(self.floor_left + rflr.width + CHAIN_CLEAR + STRING_RING)
+        self.ring_top = snap(self.chain_low + max(rflr.height, self.rdeg.height) + CHAIN_CLEAR)
 
-        self.vdd_low = snap(max(mos_vdd_low, self.ring_top + RING_WIDTH + RING_GAP))
+        self.vdd_low = snap(max(mos_vdd_low, self.ring_top + STRING_RING + RING_GAP))
         self.height = snap(self.vdd_low + VDD_RAIL)
 
         # a taller string leaves the pMOS free to rise under the rail
         for device in pmos:
             device.move(dy=self.vdd_low - mos_vdd_low)
 
-        # rows beside the ring, one shifted against the other where the risers demand it
-        dx = self.ring_right + COLUMN_GAP - nmos[0].box("footprint").left
+        # rows beside the ring, one shifted against the other where the risers demand it; the pMOS
+        # stand clear of the left side of their own ring, which the well holds
+        dx = max([self.ring_right + COLUMN_GAP - nmos[0].box("footprint").left] +
+                 [self.ring_right - ring_clearance(device).left for device in nmos])
         for device in nmos:
             device.move(dx=dx)
-        dx = max(self.ring_right + COLUMN_GAP - pmos[0].box("footprint").left,
-                 self.ring_right + WELL_CLEAR - min(device.box("well").left for device in pmos))
+        self.well_left = snap(self.ring_right + WELL_CLEAR)
+        inside = self.well_left + TAP_INSET + RING_WIDTH
+        dx = max([self.ring_right + COLUMN_GAP - pmos[0].box("footprint").left] +
+                 [inside - ring_clearance(device).left for device in pmos])
         for device in pmos:
             device.move(dx=dx)
         lower, upper = self.risers()
@@ -293,19 +304,29 @@ class Floorplan:
             return False
         for device in (pmos if shift > 0 else nmos):
             device.move(dx=abs(shift))
-        self.width = snap(max(self.right(nmos), self.right(pmos)) + MARGIN)
+
+        # each MOS row inside the right side of its ring
+        side = {"nmos": RING_WIDTH + TAP_INSET, "pmos": RING_WIDTH + NTAP_INSET}
+        width = max(self.right(nmos), self.right(pmos)) + MARGIN
+        for device in nmos + pmos:
+            width = max(width, ring_clearance(device).right + side[device.kind])
 
         ntap_low = self.height - NTAP_ENCLOSURE - NTAP_LENGTH
         self.columns = []
         for device in self.deep:
             left = column_left(device)
             right = left + column_width(device)
+            width = max(width, right + ACTIVE_CLEAR + side[device.kind])
             if device.kind == "pmos":
                 self.columns.append(("ntap1", db.DBox(left, device.box("active").bottom, right, ntap_low - NTAP_GAP)))
-                self.width = snap(max(self.width, right + NTAP_INSET))
             else:
                 self.columns.append(("ptap1", db.DBox(left, self.ring_bottom, right, device.box("active").top)))
-                self.width = snap(max(self.width, right + MARGIN))
+        self.width = snap(width)
+
+        # free sides of the rings: over the nMOS row, and under the pMOS row at the foot of the well
+        self.n_reach = snap(max(ring_clearance(device).top for device in nmos))
+        self.p_reach = snap(min(ring_clearance(device).bottom for device in pmos))
+        self.well_low = snap(self.p_reach - RING_WIDTH - NTAP_INSET)
         return True
 
     def right(self, devices):
@@ -316,13 +337,14 @@ class Floorplan:
         # an upright device keeps its runs as wide as its own bars, beside which they pass
         def drain(net, device):
             far = device.box("far")
-            return Riser(net, "Metal1", snap(far.center().x), snap(far.center().y), device.kind == "nmos",
-                         far.width() if device in self.turned else WIRE)
+            upright = device in self.turned
+            return Riser(net, snap(far.center().x), snap(far.center().y), device.kind == "nmos",
+                         far.width() if upright else WIRE, strap=True, upright=upright)
 
         def gate(net, device):
             strip = device.box("gate")
             up = device.kind == "nmos"
-            return Riser(net, "Metal2", snap(strip.left + WIRE / 2), strip.bottom if up else strip.top, up)
+            return Riser(net, snap(strip.left + WIRE / 2), strip.bottom if up else strip.top, up)
 
         lower = [
             drain("VBP", self.mfpass), gate("FGATE", self.mfpass),
@@ -363,16 +385,14 @@ def draw(layout, top, design):
     width, height, vdd_low = plan.width, plan.height, plan.vdd_low
     nmos, pmos = plan.nmos, plan.pmos
 
-    well_left = snap(min(device.box("well").left for device in pmos))
-    well_low = min(device.box("well").bottom for device in pmos)
     for device in nmos + pmos:
         device.draw(top)
 
     # ------------------------------------------------------------------------------
-    # Supplies, well and ring
+    # Supplies, well and rings
     # ------------------------------------------------------------------------------
-    supplies(top, width, height, vdd_low, ntap_left=well_left + TAP_INSET)
-    rect(top, "NWell", well_left, well_low, width, height)
+    ptap_row, ntap_row = supplies(top, width, height, vdd_low, ntap_left=plan.well_left + TAP_INSET)
+    rect(top, "NWell", plan.well_left, plan.well_low, width, height)
     # Implants of neighbours are joined only where they share enough height for pSD.a, because a
     # thinner bridge would be a sliver; apart they keep pSD.b on their own.
     for first, second in zip(pmos, pmos[1:]):
@@ -397,11 +417,16 @@ def draw(layout, top, design):
     # The ring stands on the tap row under VSS, whose Activ it abuts, and its sides are tied to the
     # rail in Metal1 because the ptap1 metal stops short of the rail by less than the spacing.
     ring_left, ring_right, ring_top = plan.ring_left, plan.ring_right, plan.ring_top
-    tap(top, "ptap1", ring_left, ring_top, ring_right, ring_top + RING_WIDTH)
-    for left in (ring_left, ring_right - RING_WIDTH):
-        tap(top, "ptap1", left, plan.ring_bottom, left + RING_WIDTH, ring_top)
-        rect(top, "Metal1", left + RING_INSET, VSS_RAIL - 0.01, left + RING_WIDTH - RING_INSET,
-             ring_top + RING_WIDTH - RING_INSET)
+    tap(top, "ptap1", ring_left, ring_top, ring_right, ring_top + STRING_RING)
+    for left in (ring_left, ring_right - STRING_RING):
+        tap(top, "ptap1", left, plan.ring_bottom, left + STRING_RING, ring_top)
+        rect(top, "Metal1", left + RING_INSET, VSS_RAIL - 0.01, left + STRING_RING - RING_INSET,
+             ring_top + STRING_RING - RING_INSET)
+
+    # The nMOS ring shares its left side with the strings' ring; the pMOS ring stands in the well.
+    column = db.DBox(ring_right - STRING_RING, plan.ring_bottom, ring_right, ring_top)
+    guard_ring(top, "ptap", ptap_row, plan.n_reach, sides=(ring_right - RING_WIDTH, ptap_row.right), keep_out=column)
+    guard_ring(top, "ntap", ntap_row, plan.p_reach)
 
     # ------------------------------------------------------------------------------
     # Strings
@@ -416,7 +441,7 @@ def draw(layout, top, design):
     floor_ground, floor_end = rflr.draw(top, db.DTrans(plan.floor_left, chain_low) * flip)
     if floor_ground.center().y > chain_low + rflr.height / 2:
         rect(top, "Metal1", floor_ground.left, floor_ground.bottom, floor_ground.right,
-             ring_top + RING_WIDTH - RING_INSET)
+             ring_top + STRING_RING - RING_INSET)
     else:
         rect(top, "Metal1", floor_ground.left, VSS_RAIL - 0.01, floor_ground.right, floor_ground.top)
 
@@ -474,8 +499,8 @@ def draw(layout, top, design):
     # ------------------------------------------------------------------------------
     strip = plan.msload.box("gate")
     y = centre(strip).y
-    side = snap(ring_right - RING_WIDTH / 2)
-    tie = snap(min(y, ring_top + RING_WIDTH / 2))
+    side = snap(ring_right - STRING_RING / 2)
+    tie = snap(min(y, ring_top + STRING_RING / 2))
     rect(top, "Metal2", side - WIRE / 2, y - WIRE / 2, strip.left + 0.01, y + WIRE / 2)
     if tie < y:
         wire(top, "Metal2", side, tie, side, y)

@@ -5,9 +5,9 @@ import math
 
 from maple import MapleError
 
-from .common import (GRID, IMPLANT_CLEAR, N_RING_CLEAR, NTAP_ENCLOSURE, NTAP_INSET, NTAP_LENGTH, P_RING_CLEAR,
-                     PTAP_LENGTH, RING_CLEAR, RING_IMPLANT, RING_WIDTH, STRAP, VDD_RAIL, VIA, VIA_ENDCAP, VSS_RAIL,
-                     WELL_TO_PTAP, WIRE, Mos, bounds, guard_ring, label, rect, shapes_of, snap, supplies, via, wire)
+from .common import (GRID, NTAP_ENCLOSURE, NTAP_INSET, NTAP_LENGTH, PTAP_LENGTH, RING_CLEAR, RING_IMPLANT, RING_WIDTH,
+                     STRAP, VDD_RAIL, VIA, VIA_ENDCAP, VSS_RAIL, WELL_TO_PTAP, WIRE, Mos, bounds, guard_ring, label,
+                     rect, ring_clearance, shapes_of, snap, supplies, via, wire)
 
 # ------------------------------------------------------------------------------
 # Floorplan constants (um)
@@ -124,14 +124,9 @@ def draw(layout, top, design):
     left = min(stage.footprint().left for stage in every) - EDGE_MARGIN
     right = max(stage.footprint().right for stage in every) + EDGE_MARGIN
     for device in devices_of(every):
-        footprint = device.box("footprint")
-        if device.kind == "pmos":
-            implant, side = device.box("implant"), NTAP_INSET + RING_WIDTH
-            left = min(left, footprint.left - P_RING_CLEAR - side, implant.left - IMPLANT_CLEAR - side)
-            right = max(right, footprint.right + P_RING_CLEAR + side, implant.right + IMPLANT_CLEAR + side)
-        else:
-            side = RING_IMPLANT + RING_WIDTH + N_RING_CLEAR
-            left, right = min(left, footprint.left - side), max(right, footprint.right + side)
+        side = (NTAP_INSET if device.kind == "pmos" else RING_IMPLANT) + RING_WIDTH
+        clearance = ring_clearance(device)
+        left, right = min(left, clearance.left - side), max(right, clearance.right + side)
     left = snap(math.floor(left / GRID) * GRID)
     width = snap(math.ceil((right - left) / GRID) * GRID)
     for device in devices_of(every):
@@ -142,11 +137,15 @@ def draw(layout, top, design):
     # ------------------------------------------------------------------------------
     for stage in every:
         stage.stand_at(TAP_TOP + TAP_TO_GATE)
-    ptap_reach = snap(max(stage.drains()[0] for stage in every) + DRAIN_REACH + RING_CLEAR)
+    ptap_reach = snap(max([stage.drains()[0] + DRAIN_REACH + RING_CLEAR for stage in every] +
+                          [ring_clearance(stage.lower).top for stage in every]))
     ntap_reach = snap(ptap_reach + RING_WIDTH + WELL_TO_PTAP + NTAP_INSET + RING_WIDTH)
     crossing = snap((ptap_reach + ntap_reach) / 2)
     for stage in every:
         stage.upper.move(dy=ntap_reach + RING_CLEAR + DRAIN_REACH - stage.drains()[1])
+    lift = snap(max(0.0, ntap_reach - min(ring_clearance(stage.upper).bottom for stage in every)))
+    for stage in every:
+        stage.upper.move(dy=lift)
 
     implant_top = max(stage.upper.box("implant").top for stage in every)
     vdd_low = snap(implant_top + IMPLANT_GAP - NTAP_ROW)

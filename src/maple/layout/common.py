@@ -56,12 +56,12 @@ RING_WIDTH     = 0.30
 RING_METAL     = 0.26
 RING_IMPLANT   = 0.03    # ptap pSD over its Activ
 RING_CLEAR     = 0.20    # device Metal1 to ring Activ, M1.b over the ring metal
+ACTIVE_CLEAR   = 0.21    # Act.b to an ntap ring, pSD.d over a ptap ring's implant
+GATE_CLEAR     = 0.33    # pSD.j over a ptap ring's implant
+IMPLANT_CLEAR  = 0.03    # pSD.d1, pMOS implant to the ntap ring
 CONTACT_PITCH  = 0.345
 CONTACT_SPACE  = 0.18
 WELL_TO_PTAP   = 0.24    # NW.f
-P_RING_CLEAR   = 0.21    # Act.b, pMOS to the ntap ring
-N_RING_CLEAR   = 0.21    # pSD.d, nMOS to the ptap ring; Act.c then keeps its gates past pSD.j
-IMPLANT_CLEAR  = 0.03    # pSD.d1, pMOS implant to the ntap ring
 
 # The drawn gate pad holds one contact and one Via1 with the end caps both need.
 PAD_WIDTH = 0.26
@@ -310,6 +310,8 @@ class Mos:
             self._add("Metal1", column.left, column.top - GRID, column.right, near_bottom + GRID)
 
         self.active = active
+        self.channel = db.DBox(min(box.left for box in fingers), active.bottom, max(box.right for box in fingers),
+                               active.top)
         wells = shapes_of(self.variant, "NWell")
         self.well = bounds(wells) if wells else None
         implants = shapes_of(self.variant, "pSD")
@@ -342,6 +344,17 @@ class Mos:
         for name, box in self.shapes:
             moved = self.at(box)
             rect(cell, name, moved.left, moved.bottom, moved.right, moved.top)
+
+
+def ring_clearance(device):
+    """The box round a MOS that the Activ of its guard ring stays out of."""
+    boxes = [device.box("footprint").enlarged(RING_CLEAR, RING_CLEAR),
+             device.box("active").enlarged(ACTIVE_CLEAR, ACTIVE_CLEAR)]
+    if device.kind == "pmos":
+        boxes.append(device.box("implant").enlarged(IMPLANT_CLEAR, IMPLANT_CLEAR))
+    else:
+        boxes.append(device.box("channel").enlarged(GATE_CLEAR, GATE_CLEAR))
+    return bounds(boxes)
 
 
 # ------------------------------------------------------------------------------
@@ -403,14 +416,14 @@ def spread(start, end, pitch=CONTACT_PITCH):
     return [snap(point * GRID) for point in points]
 
 
-def guard_ring(cell, kind, row, reach, anchor=None, sides=None):
+def guard_ring(cell, kind, row, reach, anchor=None, sides=None, keep_out=None):
     """A ptap or ntap ring one contact wide, closed by the kit's tap row under a rail.
 
-    The sides stand on the row's ends, or overlap them from the outer edges given in sides,
+    The sides stand on the row's ends, or on the row from the outer edges given in sides,
     and run to the free side, whose inner edge is at y = reach. The row keeps its own
-    contacts, so those of the sides stop a contact space short of it. With an anchor, the
-    free side's contacts stand on a pitch about that x, so that they mirror about it. Returns
-    the ring's hole.
+    contacts, so those of the sides stop a contact space short of it, and so does a tap
+    that a side runs along (keep_out, its Activ). With an anchor, the free side's contacts
+    stand on a pitch about that x, so that they mirror about it. Returns the ring's hole.
     """
     if kind not in ("ptap", "ntap"):
         raise MapleError(f"no guard ring of kind {kind!r}")
@@ -447,13 +460,14 @@ def guard_ring(cell, kind, row, reach, anchor=None, sides=None):
         high = math.floor((sides[1] - anchor) / CONTACT_PITCH)
         along = [snap(anchor + step * CONTACT_PITCH) for step in range(-low, high + 1)]
         along = [sides[0]] + [x for x in along if min(x - sides[0], sides[1] - x) >= CONTACT_PITCH - 1e-9] + [sides[1]]
-    for x in along:
-        rect(cell, "Cont", x - CONT / 2, free - CONT / 2, x + CONT / 2, free + CONT / 2)
     run = spread(min(free, near), max(free, near))
     run = run[1:] if free < near else run[:-1]
-    for x in sides:
-        for y in run:
-            rect(cell, "Cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
+    points = [(x, free) for x in along] + [(x, y) for x in sides for y in run]
+    if keep_out is not None:
+        clear = keep_out.enlarged(CONTACT_SPACE + CONT / 2, CONTACT_SPACE + CONT / 2)
+        points = [point for point in points if not clear.contains(db.DPoint(*point))]
+    for x, y in points:
+        rect(cell, "Cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
     return hole
 
 

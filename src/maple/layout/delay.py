@@ -5,9 +5,9 @@ import math
 
 from maple import MapleError
 
-from .common import (GRID, IMPLANT_CLEAR, N_RING_CLEAR, NTAP_INSET, NWELL_TO_NACTIV, P_RING_CLEAR, PAD_HEIGHT,
-                     RING_CLEAR, RING_WIDTH, SPACE, STRAP, TAP_INSET, VDD_RAIL, VIA, VIA_ENDCAP, VSS_RAIL, WELL_TO_PTAP,
-                     WIRE, Mos, bounds, guard_ring, label, rect, snap, supplies, via, wire)
+from .common import (GRID, NTAP_INSET, NWELL_TO_NACTIV, PAD_HEIGHT, RING_CLEAR, RING_WIDTH, SPACE, STRAP, TAP_INSET,
+                     VDD_RAIL, VIA, VIA_ENDCAP, VSS_RAIL, WELL_TO_PTAP, WIRE, Mos, bounds, guard_ring, label, rect,
+                     ring_clearance, snap, supplies, via, wire)
 
 # ------------------------------------------------------------------------------
 # Floorplan constants (um)
@@ -20,9 +20,6 @@ BAND        = SPACE["Metal1"] + PAD_HEIGHT / 2
 KEEPER_BAND = STRAP / 2 + BAND
 REACH       = VIA / 2 + VIA_ENDCAP
 PIN_LENGTH  = 2 * WIRE
-
-# nMOS drain bar to pMOS drain bar, across the free sides of both rings
-RING_SPAN   = 2 * RING_CLEAR + 2 * RING_WIDTH + WELL_TO_PTAP + NTAP_INSET
 
 # Metal3 tracks: INP over the inverter's gate band, INN over the tail bar, and each output on
 # the row of the keeper gate strips, which keeps the two inputs and the two outputs well apart.
@@ -126,18 +123,14 @@ def draw(layout, top, design):
     for device in (tail, header):
         device.move(dx=-device.box("active").center().x)
 
-    def reach(device, name):
-        box = device.box(name)
+    def reach(box):
         return max(abs(box.left), box.right)
 
     # each MOS group inside its ring's sides
-    extent = max(reach(device, "footprint") for device in devices) + EDGE_MARGIN
+    extent = max(reach(device.box("footprint")) for device in devices) + EDGE_MARGIN
     for device in devices:
-        if device.kind == "pmos":
-            inside = max(reach(device, "footprint") + P_RING_CLEAR, reach(device, "implant") + IMPLANT_CLEAR)
-            extent = max(extent, NTAP_INSET + RING_WIDTH + inside)
-        else:
-            extent = max(extent, TAP_INSET + RING_WIDTH + reach(device, "footprint") + N_RING_CLEAR)
+        side = NTAP_INSET if device.kind == "pmos" else TAP_INSET
+        extent = max(extent, side + RING_WIDTH + reach(ring_clearance(device)))
     centre = snap(math.ceil(extent / 0.025) * 0.025)
     width = 2 * centre
     for device in devices:
@@ -155,14 +148,24 @@ def draw(layout, top, design):
     rise = max(max(half.inverter_n.box("near").bottom - half.inverter_n.box("far").bottom,
                    half.keeper_n.box("far").bottom - half.keeper_n.box("near").bottom) for half in halves)
     out_low = snap(tail_low + rise)
-    ptap_reach = snap(out_low + STRAP + RING_CLEAR)
-    ntap_reach = snap(ptap_reach + RING_WIDTH + WELL_TO_PTAP + NTAP_INSET + RING_WIDTH)
-    p_out_low = snap(out_low + STRAP + RING_SPAN)
     for half in halves:
         half.inverter_n.move(dy=out_low - half.inverter_n.box("near").bottom)
         half.keeper_n.move(dy=out_low - half.keeper_n.box("far").bottom)
+    nmos = [tail] + [device for half in halves for device in (half.inverter_n, half.keeper_n)]
+    ptap_reach = snap(max([out_low + STRAP + RING_CLEAR] + [ring_clearance(device).top for device in nmos]))
+    ntap_reach = snap(ptap_reach + RING_WIDTH + WELL_TO_PTAP + NTAP_INSET + RING_WIDTH)
+
+    # pMOS drain bars a ring clearance over the ntap ring, or higher where a device reaches lower
+    p_out_low = snap(ntap_reach + RING_CLEAR)
+    for half in halves:
         half.inverter_p.move(dy=p_out_low - half.inverter_p.box("near").bottom)
         half.keeper_p.move(dy=p_out_low - half.keeper_p.box("far").bottom)
+    lift = snap(max(0.0, ntap_reach - min(ring_clearance(device).bottom for half in halves
+                                           for device in (half.inverter_p, half.keeper_p))))
+    for half in halves:
+        half.inverter_p.move(dy=lift)
+        half.keeper_p.move(dy=lift)
+    p_out_low = snap(p_out_low + lift)
 
     head_low = max(max(half.inverter_p.box("far").bottom, half.keeper_p.box("near").bottom) for half in halves)
     header.move(dy=head_low - header.box("near").bottom)
@@ -170,7 +173,6 @@ def draw(layout, top, design):
     height = snap(vdd_low + VDD_RAIL)
 
     pmos = [header] + [device for half in halves for device in (half.inverter_p, half.keeper_p)]
-    nmos = [tail] + [device for half in halves for device in (half.inverter_n, half.keeper_n)]
     well_low = snap(ntap_reach - RING_WIDTH - NTAP_INSET)
     n_top = max(device.box("active").top for device in nmos)
     if well_low - n_top < NWELL_TO_NACTIV - 1e-9:
