@@ -23,6 +23,7 @@ REACH        = VIA / 2 + VIA_ENDCAP
 SIDE_PAD     = VIA / 2 + 0.01
 PIN_LENGTH   = 2 * WIRE
 DRAIN_REACH  = max(STRAP / 2, REACH)    # drain via pad beyond the centre of its strap
+OUTLET       = 0.35    # input stage's drain run past its drain column, short of M2.b in STAGE_GAP
 
 # one row of stages on each side of the centre line, from the centre outwards
 SIDES = (
@@ -44,6 +45,7 @@ class Stage:
 
     def __init__(self, layout, design, name, sign):
         self.sign = sign
+        self.outlet = OUTLET if name == "input" else 0.0
         self.devices = []
         for kind, suffix, gate in (("nmos", "n", "top"), ("pmos", "p", "bottom")):
             key = f"cntbuf.{name}_{suffix}"
@@ -89,7 +91,7 @@ class Stage:
         return self.gate_pads(self.lower)[-1].center().x
 
     def drain_x(self):
-        return self.columns(self.lower)[-1].center().x
+        return self.columns(self.lower)[-1].center().x + self.sign * self.outlet
 
     def drains(self):
         return self.lower.box("far").center().y, self.upper.box("far").center().y
@@ -175,10 +177,16 @@ def draw(layout, top, design):
     # ------------------------------------------------------------------------------
     # Each drain strap leaves through a via turned upright, because the gate line of its own
     # stage passes one contact pitch inside it. The output crosses to the gate line of the next
-    # stage between the two rings.
+    # stage between the two rings. An input stage's straps run on to a drain run further out,
+    # because over the rings its output would otherwise couple to the tap it inverts, as a
+    # Miller load on that tap.
     for stage in every:
         x = stage.drain_x()
         low, high = stage.drains()
+        if stage.outlet:
+            column = stage.columns(stage.lower)[-1].center().x
+            for y in (low, high):
+                rect(top, "Metal1", column, y - DRAIN_REACH, x + stage.sign * SIDE_PAD, y + DRAIN_REACH)
         via(top, x, low, "Metal1", "Metal2", along="y")
         via(top, x, high, "Metal1", "Metal2", along="y")
         wire(top, "Metal2", x, low, x, high)
