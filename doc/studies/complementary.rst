@@ -538,3 +538,81 @@ at the cost of a period that moves 12 to 35 % with VDD and of wider bins within 
 - The tune testbench's own rise count in the deck is not armed by hysteresis, so a start with the
   halves in phase can read one rise more than the liveness rule counts, and a point near 12 rises
   is not run longer. This only touches the keeper study's in-phase starts.
+
+10 Guard rings round the MOS groups
+===================================
+
+Each nMOS group of maple_delay, maple_cntbuf and maple_bias stands in a closed ptap ring and each
+pMOS group in a closed ntap ring inside its well. A ring is the kit's tap row under its rail,
+closed by sides and a free side of one contact's width (0.30 um of Activ, 0.26 um of Metal1), all
+contacted and tied to the rail in Metal1. The free sides lie between the groups, the ptap one over
+the nMOS and the ntap one at the foot of the well, 0.24 um inside it and 0.24 um from the ptap
+(NW.e, NW.f). The devices keep 0.20 um of Metal1, 0.21 um of Activ, 0.03 um of pMOS implant and
+0.33 um of nFET gate from their ring's Activ, so that M1.b, Act.b, pSD.d, pSD.d1 and pSD.j hold
+for upright devices too. In maple_bias the nMOS ring shares its left side with the strings' ring.
+Signals cross the rings in Metal2 and above: the delay cell's drain bar is split into one bar per
+ring, joined at the output drop, and the buffer's drain straps and the bias's drain risers leave
+their Metal1 through a via.
+
+``signoff run signoff/maple_ring.toml --only drc,lvs`` passes drc and lvs on all five cells at
+commit cc883d3, and ``make check-guard`` passes. The cell areas are those of the same run against
+the run at commit 098d1dd, without the MOS rings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - without (um)
+     - with (um)
+     - area (um2)
+   * - maple_delay
+     - 10.70 x 25.30
+     - 11.40 x 27.06
+     - 270.7 to 308.5
+   * - maple_cntbuf
+     - 9.05 x 8.84
+     - 9.73 x 10.33
+     - 80.0 to 100.5
+   * - maple_bias
+     - 32.70 x 18.72
+     - 33.14 x 18.72
+     - 612.1 to 620.3
+   * - maple_ring
+     - 227.77 x 47.52
+     - 228.21 x 49.28
+     - 10823 to 11246
+
+The delay cell stays within the 12 um that the 16 um stage pitch leaves. maple_ring places the
+buffer on its side between the stage row and the top VSS rail, which leaves it 9.74 um of width;
+its ptap ring's sides therefore stand at the cell's edges, outside the tap row.
+
+The extracted wiring capacitance of the ports, summed over the C elements of each net
+(``signoff extract signoff/maple_ring.toml maple_delay maple_bias maple_interp maple_cntbuf
+maple_ring`` at both commits), is given below in fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - without
+     - with
+     - of which added to VDD and VSS
+   * - maple_delay OUTP, OUTN
+     - 4.71, 4.68
+     - 5.95, 5.93
+     - 1.05, 1.05
+   * - maple_delay INP, INN
+     - 3.85, 3.99
+     - 4.34, 4.47
+     - 0.17, 0.16
+   * - maple_cntbuf INP, INN
+     - 0.89, 0.89
+     - 1.25, 1.25
+     - 0.13, 0.13
+
+Most of the rest on the delay cell's inputs is coupling to the opposite output (INP to OUTN, 0.32
+to 0.56 fF), which swings with the input, and 0.10 fF more between INP and INN. In maple_cntbuf the input stage's drain run stands 0.35 um
+past its drain column, because beside the input's gate line over the rings it took the coupling
+from the tap to the output it inverts from 0.22 to 0.84 fF; it is 0.40 fF as drawn. Lifting both
+delay bars 0.30 um further from their rings (a cell 0.60 um taller) was tried and took 0.25 fF
+from each output. The tune and supply figures of section 3 were taken without the rings.
