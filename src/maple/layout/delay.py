@@ -5,8 +5,9 @@ import math
 
 from maple import MapleError
 
-from .common import (GRID, NWELL_TO_NACTIV, PAD_HEIGHT, SPACE, STRAP, VDD_RAIL, VIA, VIA_ENDCAP, VSS_RAIL, WIRE,
-                     Mos, bounds, label, rect, snap, supplies, via, wire)
+from .common import (GRID, NTAP_INSET, NWELL_TO_NACTIV, PAD_HEIGHT, RING_CLEAR, RING_WIDTH, SPACE, STRAP, TAP_INSET,
+                     VDD_RAIL, VIA, VIA_ENDCAP, VSS_RAIL, WELL_TO_PTAP, WIRE, Mos, bounds, guard_ring, label, rect,
+                     ring_clearance, snap, supplies, via, wire)
 
 # ------------------------------------------------------------------------------
 # Floorplan constants (um)
@@ -122,8 +123,15 @@ def draw(layout, top, design):
     for device in (tail, header):
         device.move(dx=-device.box("active").center().x)
 
-    extent = max(max(abs(device.box("footprint").left), device.box("footprint").right) for device in devices)
-    centre = snap(math.ceil((extent + EDGE_MARGIN) / 0.025) * 0.025)
+    def reach(box):
+        return max(abs(box.left), box.right)
+
+    # each MOS group inside its ring's sides
+    extent = max(reach(device.box("footprint")) for device in devices) + EDGE_MARGIN
+    for device in devices:
+        side = NTAP_INSET if device.kind == "pmos" else TAP_INSET
+        extent = max(extent, side + RING_WIDTH + reach(ring_clearance(device)))
+    centre = snap(math.ceil(extent / 0.025) * 0.025)
     width = 2 * centre
     for device in devices:
         device.move(dx=centre)
@@ -132,7 +140,7 @@ def draw(layout, top, design):
         return snap(centre + half.sign * distance)
 
     # ------------------------------------------------------------------------------
-    # Rows from VSS upwards: tail, nMOS, pMOS, header
+    # Rows from VSS upwards: tail, nMOS, both rings' free sides, pMOS, header
     # ------------------------------------------------------------------------------
     tail.move(dy=VSS_RAIL - tail.box("far").top)
     tail_low = tail.box("near").bottom
@@ -143,8 +151,21 @@ def draw(layout, top, design):
     for half in halves:
         half.inverter_n.move(dy=out_low - half.inverter_n.box("near").bottom)
         half.keeper_n.move(dy=out_low - half.keeper_n.box("far").bottom)
-        half.inverter_p.move(dy=out_low - half.inverter_p.box("near").bottom)
-        half.keeper_p.move(dy=out_low - half.keeper_p.box("far").bottom)
+    nmos = [tail] + [device for half in halves for device in (half.inverter_n, half.keeper_n)]
+    ptap_reach = snap(max([out_low + STRAP + RING_CLEAR] + [ring_clearance(device).top for device in nmos]))
+    ntap_reach = snap(ptap_reach + RING_WIDTH + WELL_TO_PTAP + NTAP_INSET + RING_WIDTH)
+
+    # pMOS drain bars a ring clearance over the ntap ring, or higher where a device reaches lower
+    p_out_low = snap(ntap_reach + RING_CLEAR)
+    for half in halves:
+        half.inverter_p.move(dy=p_out_low - half.inverter_p.box("near").bottom)
+        half.keeper_p.move(dy=p_out_low - half.keeper_p.box("far").bottom)
+    lift = snap(max(0.0, ntap_reach - min(ring_clearance(device).bottom for half in halves
+                                           for device in (half.inverter_p, half.keeper_p))))
+    for half in halves:
+        half.inverter_p.move(dy=lift)
+        half.keeper_p.move(dy=lift)
+    p_out_low = snap(p_out_low + lift)
 
     head_low = max(max(half.inverter_p.box("far").bottom, half.keeper_p.box("near").bottom) for half in halves)
     header.move(dy=head_low - header.box("near").bottom)
@@ -152,8 +173,7 @@ def draw(layout, top, design):
     height = snap(vdd_low + VDD_RAIL)
 
     pmos = [header] + [device for half in halves for device in (half.inverter_p, half.keeper_p)]
-    nmos = [tail] + [device for half in halves for device in (half.inverter_n, half.keeper_n)]
-    well_low = min(device.box("well").bottom for device in pmos)
+    well_low = snap(ntap_reach - RING_WIDTH - NTAP_INSET)
     n_top = max(device.box("active").top for device in nmos)
     if well_low - n_top < NWELL_TO_NACTIV - 1e-9:
         raise MapleError(f"maple_delay: n-well {well_low - n_top:.3f} um from the nMOS active, under "
@@ -163,9 +183,11 @@ def draw(layout, top, design):
         device.draw(top)
 
     # ------------------------------------------------------------------------------
-    # Supplies, well and implant
+    # Supplies, rings, well and implant
     # ------------------------------------------------------------------------------
-    supplies(top, width, height, vdd_low)
+    ptap_row, ntap_row = supplies(top, width, height, vdd_low)
+    guard_ring(top, "ptap", ptap_row, ptap_reach)
+    guard_ring(top, "ntap", ntap_row, ntap_reach)
     rect(top, "NWell", 0, well_low, width, height)
 
     # One implant over every pMOS, because the gaps between their own are under the pSD spacing.
@@ -196,13 +218,13 @@ def draw(layout, top, design):
         pieces += [strap, riser]
     rect(top, "Metal1", min(box.left for box in pieces), head_low, max(box.right for box in pieces), head_top)
 
-    out_y = snap(out_low + STRAP / 2)
+    # one drain bar in each ring, joined at the drop
     for half in halves:
-        pieces = [half.inverter_n.box("near"), half.inverter_p.box("near"),
-                  half.keeper_n.box("far"), half.keeper_p.box("far")]
         drop = at(half, half.drop)
-        rect(top, "Metal1", min(min(box.left for box in pieces), drop - REACH), out_low,
-             max(max(box.right for box in pieces), drop + REACH), out_low + STRAP)
+        for low, pieces in ((out_low, (half.inverter_n.box("near"), half.keeper_n.box("far"))),
+                            (p_out_low, (half.inverter_p.box("near"), half.keeper_p.box("far")))):
+            rect(top, "Metal1", min(min(box.left for box in pieces), drop - REACH), low,
+                 max(max(box.right for box in pieces), drop + REACH), low + STRAP)
 
     # ------------------------------------------------------------------------------
     # Bias lines edge to edge on Metal2
@@ -228,9 +250,11 @@ def draw(layout, top, design):
         label(top, net, "Metal3", rect(top, "Metal3", 0, track_y - WIRE / 2, PIN_LENGTH, track_y + WIRE / 2))
 
     # ------------------------------------------------------------------------------
-    # Outputs: drop from each bar to its Metal3 track, which also feeds the far keepers
+    # Outputs: drop from both bars to the Metal3 track, which also feeds the far keepers
     # ------------------------------------------------------------------------------
-    tracks = {"OUTP": snap(out_y + OUT_JOG), "OUTN": snap(out_y - OUT_JOG)}
+    n_out_y = snap(out_low + STRAP / 2)
+    p_out_y = snap(p_out_low + STRAP / 2)
+    tracks = {"OUTP": snap(p_out_y + OUT_JOG), "OUTN": snap(n_out_y - OUT_JOG)}
     for half in halves:
         x = at(half, half.keeper_line)
         low, high = half.keeper_n.box("gate"), half.keeper_p.box("gate")
@@ -243,8 +267,9 @@ def draw(layout, top, design):
     for half, keepers, net in ((halves[0], halves[1], "OUTP"), (halves[1], halves[0], "OUTN")):
         y = tracks[net]
         x = at(half, half.drop)
-        via(top, x, out_y, "Metal1", "Metal2")
-        wire(top, "Metal2", x, out_y, x, y)
+        via(top, x, n_out_y, "Metal1", "Metal2")
+        via(top, x, p_out_y, "Metal1", "Metal2")
+        wire(top, "Metal2", x, min(y, n_out_y), x, max(y, p_out_y))
         via(top, x, y, "Metal2", "Metal3")
         via(top, at(keepers, keepers.keeper_line), y, "Metal2", "Metal3")
         rect(top, "Metal3", start, y - WIRE / 2, width, y + WIRE / 2)
