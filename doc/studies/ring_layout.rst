@@ -139,12 +139,102 @@ section 4 replace the composition with its estimate by the flat extraction of th
 4 Figures after extraction
 ==========================
 
-RESULTS
+``signoff run signoff/maple_ring.toml`` on commit 098d1dd judged the tune and supply rows on
+signoff's own extraction of the drawn ring at the 7 corners, and met every one of them. The table
+gives each figure beside the same figure on the composed extracted cells with the wiring estimate
+(``make extracted-tune`` and ``make extracted-supply`` at commit a3a8cef, in the study of the
+complementary cells, section 3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Composed, estimate
+     - Drawn ring
+   * - period_min_ns, ss_1v08
+     - at most 1.98 (budget 1.88, aim 1.76)
+     - 1.687
+     - 1.738
+   * - period_max_ns, ff_1v32
+     - at least 1.98 (budget 2.08, aim 2.2)
+     - 2.779
+     - 2.871
+   * - period at 0.3 V, ss_1v08 (ns)
+     - budget under 8
+     - 5.051
+     - 5.203
+   * - bin_nom_ps, tt
+     - at most 25 (budget 23.75)
+     - 15.79
+     - 16.29
+   * - dead_points, cnt_clk_fails
+     - 0
+     - 0, 0
+     - 0, 0
+   * - supply current at 1.98 ns (mA)
+     - at most 2.5 (budget 2.35)
+     - 1.485 to 1.892
+     - 1.525 to 1.932
+   * - area (um2)
+     - at most 20,000 (target 12,000)
+     -
+     - 10,823
+
+The drawn ring is 3 % slower than the composition at the three figures of the period, and its
+supply current at the 1.98 ns point is about 0.04 mA higher (1.679 against 1.644 mA at tt). The current by corner is 1.679 mA at tt, 1.525 and
+1.862 mA at tt_1v08 and tt_1v32, 1.593 and 1.799 mA at ss_1v08 and ss_1v32, and 1.545 and
+1.932 mA at ff_1v08 and ff_1v32. The aim of 1.6 mA is met at three corners.
+
+``maple op --extracted build/extracted --wiring drawn`` (commit 1cc9cbe) finds the 1.98 ns point of
+the drawn ring at 0.4831 V at tt, 0.6911 V at ss_1v08 and 0.3772 V at ff_1v32, against 0.4743,
+0.6672 and 0.3699 V on the composition. The bins of a stage at tt are 30.21, 26.16, 19.41 and
+14.23 ps, against 31.07, 26.23, 19.04 and 13.66 ps on the composition, so the drawn taps narrow
+the spread within a stage a little. It stays outside the 0.1 LSB budget until ``maple size interp``
+sizes unequal segments.
+
+PROBE
 
 5 Attempts
 ==========
 
-ATTEMPTS
+The stage outputs were matched in four steps, each drawn, checked with ``signoff run --only
+drc,lvs`` and extracted with ``signoff extract``. Steps 2, 3 and 5 were working-tree states
+between the two commits named and were not committed; their figures come from ``maple wirecap``
+on their extractions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Change
+     - P0 mean, worst (fF)
+     - N0 mean, worst (fF)
+   * - 1, commit 1488bbf
+     - routing trial
+     - 14.18, +2.13 (TP0)
+     - 19.59, -1.35 (TN20)
+   * - 2
+     - P and N risers and lanes 2 um apart, the N ends' tracks farthest apart
+     - 6.87, +2.25 (TP0)
+     - 10.62, -1.01 (TN20)
+   * - 3
+     - buffer turned a quarter beside the first upper string, stubs of 2.6 um
+     - 6.78, +1.34 (TP0)
+     - 10.55, -0.93 (TN20)
+   * - 4, commit 1cc9cbe
+     - risers of a net fed from one row run on to the centre line
+     - 7.10, +1.06 (TP0)
+     - 10.78, -1.14 (TN20)
+   * - 5
+     - lanes lengthened towards the longest of their polarity where their neighbours allow
+     - 7.41, +1.32 (TP0)
+     - 11.23, -1.36 (TN20)
+
+Step 5 added load to every output and left the spread as it was, because the lanes that needed
+length had the least room, so it was dropped. Step 4 is the drawn ring. The stage outputs of the
+turns keep their own wire shapes, and TP0 its buffer stub, and the 0.3 fF aim on them needs stubs
+sized from the extraction, which are not drawn.
 
 6 Open points
 =============
