@@ -30,7 +30,10 @@ FINGER_UM  = 3.0
 CLOSE      = 1.11
 ROUNDS     = 4
 KICK       = ".ic v(tp0)={vdd} v(tn0)={vdd-0.3}"
-FIRST_RUN  = f"set runlength = {bench.FIRST_RUN_NS}n"
+FIRST_RUN  = re.compile(r"(?m)^set runlength = \d+n$")
+
+# the tune deck's first run when the study was recorded; the deck now sizes it from the design file
+RUN_NS     = 30
 
 # halves further than one stage delay from opposition
 LOCK_DEG   = 180 - 360 * tune.MAX_PAIR_SKEW
@@ -258,11 +261,10 @@ def run(task):
             copy["maple_interp"] = cut(cells["maple_interp"])
         deck = bench.standalone(loaded, kit.corners()[job.corner], points=(job.vctrl,), cells=copy,
                                 klu=which == "extracted")
-        if deck.count(KICK) != 1 or deck.count(FIRST_RUN) != 1:
+        if deck.count(KICK) != 1 or len(FIRST_RUN.findall(deck)) != 1:
             raise MapleError("tune deck has no single kick and first run length")
         deck = deck.replace(KICK, start_line(job, loaded))
-        if job.run_ns:
-            deck = deck.replace(FIRST_RUN, f"set runlength = {job.run_ns}n")
+        deck = FIRST_RUN.sub(f"set runlength = {job.run_ns or RUN_NS}n", deck)
         kit.run_ngspice(deck, folder)
         record = tune.read_point(folder / f"tune_{job.vctrl}.dat")
         point = tune.judge(record)
@@ -376,7 +378,7 @@ def run_table(results, sizes):
              f"{'run_s':>5}  reason"]
     for result in order:
         job = result.job
-        first = job.run_ns or bench.FIRST_RUN_NS
+        first = job.run_ns or RUN_NS
         timing = f"{shown(result.last * 1e9, '.1f')}/{shown(result.end * 1e9, '.0f')}"
         lines.append(f"{sizes.factor(job):7.3f} {sizes.label(job):<17} {job.corner:<8} {job.vctrl:>5} "
                      f"{job.start:<9} {first:8d} {job.strings:<7} {result.state:<6} "
@@ -420,7 +422,7 @@ def speed_table(results, sizes):
             ratios = [period / drawn for factor, period in zip(SPEED_FACTORS, periods) if factor != 1]
             shown_periods = " ".join(f"{shown(period * 1e9, '10.4f'):>10}" for period in periods)
             shown_ratios = " ".join(f"{shown(ratio, '9.4f'):>9}" for ratio in ratios)
-            lines.append(f"{corner:<8} {vctrl:>5} {run_ns or bench.FIRST_RUN_NS:8d} {shown_periods} {shown_ratios}")
+            lines.append(f"{corner:<8} {vctrl:>5} {run_ns or RUN_NS:8d} {shown_periods} {shown_ratios}")
     return lines
 
 

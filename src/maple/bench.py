@@ -1,19 +1,27 @@
 # ------------------------------------------------------------------------------
 # bench.py: testbench decks rendered from the design file
 # ------------------------------------------------------------------------------
+import math
 from pathlib import Path
 
 from . import kit, netlist
+from .tune import MEASURE_PERIODS, MIN_PERIOD, SETTLE_PERIODS, TARGET_PERIOD
 
 TAP_LOAD = "5f"
 CLOCK_LOAD = "20f"
 MAX_STEP = "5p"
 VCTRL_POINTS = ("0.3", "0.4", "0.5", "0.6", "0.7", "0.8", "0.9")
-FIRST_RUN_NS = 30
-SHORTEST_RUN_NS = 20
 LONGEST_RUN_NS = 130
-RISES_NEEDED = 12
-RUN_PERIODS = 12.5
+RISES_NEEDED = SETTLE_PERIODS + MEASURE_PERIODS + 1
+RERUN_PERIODS = 12.5
+
+# The first rising crossing comes half a period after the kick, so a run of RISES_NEEDED periods
+# ends half a period after the last crossing the liveness rule needs.
+RUN_PERIODS = RISES_NEEDED
+
+# The tuning entry is a tt figure. At 0.3 V the extracted cells run 1.29 times slower at ss_1v08
+# than at tt, so the first run allows for 1.3 times the tuning entry's period.
+SLOW_CORNER = 1.3
 PROBE_SETTLE_NS = 12
 PROBE_RECORD_NS = 8
 SUPPLY_SETTLE_NS = 6
@@ -45,6 +53,19 @@ def loads(taps):
             f"ccnt cnt_clk 0 {CLOCK_LOAD}"]
 
 
+def expected_period(design, vctrl):
+    """Period at vctrl by the design file's tuning entry, at tt. Above the entry's Vctrl the
+    period can only be shorter than 1.98 ns, and the entry's slope would fall far below the
+    flattening curve there, so the estimate is held at 1.98 ns."""
+    return TARGET_PERIOD * math.exp(design.tuning.slope * min(vctrl - design.tuning.vctrl, 0))
+
+
+def first_run_ns(design, vctrl):
+    """Length of the sweep's first transient in whole nanoseconds, at most LONGEST_RUN_NS."""
+    periods = RUN_PERIODS * SLOW_CORNER * expected_period(design, vctrl)
+    return min(math.ceil(round(periods * 1e9, 6)), LONGEST_RUN_NS)
+
+
 def tune(design, cells_folder="../cells", points=VCTRL_POINTS):
     instance, taps = ring_instance(design)
     outputs = " ".join(f"v(t{polarity}{stage * design.taps})" for stage in range(design.stages) for polarity in "pn")
@@ -70,17 +91,18 @@ def tune(design, cells_folder="../cells", points=VCTRL_POINTS):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"set runlength = {FIRST_RUN_NS}n",
+        f"set runlength = {first_run_ns(design, float(points[0]))}n",
+        "let fallback = $runlength",
         f"foreach point {' '.join(points)}",
         "  alter vctl dc = $point",
         f"  tran {MAX_STEP} $runlength",
         "",
-        f"  * A point with fewer than {RISES_NEEDED} rising edges is run again for {RUN_PERIODS} periods of the",
+        f"  * A point with fewer than {RISES_NEEDED} rising edges is run again for {RERUN_PERIODS} periods of the",
         "  * period seen. One edge or none means a period over 10 ns or a stopped ring, so it is not rerun.",
         *RISES,
         f"  if rises < {RISES_NEEDED}",
         "    if rises > 1",
-        f"      let stop = {RUN_PERIODS} * time[count-1] / (rises - 1)",
+        f"      let stop = {RERUN_PERIODS} * time[count-1] / (rises - 1)",
         f"      if stop > {LONGEST_RUN_NS}n",
         f"        let stop = {LONGEST_RUN_NS}n",
         "      end",
@@ -89,14 +111,16 @@ def tune(design, cells_folder="../cells", points=VCTRL_POINTS):
         "  end",
         f"  wrdata tune_{{$point}}.dat {outputs} v(cnt_clk) v(vdd) i(vsup)",
         "",
-        "  * the next, faster point starts from this one's period; a slower one is caught by the rerun",
+        f"  * The next point is faster, so {RUN_PERIODS} periods of this one hold {RUN_PERIODS} of its own. Without a",
+        f"  * period of at least {MIN_PERIOD * 1e9:g} ns here (a stopped or chattering ring) it runs as long as the first.",
         *RISES,
-        f"  let next = {FIRST_RUN_NS}n",
+        "  let next = fallback",
         "  if rises > 1",
-        f"    let next = {RUN_PERIODS} * time[count-1] / (rises - 1)",
-        "  end",
-        f"  if next < {SHORTEST_RUN_NS}n",
-        f"    let next = {SHORTEST_RUN_NS}n",
+        "    let stamp = edges * time[1,count-1]",
+        "    let seen = (vecmax(stamp) - vecmin(stamp + 1 - edges)) / (rises - 1)",
+        f"    if seen >= {MIN_PERIOD * 1e12:g}p",
+        f"      let next = {RUN_PERIODS} * seen",
+        "    end",
         "  end",
         f"  if next > {LONGEST_RUN_NS}n",
         f"    let next = {LONGEST_RUN_NS}n",
