@@ -256,3 +256,249 @@ runs on the schematic) 607 s, DRC of the four drawn cells 139 s and the two faul
 The tune testbench on the complementary cells costs 51 core-minutes on the extracted cells against
 the 79 of the source-coupled cells with the buffer (section 8): the faster ring needs fewer
 nanoseconds of transient for the same number of periods.
+
+10 Tune runs sized from the expected period
+===========================================
+
+From commit cde4a8b every transient of the tune testbench is sized from the period expected at
+its point, so a point normally needs a single run. The 7 Vctrl points, the 5 ps maximum step and
+the liveness rules are unchanged. The run lengths are set as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Length
+   * - first point of the sweep
+     - 12 periods of 1.3 times the period that the design file's tuning entry gives there,
+       rounded up to a whole nanosecond (62 ns at 0.3 V on the design file of commit cde4a8b)
+   * - every later point
+     - 12 periods of the point before, taken from its first to its last rising edge of TP0-TN0
+   * - a point after one with no period of at least 0.5 ns
+     - as long as the first point
+   * - a point with fewer than 12 rising edges
+     - run again for 12.5 periods of the period seen
+   * - any run
+     - at most 130 ns
+
+The liveness rule needs 12 rising crossings of TP0-TN0, for 3 settling and 8 measured periods.
+After the kick the first comes about half a period in, and the 12th came 11.2 to 11.5 periods in at
+every point of the runs below, so 12 periods leave half a period to spare. The period falls as
+Vctrl rises, so 12 periods of the point before cover 12 of the point's own. The tuning entry gives
+the tt period from 1.98 ns at its Vctrl and its slope of ln(period). At 0.3 V the composed
+extracted cells run at 5.05 ns at ss_1v08 against 3.93 ns at tt, 1.29 times slower, which sets the
+factor of 1.3. Above the entry's Vctrl the estimate is held at 1.98 ns, because the entry's slope
+would fall far below the flattening curve there, so a deck of one fast point starts at 31 ns.
+The fixed 30 ns first run and the 20 ns floor of section 2 are gone.
+
+The table gives the wall time of ``PYTHONPATH=src taskset -c N python3 -m maple.cli tune
+--extracted build/extracted --wiring estimate --corners C --jobs 1`` on the composed extracted
+cells with the wiring estimate, two corners at a time, each pinned to its own core of the 8-core
+machine while other jobs shared it. Before is commit e3ca646. After is the testbench of commit
+cde4a8b, run on the tree of e3ca646 before the change was rebased onto 098d1dd. The extracted
+cells of the two commits are the same, and the rendered decks differ only by a second ``.options
+klu`` line. Every before run spent a first 30 ns transient at 0.3 V and ran that point again.
+Every after run needed one transient a point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before (s)
+     - After (s)
+     - Change
+     - Transient before (ns)
+     - Transient after (ns)
+   * - tt
+     - 428
+     - 359
+     - -16 %
+     - 254
+     - 207
+   * - tt_1v08
+     - 424
+     - 356
+     - -16 %
+     - 276
+     - 226
+   * - tt_1v32
+     - 384
+     - 315
+     - -18 %
+     - 247
+     - 194
+   * - ss_1v08
+     - 575
+     - 450
+     - -22 %
+     - 346
+     - 279
+   * - ss_1v32
+     - 411
+     - 340
+     - -17 %
+     - 292
+     - 233
+   * - ff_1v08
+     - 330
+     - 277
+     - -16 %
+     - 222
+     - 184
+   * - ff_1v32
+     - 373
+     - 287
+     - -23 %
+     - 206
+     - 161
+   * - all 7
+     - 2925 (48.7 core-minutes)
+     - 2385 (39.8 core-minutes)
+     - -18 %
+     - 1844
+     - 1483
+
+The time falls less than the transient length, because each run also parses the deck, finds 7
+initial solutions and writes and reads the records. The figures of the two runs agree as below.
+Every point is live and CNT_CLK passes at every point in both, so dead_points and cnt_clk_fails
+are 0 throughout. At the other four corners no figure moved by more than 0.02 % (period_max_ns at
+ff_1v08), and vctrl_op_v and idd_op_ma moved by at most 0.01 % at any corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - period_min_ns, before and after
+     - period_max_ns, before and after
+     - bin_nom_ps, before and after
+     - Largest change
+   * - tt
+     - 1.06193, 1.06193
+     - 3.92802, 3.92812
+     - 15.7906, 15.7906
+     - 0.003 %
+   * - ss_1v08
+     - 1.68728, 1.68728
+     - 5.05085, 5.05062
+     - 25.2555, 25.2555
+     - 0.005 %
+   * - ff_1v32
+     - 0.736441, 0.736439
+     - 2.77902, 2.77970
+     - 10.7943, 10.7943
+     - 0.025 %
+
+The period at 0.3 V moves most, because its settling periods are the longest. At ff_1v32 the first
+periods after the kick run 11.6 %, 7.3 % and 3.3 % short, and the run that measures later reads
+the longer period.
+
+The drawn ring's extraction was run once at ss_1v08 with ``--wiring drawn`` in place of the
+estimate, on the same core arrangement: 591 s on commit 098d1dd and 469 s with the sizing of commit
+cde4a8b, with every figure within 0.005 %. Its period at 0.3 V is 5.20 ns, 3 % over the composed
+cells, so the 62 ns first run held 11.9 of its periods and reached the 12th rising crossing at
+59.6 ns. A ring another 4 % slower there would run its first point twice. The tuning entry should
+therefore be read again on the drawn ring when that ring replaces the composed cells.
+
+The supply testbench is not changed by commit cde4a8b. ``PYTHONPATH=src taskset -c N python3 -m
+maple.cli supply --extracted build/extracted --wiring estimate --corners C --jobs 1`` on commit
+e3ca646, one corner at a time on one core, took the times below. A transient costs 25 to 31 s
+with its share of the run, and the search needs 2 to 4 of them a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transients
+     - Wall time (s)
+   * - tt
+     - 2
+     - 62
+   * - tt_1v08
+     - 3
+     - 87
+   * - tt_1v32
+     - 2
+     - 59
+   * - ss_1v08
+     - 4
+     - 109
+   * - ss_1v32
+     - 2
+     - 72
+   * - ff_1v08
+     - 3
+     - 79
+   * - ff_1v32
+     - 2
+     - 51
+   * - all 7
+     - 18
+     - 518 (8.6 core-minutes)
+
+10.1 CI estimate
+----------------
+
+The estimate below adds the measured times to the counts of architecture section 8 for the benches
+still to come. The tune and supply rows are the composed cells' times of this section, which
+stand in for the drawn ring until its own runs are measured, and the drawn ring's ss_1v08 tune run
+was 4 % slower. pytest is the whole suite on commit cde4a8b (``taskset -c 3,4 python3 -m pytest
+-q``, 546 passed and 2 expected failures, with other jobs sharing the machine). The DRC, LVS, extraction and fault rebuilds of
+``signoff run`` are taken as 4 min on 2 cores. The simulations are counted as core-minutes shared
+evenly over the 2 cores, which holds because the longest run is under 8 minutes. Installs are not
+counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Runs
+     - Per run on one core
+     - Core-minutes
+     - Minutes on 2 cores
+   * - pytest, measured
+     - 1
+     - -
+     - -
+     - 10.1
+   * - DRC, LVS, extraction and faults
+     - -
+     - -
+     - -
+     - 4.0
+   * - tune, composed cells as stand-in
+     - 7
+     - 277 to 450 s
+     - 39.8
+     - 19.9
+   * - supply, composed cells as stand-in
+     - 7
+     - 51 to 109 s
+     - 8.6
+     - 4.3
+   * - density, budget
+     - 7 + 40 samples + 14 for faults
+     - 40 s
+     - 40.7
+     - 20.3
+   * - noise, budget
+     - 1
+     - 60 s
+     - 1.0
+     - 0.5
+   * - jitter, budget
+     - 2
+     - 300 s
+     - 10.0
+     - 5.0
+   * - total
+     -
+     -
+     - 100.1 of simulation
+     - 64.1
+
+The CI run does not stay under 60 minutes. With the shorter tune runs it comes to about 64 minutes
+on 2 cores before installs, against about 69 minutes with the run lengths of section 2. The tune
+bench takes 39.8 core-minutes against the 10.5 of the architecture's 90 s a run, and the supply
+bench 8.6 against 1.75. To finish within 60 minutes the simulations must fit in 92 core-minutes
+next to pytest and signoff's checks, so about 8 core-minutes must still be found among the
+benches, more if the drawn ring runs slower than the composed cells at every corner.

@@ -22,6 +22,7 @@ RUN_PERIODS = RISES_NEEDED
 # The tuning entry is a tt figure. At 0.3 V the extracted cells run 1.29 times slower at ss_1v08
 # than at tt, so the first run allows for 1.3 times the tuning entry's period.
 SLOW_CORNER = 1.3
+
 PROBE_SETTLE_NS = 12
 PROBE_RECORD_NS = 8
 SUPPLY_SETTLE_NS = 6
