@@ -14,6 +14,7 @@ from maple import bench, design, kit, tune, wave  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = design.load(ROOT / "design" / "maple_ring.yaml")
+FIRST_RUN = bench.first_run_ns(DESIGN, 0.3) * 1e-9
 HALF = 0.6
 AMPLITUDE = 0.5
 
@@ -34,7 +35,7 @@ def test_first_run_of_the_design_file():
     expected = tune.TARGET_PERIOD * math.exp(DESIGN.tuning.slope * (0.3 - DESIGN.tuning.vctrl))
     assert bench.expected_period(DESIGN, 0.3) == pytest.approx(expected)
     assert bench.first_run_ns(DESIGN, 0.3) == math.ceil(12 * 1.3 * expected * 1e9)
-    assert "set runlength = 62n" in bench.tune(DESIGN).splitlines()
+    assert f"set runlength = {bench.first_run_ns(DESIGN, 0.3)}n" in bench.tune(DESIGN).splitlines()
 
 
 @pytest.mark.parametrize("offset, held", [(-0.001, False), (0.0, True), (0.001, True)])
@@ -115,7 +116,7 @@ def test_falling_sweep_runs_each_point_once(tmp_path):
     records = sweep(tmp_path, periods)
 
     # the first point runs from the tuning entry, every later one 12 periods of the one before
-    planned = [62e-9] + [12 * periods[point] for point in list(periods)[:-1]]
+    planned = [FIRST_RUN] + [12 * periods[point] for point in list(periods)[:-1]]
     for (point, record), length in zip(records.items(), planned):
         assert record.time[-1] == pytest.approx(length, rel=1e-3), point
         assert len(wave.rising_crossings(record.time, record.vd)) >= bench.RISES_NEEDED
@@ -127,7 +128,7 @@ def test_falling_sweep_runs_each_point_once(tmp_path):
 def test_slow_first_point_is_run_again(tmp_path):
     records = sweep(tmp_path, {0.3: 6.0e-9, 0.4: 5.0e-9}, points=("0.3", "0.4"))
     first = records[0.3]
-    assert first.time[-1] > 62e-9
+    assert first.time[-1] > FIRST_RUN
     assert tune.judge(first).live
     assert records[0.4].time[-1] == pytest.approx(72e-9, rel=1e-3)
 
@@ -135,11 +136,11 @@ def test_slow_first_point_is_run_again(tmp_path):
 def test_point_after_a_stopped_ring_runs_as_long_as_the_first(tmp_path):
     records = sweep(tmp_path, {0.3: 4.0e-9, 0.4: 1.5e-9}, amplitudes={0.3: 0.0}, points=("0.3", "0.4"))
     assert not tune.judge(records[0.3]).live
-    assert records[0.4].time[-1] == pytest.approx(62e-9, rel=1e-3)
+    assert records[0.4].time[-1] == pytest.approx(FIRST_RUN, rel=1e-3)
     assert tune.judge(records[0.4]).live
 
 
-@pytest.mark.parametrize("seen, length", [(0.49e-9, 62e-9), (0.51e-9, 12 * 0.51e-9)])
+@pytest.mark.parametrize("seen, length", [(0.49e-9, FIRST_RUN), (0.51e-9, 12 * 0.51e-9)])
 def test_period_just_past_the_shortest_live_one(tmp_path, seen, length):
     records = sweep(tmp_path, {0.3: seen, 0.4: 0.45e-9}, points=("0.3", "0.4"))
     assert records[0.4].time[-1] == pytest.approx(length, rel=1e-3)
