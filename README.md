@@ -28,6 +28,12 @@ The counter-clock buffer (`maple_cntbuf`) turns the tap pair TP0, TN0 into CNT_C
 clock for the coarse counters. Three inverters run from TN0 to CNT_CLK, so CNT_CLK rises with TP0,
 and TP0 drives a copy of the first two, so both taps carry the same load.
 
+The whole block (`maple_ring`) is drawn from the design file like its cells. The stages stand in
+one row in the interleaved order 1 11 2 10 3 9 4 8 5 7 6, so that the wire from stage 11 back to
+stage 1 is no longer than the others, with one row of string pairs above and one below. Every tap
+pin sits on the block's edge next to its string, in floorplan order, and every nMOS, pMOS and
+resistor group stands in its own guard ring. The block measures 228.2 x 49.3 um (11,246 um2).
+
 The cells are listed below.
 
 | cell | contents | views |
@@ -42,9 +48,10 @@ The sizes have one source, design/maple_ring.yaml. The schematics in cells/, the
 benches/ and the layouts in build/gds/ are all rendered from it. The cell netlists and the
 testbenches are committed, and CI renders them again and fails if they differ. The design file
 also holds the Vctrl of the 1.98 ns point at tt and the slope of the logarithm of the period
-there, from which the supply testbench starts its search.
+there, from which the supply testbench starts its search and the tune testbench sizes its first
+transient.
 
-signoff runs two testbenches on the ring. The tune testbench sweeps Vctrl from 0.3 to 0.9 V and
+signoff runs two testbenches on its own extraction of the drawn ring. The tune testbench sweeps Vctrl from 0.3 to 0.9 V and
 judges each point live by the rules of the plan's testbench conditions, among them that TP0 and TN0
 cross VDD/2 in opposite directions within one stage delay and that the period is 20 to 24 times
 the delay from TP0-TN0 to TP4-TN4. It prints the period figures, the dead points and
@@ -152,5 +159,7 @@ built yet is a row of signoff/pending, with its reason. The complementary cells 
 their bias, their figures on the extracted cells and their comparison with the source-coupled
 cells are in doc/studies/complementary.rst. The earlier studies describe the source-coupled cells
 that came before: doc/studies/central_cells.rst, extracted_load.rst, rework.rst and
-counter_clock.rst. The measured run times are in doc/run_times.rst, and
+counter_clock.rst. The layout of the whole ring, the capacitance of its tap nets and its figures
+after extraction are in doc/studies/ring_layout.rst. The measured run times are in
+doc/run_times.rst, and
 doc/design_review.rst lists each design-review finding and the test or run that covers it.
