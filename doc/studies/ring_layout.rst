@@ -266,6 +266,9 @@ length had the least room, so it was dropped. Step 6 is the drawn ring.
 - The 0.3 fF aim of the tap-net table is missed on 7 stage outputs (section 3). Their effect on the
   bins is judged by dnl_sys from the sorted tap crossing times, which comes with the density
   testbench.
+- The counter-clock buffer's shift of the bins next to tap pair 0 (+0.017 to +0.023 LSB in the study
+  of the complementary cells, section 3.3) was measured on the composed cells before the MOS guard
+  rings, which raised its input capacitance from 0.89 to 1.25 fF, and was not run again.
 - The aim of 1.76 ns for period_min_ns at ss_1v08 is missed by 13 ps and the current aim of 1.6 mA
   at five corners. The limits and budgets are met.
 - The tune and supply testbenches on the drawn ring take more than the architecture's budget of
