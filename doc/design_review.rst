@@ -183,9 +183,11 @@ table is laid out as in section 1.
        every point dead.
      - high
      - The tune bench runs every point to 12 rising edges and measures 8 periods.
-     - tests/test_tune.py, test_needs_twelve_rising_crossings; the schematic and extracted run
-       times in doc/run_times.rst. The CI total on the drawn ring belongs to the ring's layout
-       step.
+     - tests/test_tune.py, test_needs_twelve_rising_crossings, and tests/test_tune_bench.py for
+       the run lengths. .ci/run on a clean clone of commit 8b6428b, 2 cores, with the tune and
+       supply rows judged on the drawn ring's extraction: 43 min 57 s, 54.6 core-minutes of tune
+       runs (doc/run_times.rst, section 11). With the density, noise and jitter benches at their
+       budgets the estimate is about 70 minutes, over the 60-minute limit, and is stated there.
    * - 15 ``maple size`` could only check its edges before extraction
      - Extraction moved the current at the operating point by 27 to 41 %, more than the margin of
        the 80 ps edge, so a sizing that met its edges in the tables missed period_fast.

@@ -502,3 +502,84 @@ bench takes 39.8 core-minutes against the 10.5 of the architecture's 90 s a run,
 bench 8.6 against 1.75. To finish within 60 minutes the simulations must fit in 92 core-minutes
 next to pytest and signoff's checks, so about 8 core-minutes must still be found among the
 benches, more if the drawn ring runs slower than the composed cells at every corner.
+
+11 Drawn ring
+=============
+
+From the ring's layout step signoff judges the tune and supply rows on its own extraction of the
+drawn ring. .ci/run on a clean clone of commit 8b6428b, with an empty HOME and limited to 2 cores
+by taskset, took 43 min 57 s and ended SIGNOFF OPEN. pytest took 10 min 3 s for 555 tests and 2
+expected failures. Within ``signoff run`` the DRC of the five drawn cells took 429 s, the
+specification rows 1994 s and the two faults 16 s, with the DRC beside the first tune runs. signoff
+ran two benches at a time, one core each, so the times below are one-core times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tune (s)
+     - Supply (s), transients
+   * - tt
+     - 426
+     - 70, 2
+   * - tt_1v08
+     - 476
+     - 92, 3
+   * - tt_1v32
+     - 501
+     - 58, 2
+   * - ss_1v08
+     - 652
+     - 154, 5
+   * - ss_1v32
+     - 490
+     - 85, 3
+   * - ff_1v08
+     - 406
+     - 97, 3
+   * - ff_1v32
+     - 325
+     - 95, 3
+   * - all 7
+     - 3276 (54.6 core-minutes)
+     - 651 (10.9 core-minutes)
+
+The drawn ring, with its own wiring and the guard rings round the MOS groups, costs 37 % more tune
+time than the composed cells of section 10 (39.8 core-minutes) and 27 % more supply time. A tune
+run takes 3.6 to 7.2 times the 90 s of the architecture's budget, and a supply run 4 to 10 times
+its 15 s. A transient of the drawn ring advances about 1.8 s of wall time a nanosecond at the 5 ps
+step (a 10 ns run at tt and 0.6 V on the extraction of commit 098d1dd took 17.5 to 18.5 s with
+2008 accepted time points and none rejected),
+so the cost is set by the simulated time, which the liveness rule's 12 periods a point fix.
+
+The estimate of section 10.1 becomes the following with the measured CI run of the drawn ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Minutes on 2 cores
+     - Source
+   * - .ci/run as it stands: installs, layouts, pytest, DRC, LVS, extraction, 7 tune and 7 supply
+       runs on the drawn ring, faults
+     - 44.0
+     - measured above
+   * - density, 7 + 40 samples + 14 for faults at 40 s
+     - 20.3
+     - the architecture's budget a run
+   * - noise, 1 at 60 s
+     - 0.5
+     - the architecture's budget a run
+   * - jitter, 2 at 300 s
+     - 5.0
+     - the architecture's budget a run
+   * - total
+     - about 70
+     -
+
+CI passes within 60 minutes now, at 44 minutes, but with the density, noise and jitter benches at
+their budgets it would take about 70 minutes on 2 cores, over the limit. The budgets of those
+benches are themselves for runs of 40 s, which the drawn ring's transients make about 5 times
+longer, so the real excess is larger. The 7 Vctrl points, the 5 ps step and the liveness rule
+are kept, and the tune runs are already one transient a point (section 10), so the step of the
+density bench must find the time in its own runs or in the parts above.
