@@ -74,12 +74,12 @@ def cells(design, extracted=None, plan=None, ring=False):
     """Cell netlists keyed by name: schematics, the drawn cells from the extracted folder where
     one is given, the estimated wiring as capacitors inside maple_ring where a plan is, and the
     drawn ring's own extraction in place of maple_ring where ring is set."""
+    if ring and (not extracted or plan):
+        raise MapleError("the drawn ring needs the extracted folder and no wiring estimate")
     found = {cell: netlist.render(cell, design) for cell in netlist.CELLS}
     if extracted:
         found.update(extracted_cells(design, extracted))
     if ring:
-        if not extracted or plan:
-            raise MapleError("the drawn ring needs the extracted folder and no wiring estimate")
         found["maple_ring"] = drawn_ring(design, extracted)
         return found
     return with_wiring(found, design, plan) if plan else found
