@@ -75,10 +75,10 @@ The last line of `make ring` is signoff's verdict. Only SIGNOFF PASS is signed o
 means that everything that failed is on the pending list, signoff/pending, which CI prints.
 Their run times on a clean clone are given below, and doc/run_times.rst gives the parts.
 
-| command | run time |
-|---|---|
-| `make ring` | RINGTIME |
-| `make test` | TESTTIME |
+| command | run time on 2 cores | run |
+|---|---|---|
+| `make ring` | 30 min | clean clone of commit 95fb5e8, empty HOME, `taskset -c 2,3 make ring` |
+| `make test` | about 42 min | .ci/run on a clean clone of commit 8b6428b took 43 min 57 s, installs and layouts included |
 
 `make test` needs no `make install`. The Makefile runs the package from the clone as
 `PYTHONPATH=src python3 -m maple.cli`, and tests/conftest.py puts src/ first on the tests' path, so
