@@ -34,7 +34,7 @@ install:
 # ------------------------------------------------------------------------------
 # views from the design file
 # ------------------------------------------------------------------------------
-BENCHES  := benches/tune.sp benches/probe.sp benches/supply.sp
+BENCHES  := benches/tune.sp benches/probe.sp benches/supply.sp benches/density.sp
 
 netlists: $(CELLS:%=cells/%.spice) $(BENCHES)
 

@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import MapleError, bench, compose, kit, netlist, oppoint, probe, supply, tune, units, wirecap, wiring
+from . import MapleError, bench, compose, kit, netlist, oppoint, probe, supply, taps, tune, units, wirecap, wiring
 from . import design as design_file
 
 
@@ -56,13 +56,17 @@ def build_parser():
     current.add_argument("--corner-file", help="TOML file whose [[corner]] tables replace the specification's corners")
     current.add_argument("--out", default="build/supply")
 
-    taps = commands.add_parser("wirecap", help="tap-net capacitance of the extracted ring against the wiring estimate")
-    taps.add_argument("netlist", nargs="?", default="build/extracted/maple_ring.spice", help="flat extracted maple_ring")
-    taps.add_argument("--design", default=str(design_file.DEFAULT))
-    taps.add_argument("--schematic", default="cells/maple_ring.spice", help="the ring's schematic, beside its cells'")
-    taps.add_argument("--extracted", default="build/extracted", help="folder of signoff's extracted drawn cells")
-    taps.add_argument("--gds", default="build/gds", help="folder of the drawn cells, for the wiring estimate")
-    taps.add_argument("--csv", help="also write the table of tap nets to this file")
+    calibrate = commands.add_parser("cal", help="mean bin from a known interval and its mean code")
+    calibrate.add_argument("--period", required=True, help="interval between the two strobes, such as 25ns")
+    calibrate.add_argument("--mean-code", required=True, help="mean code count over that interval, such as 1844.94")
+
+    capacitance = commands.add_parser("wirecap", help="tap-net capacitance of the extracted ring against the wiring estimate")
+    capacitance.add_argument("netlist", nargs="?", default="build/extracted/maple_ring.spice", help="flat extracted maple_ring")
+    capacitance.add_argument("--design", default=str(design_file.DEFAULT))
+    capacitance.add_argument("--schematic", default="cells/maple_ring.spice", help="the ring's schematic, beside its cells'")
+    capacitance.add_argument("--extracted", default="build/extracted", help="folder of signoff's extracted drawn cells")
+    capacitance.add_argument("--gds", default="build/gds", help="folder of the drawn cells, for the wiring estimate")
+    capacitance.add_argument("--csv", help="also write the table of tap nets to this file")
     return parser
 
 
@@ -256,6 +260,18 @@ def run_wirecap(arguments):
         print(f"wrote {arguments.csv}")
 
 
+def run_cal(arguments):
+    if not any(letter.isalpha() for letter in arguments.period):
+        raise MapleError(f"--period {arguments.period!r} needs a unit, such as 25ns")
+    period = units.parse(arguments.period, "s")
+    mean_code = units.parse(arguments.mean_code)
+    if not (math.isfinite(period) and period > 0):
+        raise MapleError(f"--period {arguments.period!r} must be a positive time")
+    if not (math.isfinite(mean_code) and mean_code > 0):
+        raise MapleError(f"--mean-code {arguments.mean_code!r} must be a positive count")
+    print(f"{taps.calibrated_bin_ps(period * 1e9, mean_code):.3f} ps")
+
+
 def main(argv=None):
     try:
         arguments = build_parser().parse_args(sys.argv[1:] if argv is None else argv)
@@ -273,6 +289,8 @@ def main(argv=None):
             run_supply(arguments)
         elif arguments.command == "wirecap":
             run_wirecap(arguments)
+        elif arguments.command == "cal":
+            run_cal(arguments)
     except MapleError as error:
         print(f"maple: {error}", file=sys.stderr)
         return 1

@@ -1,11 +1,14 @@
 # ------------------------------------------------------------------------------
 # density.py: tap crossings, code widths, DNL and INL
 # ------------------------------------------------------------------------------
+import math
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
-from . import MapleError, wave
+from . import MapleError, bench, kit, oppoint, wave
 
 
 @dataclass(frozen=True)
@@ -155,3 +158,183 @@ def neighbour_shift(loaded, bare, stages, taps, tap=0):
     codes = 2 * count
     neighbours = sorted({(tap - 1) % codes, tap, (tap + count - 1) % codes, (tap + count) % codes})
     return {code: float(after[code] - before[code]) for code in neighbours}
+
+
+# ------------------------------------------------------------------------------
+# Testbench: operating point, transients A and B
+# ------------------------------------------------------------------------------
+TARGET          = 1.98e-9
+SETTLE_PERIODS  = 3
+RECORD_PERIODS  = 3.1     # two whole periods of pair 0 while the period is within 3 % of the target
+CHECK_PERIODS   = 2.1     # one whole period of pair 0 for transient B
+TOLERANCE       = 0.01
+RUNS            = 4
+LOW, HIGH       = 0.3, 0.9
+MIN_SWING       = 0.2
+HITS_PER_CODE   = 2000
+HIT_SEED        = 1
+STROBE          = 25e-9
+
+
+@dataclass(frozen=True)
+class Transient:
+    vctrl: float
+    period: float
+    swing: float
+    crossings: Crossings
+    clock_rise: np.ndarray
+    clock_fall: np.ndarray
+
+
+def transient_deck(base, vctrl, settle, record, kick=None):
+    """The density deck at vctrl, settling for settle and recording for record seconds, with
+    another .ic line where kick is given."""
+    text, count = re.subn(r"(?m)^\.param vctrl=\S+$", f".param vctrl={vctrl:.6g}", base)
+    if count != 1:
+        raise MapleError("the density deck has no single '.param vctrl=' line")
+    text, count = re.subn(r"(?m)^tran \S+ \S+ \S+$", f"tran 5p {(settle + record) * 1e9:.4f}n {settle * 1e9:.4f}n", text)
+    if count != 1:
+        raise MapleError("the density deck has no single 'tran' line")
+    if kick is not None:
+        text, count = re.subn(r"(?m)^\.ic .*$", kick, text)
+        if count != 1:
+            raise MapleError("the density deck has no single '.ic' line")
+    return text
+
+
+def read_transient(path, count, vctrl):
+    """Tap crossings, pair 0's period and swing, and CNT_CLK's crossings of VDD/2 in one record."""
+    time, differentials, columns = read_taps(path, count, ("v(cnt_clk)", "v(vdd)"))
+    rising = wave.rising_crossings(time, differentials[0])
+    if len(rising) < 2:
+        raise MapleError(f"Vctrl {vctrl:g} V: {len(rising)} rising crossings of pair 0 in the record, "
+                         f"the ring is dead or slower than the record")
+    swing = wave.swing(time, differentials[0], time[0], time[-1])
+    if swing < MIN_SWING:
+        raise MapleError(f"Vctrl {vctrl:g} V: swing of pair 0 {swing * 1e3:.1f} mV under {MIN_SWING * 1e3:.0f} mV")
+    clock = columns["v(cnt_clk)"] - columns["v(vdd)"] / 2
+    return Transient(vctrl, float(rising[-1] - rising[0]) / (len(rising) - 1), swing,
+                     tap_crossings(time, differentials), wave.rising_crossings(time, clock),
+                     wave.falling_crossings(time, clock))
+
+
+def search(evaluate, first, slope, target=TARGET, tolerance=TOLERANCE, runs=RUNS):
+    """Transients from first until one lies within tolerance of the target period: the Newton
+    step from the tuning slope after the first, a secant on the logarithm of the period after
+    that. Returns every run, the last one at the operating point."""
+    if not slope < 0:
+        raise MapleError(f"tuning slope {slope:g} per V must be negative")
+    if not LOW <= first <= HIGH:
+        raise MapleError(f"start Vctrl {first:g} V is outside {LOW:g} to {HIGH:g} V")
+    found = [evaluate(first)]
+    while abs(found[-1].period - target) > tolerance * target:
+        if len(found) >= runs:
+            best = min(found, key=lambda run: abs(run.period - target))
+            raise MapleError(f"no period within {tolerance:.1%} of {target * 1e9:g} ns after {runs} runs "
+                             f"(nearest {best.period * 1e9:.4g} ns at {best.vctrl:.4g} V)")
+        if len(found) == 1:
+            vctrl = first + math.log(target / found[0].period) / slope
+        else:
+            vctrl = oppoint.next_vctrl(found, target)
+        vctrl = min(max(vctrl, LOW), HIGH)
+        if any(run.vctrl == vctrl for run in found):
+            raise MapleError(f"{target * 1e9:g} ns is not reached in {LOW:g} to {HIGH:g} V")
+        found.append(evaluate(vctrl))
+    return found
+
+
+def agreement_pct(code_bin, frequency_bin):
+    """Code-density bin against the frequency bin, in percent of the latter."""
+    if not (code_bin > 0 and frequency_bin > 0):
+        raise MapleError("both bins must be positive")
+    return 100 * abs(code_bin - frequency_bin) / frequency_bin
+
+
+def linear_enough(result, dnl_limit, inl_limit):
+    """1 when |DNL| and |INL| both stay within the specification's limits, else 0."""
+    return int(result.dnl_max <= dnl_limit and result.inl_max <= inl_limit)
+
+
+@dataclass(frozen=True)
+class Result:
+    runs: tuple
+    crossing: Linearity
+    coded: Linearity
+    hits: int
+    code_bin: float
+    check: Transient = None
+
+    @property
+    def final(self):
+        return self.runs[-1]
+
+    @property
+    def frequency_bin(self):
+        return math.nan if self.check is None else self.check.period / self.crossing.widths.size
+
+
+def measure(design, corner, deck, folder, check=True, hit_seed=HIT_SEED):
+    """The density testbench at one corner: the operating point by search, code density from the
+    last run's tap times on the behavioural sampler, and transient B from another kick where
+    check is set. deck is the whole ngspice deck, models and cells included."""
+    from . import sampler
+
+    count = design.stages * design.taps
+    folder = Path(folder)
+
+    def evaluate(vctrl, name="a", kick=None, record=RECORD_PERIODS):
+        run = folder / f"{name}_{vctrl:.4f}"
+        kit.run_ngspice(transient_deck(deck, vctrl, SETTLE_PERIODS * TARGET, record * TARGET, kick), run)
+        try:
+            return read_transient(run / "density.dat", count, vctrl)
+        finally:
+            (run / "density.dat").unlink(missing_ok=True)
+
+    first, slope = design.tuning.at(corner)
+    runs = search(evaluate, first, slope)
+    final = runs[-1]
+    widths, _ = code_widths(final.crossings, count)
+    crossing = linearity(widths, design.stages, design.taps)
+
+    times = sampler.tap_times(final.crossings, count, final.clock_rise, final.clock_fall)
+    counts = sampler.run(times, folder / "sampler", hits=HITS_PER_CODE * 2 * count, seed=hit_seed, strobe=STROBE)
+    coded = linearity(sampler.widths(counts, times.period), design.stages, design.taps)
+
+    other = None
+    if check:
+        other = evaluate(final.vctrl, "b", bench_kick(design), CHECK_PERIODS)
+    return Result(tuple(runs), crossing, coded, counts.hits, sampler.code_bin(counts), other)
+
+
+def bench_kick(design):
+    """Transient B starts from the middle stage's output, kicked the other way."""
+    return bench.kick(design, stage=design.stages // 2, rising=False)
+
+
+def figures(result, dnl_limit, inl_limit):
+    found = {
+        "vctrl_op_v":        result.final.vctrl,
+        "period_ns":         result.final.period * 1e9,
+        "runs":              len(result.runs),
+        "dnl_max_lsb":       result.coded.dnl_max,
+        "inl_max_lsb":       result.coded.inl_max,
+        "inl_fit_max_lsb":   result.coded.inl_fit_max,
+        "lin_ok":            linear_enough(result.coded, dnl_limit, inl_limit),
+        "dnl_sys_lsb":       result.crossing.dnl_sys,
+        "dnl_cross_max_lsb": result.crossing.dnl_max,
+        "half_diff_lsb":     result.crossing.half_difference,
+        "bin_cd_ps":         result.code_bin * 1e12,
+    }
+    if result.check is not None:
+        found["bin_freq_ps"] = result.frequency_bin * 1e12
+        found["bin_agree_pct"] = agreement_pct(result.code_bin, result.frequency_bin)
+    return found
+
+
+def runs_table(result):
+    lines = [f"{'run':<4} {'vctrl_v':>8} {'period_ns':>10} {'swing_v':>8}"]
+    for index, run in enumerate(result.runs, start=1):
+        lines.append(f"{'A' + str(index):<4} {run.vctrl:8.4f} {run.period * 1e9:10.4f} {run.swing:8.3f}")
+    if result.check is not None:
+        lines.append(f"{'B':<4} {result.check.vctrl:8.4f} {result.check.period * 1e9:10.4f} {result.check.swing:8.3f}")
+    return lines

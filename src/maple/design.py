@@ -53,19 +53,33 @@ class Resistor:
 
 
 class Tuning:
-    """Where the ring meets 1.98 ns at tt, and d ln(period) / d Vctrl there, from which the
-    operating-point searches start."""
+    """Where the ring meets 1.98 ns and d ln(period) / d Vctrl there, at tt and at each corner
+    listed, from which the operating-point searches start."""
 
     def __init__(self, where, entry):
-        try:
-            self.vctrl = parse(entry.get("vctrl"), "V")
-            self.slope = parse(entry.get("slope"))
-        except MapleError as error:
-            raise MapleError(f"{where}: {error}") from None
-        if not 0.3 <= self.vctrl <= 0.9:
-            raise MapleError(f"{where}: vctrl {self.vctrl:g} V is outside the 0.3 to 0.9 V control range")
-        if not self.slope < 0:
-            raise MapleError(f"{where}: slope {self.slope:g} per V must be negative, because the period falls as Vctrl rises")
+        self.vctrl, self.slope = _tuning_point(where, entry)
+        listed = entry.get("corners", {})
+        if not isinstance(listed, dict):
+            raise MapleError(f"{where}: corners must map corner names to vctrl and slope")
+        self.corners = {str(name): _tuning_point(f"{where}: corners.{name}", _block(where, listed, name))
+                        for name in listed}
+
+    def at(self, corner):
+        """Vctrl and slope of the 1.98 ns point at a corner, the tt entry where it is not listed."""
+        return self.corners.get(corner, (self.vctrl, self.slope))
+
+
+def _tuning_point(where, entry):
+    try:
+        vctrl = parse(entry.get("vctrl"), "V")
+        slope = parse(entry.get("slope"))
+    except MapleError as error:
+        raise MapleError(f"{where}: {error}") from None
+    if not 0.3 <= vctrl <= 0.9:
+        raise MapleError(f"{where}: vctrl {vctrl:g} V is outside the 0.3 to 0.9 V control range")
+    if not slope < 0:
+        raise MapleError(f"{where}: slope {slope:g} per V must be negative, because the period falls as Vctrl rises")
+    return vctrl, slope
 
 
 class Design:

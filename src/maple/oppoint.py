@@ -41,7 +41,7 @@ class Result:
 # ------------------------------------------------------------------------------
 # Search
 # ------------------------------------------------------------------------------
-def _next_vctrl(points, target):
+def next_vctrl(points, target):
     """Vctrl of the next run: false position inside a bracket, else a secant through the two
     points nearest the target, both on the logarithm of the period, which falls about
     exponentially as Vctrl rises."""
@@ -96,7 +96,7 @@ def secant(evaluate, low, high, first=FIRST, second=SECOND, target=TARGET, toler
             best = min(points, key=lambda point: abs(point.period - target))
             raise MapleError(f"no period within {tolerance:.1%} of {target * 1e9:g} ns after {runs} runs "
                              f"(nearest {best.period * 1e9:.4g} ns at {best.vctrl:.4g} V)")
-        vctrl = min(max(_next_vctrl(points, target), low), high)
+        vctrl = min(max(next_vctrl(points, target), low), high)
         seen = [point for point in points if point.vctrl == vctrl]
         if seen:
             raise MapleError(f"{target * 1e9:g} ns is not reached in {low:g} to {high:g} V "
