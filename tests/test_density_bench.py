@@ -219,3 +219,46 @@ def test_dead_record_fails(tmp_path):
     (tmp_path / "density.dat").write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
     with pytest.raises(MapleError, match="rising crossings"):
         density.read_transient(tmp_path / "density.dat", COUNT, 0.5)
+
+
+# ------------------------------------------------------------------------------
+# Monte Carlo summary
+# ------------------------------------------------------------------------------
+def test_yield_just_either_side_of_the_limit():
+    least = kit.limit("lin_yield", "min", limits=LIMITS)
+    assert density.sample_yield([1] * 38 + [0] * 2) >= least
+    assert density.sample_yield([1] * 37 + [0] * 3) < least
+    assert density.sample_yield([0] * 3 + [1] * 37) == density.sample_yield([1] * 37 + [0] * 3)
+
+
+@pytest.mark.parametrize("flags", [[], [1, 2], [1, 0.5], [1, -1]])
+def test_yield_refuses_bad_flags(flags):
+    with pytest.raises(MapleError):
+        density.sample_yield(flags)
+
+
+def test_histogram_counts_and_edges():
+    rows = density.histogram([0.05, 0.42, 0.38, 0.41, 0.61])
+    assert [count for _, _, count in rows] == [1, 0, 0, 1, 2, 0, 1]
+    assert rows[-1][:2] == pytest.approx((0.6, 0.7))
+
+
+@pytest.mark.parametrize("values", [[], [0.1, math.nan], [-0.1, 0.2]])
+def test_histogram_refuses_bad_values(values):
+    with pytest.raises(MapleError):
+        density.histogram(values)
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (["--runs", "0"], "at least 1"),
+    (["--seed", "0"], "at least 1"),
+    (["--vdd", "1.08x"], "bad unit"),
+    (["--vdd", "1.1"], "no corner"),
+    (["--process", "zz"], "no corner"),
+    (["--seed", "2147483640", "--runs", "40"], "over ngspice"),
+])
+def test_mc_refuses_bad_input(capsys, arguments, words):
+    from maple import cli
+    assert cli.main(["mc", "ring", *arguments]) == 1
+    out, err = capsys.readouterr()
+    assert err.count("\n") == 1 and words in err

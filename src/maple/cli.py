@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import MapleError, bench, compose, kit, netlist, oppoint, probe, supply, taps, tune, units, wirecap, wiring
+from . import MapleError, bench, compose, density, kit, netlist, oppoint, probe, supply, taps, tune, units, wirecap, wiring
 from . import design as design_file
 
 
@@ -55,6 +55,15 @@ def build_parser():
     current.add_argument("--corners", default="all", help="corner names with commas between them, or all")
     current.add_argument("--corner-file", help="TOML file whose [[corner]] tables replace the specification's corners")
     current.add_argument("--out", default="build/supply")
+
+    carlo = commands.add_parser("mc", help="mismatch Monte Carlo of the code-density testbench: yield and histograms")
+    carlo.add_argument("block", choices=("ring",))
+    _netlist_options(carlo)
+    carlo.add_argument("--runs", type=int, default=40, help="mismatch samples")
+    carlo.add_argument("--vdd", default="1.08", help="supply of the corner, such as 1.08 or 1080mV")
+    carlo.add_argument("--process", default="ss", help="MOS corner: tt, ss or ff")
+    carlo.add_argument("--seed", type=int, default=1, help="first seed; the samples take seed to seed + runs - 1")
+    carlo.add_argument("--out", default="build/mc")
 
     calibrate = commands.add_parser("cal", help="mean bin from a known interval and its mean code")
     calibrate.add_argument("--period", required=True, help="interval between the two strobes, such as 25ns")
@@ -260,6 +269,60 @@ def run_wirecap(arguments):
         print(f"wrote {arguments.csv}")
 
 
+def _mc_sample(job):
+    design, corner, cells, klu, seed, folder = job
+    deck = bench.standalone(design, corner, cells=cells, deck=bench.density(design), klu=klu, seed=seed)
+    return density.measure(design, corner.name, deck, folder, check=False)
+
+
+def run_mc(arguments):
+    if arguments.runs < 1 or arguments.seed < 1:
+        raise MapleError("runs and the first seed must be at least 1")
+    if arguments.seed + arguments.runs - 1 > probe.MAX_SEED:
+        raise MapleError(f"the last seed {arguments.seed + arguments.runs - 1} is over ngspice's {probe.MAX_SEED}")
+    if arguments.jobs < 1:
+        raise MapleError("jobs must be at least 1")
+    vdd = units.parse(arguments.vdd, "V")
+    known = kit.corners()
+    chosen = [corner for corner in known.values() if corner.process == arguments.process and abs(corner.vdd - vdd) < 1e-6]
+    if not chosen:
+        raise MapleError(f"no corner of the specification at {arguments.process} and {vdd:g} V")
+    corner = chosen[0]
+    limits = kit.limit("dnl"), kit.limit("inl")
+    least = kit.limit("lin_yield", "min")
+    design, cells, lines = composed(arguments)
+    seeds = range(arguments.seed, arguments.seed + arguments.runs)
+    print("\n".join(lines), flush=True)
+    print(f"corner {corner.name}, seeds {seeds[0]} to {seeds[-1]}, {arguments.jobs} at a time", flush=True)
+
+    out = Path(arguments.out)
+    jobs = [(design, corner, cells, bool(arguments.extracted), seed, out / f"seed_{seed}") for seed in seeds]
+    print(f"{'seed':>6} {'vctrl_v':>8} {'period_ns':>10} {'runs':>5} {'dnl_lsb':>8} {'inl_lsb':>8} {'lin_ok':>7}")
+    found, failures = [], []
+    with ProcessPoolExecutor(arguments.jobs) as pool:
+        for seed, future in zip(seeds, [pool.submit(_mc_sample, job) for job in jobs]):
+            try:
+                result = future.result()
+            except MapleError as error:
+                failures.append(seed)
+                print(f"{seed:6d} {error}", flush=True)
+                continue
+            flag = density.linear_enough(result.coded, *limits)
+            found.append((result.coded.dnl_max, result.coded.inl_max, flag))
+            print(f"{seed:6d} {result.final.vctrl:8.4f} {result.final.period * 1e9:10.4f} {len(result.runs):5d} "
+                  f"{result.coded.dnl_max:8.3f} {result.coded.inl_max:8.3f} {flag:7d}", flush=True)
+    if failures:
+        raise MapleError(f"{len(failures)} of {arguments.runs} sample runs failed (seeds {', '.join(map(str, failures))})")
+
+    share = density.sample_yield(flag for _, _, flag in found)
+    print(f"\nyield = {share:.4g} ({sum(flag for _, _, flag in found)} of {len(found)}), "
+          f"{'met' if share >= least else 'missed'} against {least:g}")
+    for name, column in (("|DNL| max", 0), ("|INL| max", 1)):
+        print(f"\n{name} (LSB)   samples")
+        for low, high, count in density.histogram([row[column] for row in found]):
+            print(f"{low:4.1f} to {high:4.1f}   {count:3d} {'#' * count}")
+
+
 def run_cal(arguments):
     if not any(letter.isalpha() for letter in arguments.period):
         raise MapleError(f"--period {arguments.period!r} needs a unit, such as 25ns")
@@ -289,6 +352,8 @@ def main(argv=None):
             run_supply(arguments)
         elif arguments.command == "wirecap":
             run_wirecap(arguments)
+        elif arguments.command == "mc":
+            run_mc(arguments)
         elif arguments.command == "cal":
             run_cal(arguments)
     except MapleError as error:

@@ -338,3 +338,26 @@ def runs_table(result):
     if result.check is not None:
         lines.append(f"{'B':<4} {result.check.vctrl:8.4f} {result.check.period * 1e9:10.4f} {result.check.swing:8.3f}")
     return lines
+
+
+# ------------------------------------------------------------------------------
+# Monte Carlo summary
+# ------------------------------------------------------------------------------
+def sample_yield(flags):
+    """Share of samples that pass, from their lin_ok flags."""
+    flags = list(flags)
+    if not flags:
+        raise MapleError("no samples")
+    if any(flag not in (0, 1) for flag in flags):
+        raise MapleError("lin_ok flags must be 0 or 1")
+    return sum(flags) / len(flags)
+
+
+def histogram(values, width=0.1):
+    """Counts of values in bins of width from zero, as (low, high, count) rows up to the largest."""
+    values = np.asarray(values, dtype=float)
+    if not values.size or not np.isfinite(values).all() or (values < 0).any():
+        raise MapleError("histogram values must be finite and not negative")
+    edges = np.arange(0, math.floor(values.max() / width) + 2) * width
+    counts, _ = np.histogram(values, edges)
+    return [(float(low), float(high), int(count)) for low, high, count in zip(edges, edges[1:], counts)]
