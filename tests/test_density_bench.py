@@ -68,15 +68,17 @@ class Ring:
         return density.Transient(vctrl, period, 1.0, None, np.array([]), np.array([]))
 
 
-def test_first_run_within_tolerance_is_the_last():
+def test_just_inside_tolerance_is_the_last_run():
     ring = Ring(0.5, -4.0)
-    found = density.search(ring, 0.501, -4.0)
-    assert len(found) == 1 and ring.seen == [0.501]
+    first = 0.5 - math.log(1 + 0.99 * density.TOLERANCE) / 4.0
+    found = density.search(ring, first, -4.0)
+    assert len(found) == 1 and ring.seen == [first]
 
 
-def test_just_outside_tolerance_takes_a_newton_step():
+@pytest.mark.parametrize("sense", [1, -1])
+def test_just_outside_tolerance_takes_a_newton_step(sense):
     ring = Ring(0.5, -4.0)
-    first = 0.5 - math.log(1.0101) / 4.0
+    first = 0.5 - math.log(1 + sense * 1.01 * density.TOLERANCE) / 4.0
     found = density.search(ring, first, -4.0)
     assert len(found) == 2
     assert found[-1].period == pytest.approx(1.98e-9, rel=1e-9)

@@ -165,15 +165,25 @@ def neighbour_shift(loaded, bare, stages, taps, tap=0):
 # ------------------------------------------------------------------------------
 TARGET          = 1.98e-9
 SETTLE_PERIODS  = 3
-RECORD_PERIODS  = 3.1     # two whole periods of pair 0 while the period is within 3 % of the target
-CHECK_PERIODS   = 2.1     # one whole period of pair 0 for transient B
-TOLERANCE       = 0.01
+RECORD_PERIODS  = 2.8
+CHECK_PERIODS   = 1.5
+WHOLE_PERIODS   = 2
+TOLERANCE       = 0.03
 RUNS            = 4
 LOW, HIGH       = 0.3, 0.9
 MIN_SWING       = 0.2
 HITS_PER_CODE   = 2000
 HIT_SEED        = 1
 STROBE          = 25e-9
+
+
+# A run within TOLERANCE of the target is taken as the operating point. At tt a 2.7 % longer
+# period moved the worst DNL by 0.007 LSB, the worst INL by 0.006 LSB and dnl_sys by 0.0002 LSB,
+# while mismatch alone spreads the period of the first run by about 3 % (sigma).
+#
+# Pair 0 rises about half a period after each whole period from transient A's kick, and a
+# quarter period after it from transient B's, so A's record from 3 to 5.8 periods holds two whole
+# periods and B's from 3 to 4.5 periods one, while the period stays within 5 % of the target.
 
 
 @dataclass(frozen=True)
@@ -293,17 +303,21 @@ def measure(design, corner, deck, folder, check=True, hit_seed=HIT_SEED):
     first, slope = design.tuning.at(corner)
     runs = search(evaluate, first, slope)
     final = runs[-1]
-    widths, _ = code_widths(final.crossings, count)
+    widths, whole = code_widths(final.crossings, count)
+    if whole < WHOLE_PERIODS:
+        raise MapleError(f"Vctrl {final.vctrl:g} V: {whole} whole periods in the record, needs {WHOLE_PERIODS}")
     crossing = linearity(widths, design.stages, design.taps)
 
-    times = sampler.tap_times(final.crossings, count, final.clock_rise, final.clock_fall)
+    times = sampler.tap_times(final.crossings, final.clock_rise, final.clock_fall)
     counts = sampler.run(times, folder / "sampler", hits=HITS_PER_CODE * 2 * count, seed=hit_seed, strobe=STROBE)
-    coded = linearity(sampler.widths(counts, times.period), design.stages, design.taps)
+    if counts.bad:
+        raise MapleError(f"{counts.bad} of {counts.hits} hits decoded to no code")
+    coded = sampler.figures(counts, times.period)
 
     other = None
     if check:
         other = evaluate(final.vctrl, "b", bench_kick(design), CHECK_PERIODS)
-    return Result(tuple(runs), crossing, coded, counts.hits, sampler.code_bin(counts), other)
+    return Result(tuple(runs), crossing, coded.linearity, counts.hits, coded.bin, other)
 
 
 def bench_kick(design):
