@@ -99,11 +99,15 @@ probe: netlists $(if $(filter extracted,$(NETLIST)),extract)
 	$(MAPLE) probe --corner $(CORNER) $(if $(VCTRL),--vctrl $(VCTRL)) --seed $(SEED) --samples $(SAMPLES) \
 	    --mismatch $(MISMATCH) --jobs $(JOBS) $(EXTRACTED) --out build/probe/$(CORNER)-$(NETNAME)-$(MISMATCH)
 
+# pytest runs beside signoff run, so that its one core is not idle while signoff's DRC and
+# testbenches take both; its log is printed after signoff's verdict
 test: netlists layout check-guard extract
-	$(PYTHON) -m pytest -q
-	signoff run $(CONFIG)
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@rm -f build/pytest.log build/pytest.status; \
+	    { $(PYTHON) -m pytest -q > build/pytest.log 2>&1; echo $$? > build/pytest.status; } & \
+	    signoff run $(CONFIG); verdict=$$?; wait; \
+	    echo "---- pytest"; cat build/pytest.log; \
+	    echo "signoff/pending:"; cat signoff/pending; \
+	    test "$$(cat build/pytest.status 2>/dev/null)" = 0 && test $$verdict = 0
 
 clean:
 	rm -rf build

@@ -62,6 +62,35 @@ The supply testbench (benches/supply_run.py, a signoff command) finds the 1.98 n
 secant search on the logarithm of the period and prints supply.idd_ma, the VDD current averaged
 over 4 periods there.
 
+The code-density testbench (benches/density_run.py, a signoff command) starts at the corner's
+1.98 ns point from the design file and takes the Newton step from its tuning slope, then a secant
+step, until a transient (transient A) runs within 3 % of 1.98 ns. Each transient settles for 3
+periods and records the next 2.8, which hold two whole periods. The crossing times of all 44 tap
+pairs in both directions give the bins directly, and from them dnl_sys, the largest distance of a
+bin from the mean of its tap position over the 11 stages. The same times, averaged over the two
+periods, feed the behavioural Verilog model of the ring (views/verilog/maple_ring.v), which the
+sampler testbench benches/density_sampler.v runs in Icarus Verilog with 176,000 hits at uniform
+random times over 10 of its periods (2,000 a code, seed 1). The sampler decodes the 44 tap
+states into one of 88 codes with a table of the states, counts the periods with two counters on
+CNT_CLK (one on each edge), and takes a second sample 25 ns after each hit, as the reference
+design's two calibration strobes do. The code histogram gives dnl_max_lsb and inl_max_lsb, and
+the strobe interval over the mean code count gives the code-density bin. Transient B then starts
+at the same Vctrl from a kick on the middle stage's output in the other sense, and its period over
+88 is the frequency bin, against which bin_agree_pct is taken. A mismatch sample is judged on
+lin_ok alone, so it runs no transient B.
+
+The figures of the density testbench are listed below.
+
+| figure | meaning |
+|---|---|
+| dnl_max_lsb, inl_max_lsb | largest \|DNL\| and \|INL\| from code density, INL without the mean removed |
+| inl_fit_max_lsb | largest \|INL\| with its mean removed, for information |
+| lin_ok | 1 when both stay within 0.6 and 1.5 LSB, else 0 |
+| dnl_sys_lsb | systematic DNL from the crossing times |
+| dnl_cross_max_lsb, half_diff_lsb | largest \|DNL\| and the half-period difference from the crossing times |
+| bin_cd_ps, bin_freq_ps, bin_agree_pct | code-density bin, frequency bin of transient B and their difference |
+| vctrl_op_v, period_ns, runs | the operating point, transient A's period and the number of A transients |
+
 ## 2 Use
 
 Two commands cover the work.
@@ -69,7 +98,7 @@ Two commands cover the work.
 | command | result |
 |---|---|
 | `make ring` | installs the package, renders netlists and layouts, extracts the drawn cells, runs `signoff run signoff/maple_ring.toml` |
-| `make test` | runs `make check-guard` and `make extract`, pytest and `signoff run signoff/maple_ring.toml` whole, then prints signoff/pending |
+| `make test` | runs `make check-guard` and `make extract`, then pytest beside `signoff run signoff/maple_ring.toml` whole, then prints pytest's log and signoff/pending |
 
 The last line of `make ring` is signoff's verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, signoff/pending, which CI prints.
@@ -136,10 +165,11 @@ The project needs the tools below. They are on the machine, except the Python pa
 | KLayout | layout generators (klayout.db with the kit's SG13_dev PCells) and the kit's DRC and LVS decks |
 | Magic, Netgen | extraction and matching inside signoff |
 | IHP SG13G2 kit | under $PDK_ROOT (default /opt/pdk) |
+| Icarus Verilog 13 | the behavioural ring model and the code-density sampler (iverilog, vvp) |
 | Python 3.11 | the `maple` package, with NumPy, PyYAML and pytest |
 
 The package `maple` has the console script `maple`, with the commands `render`, `tune`, `supply`,
-`probe`, `op` and `wirecap`; `tune`, `supply` and `op` take `--corner-file` for corners outside the specification, such as
+`probe`, `op`, `wirecap`, `mc` and `cal`; `tune`, `supply` and `op` take `--corner-file` for corners outside the specification, such as
 the crossings of doc/studies/crossings.toml. `maple.size.trade` and `maple.size.offset` hold the arithmetic of the trade between the
 ring's current and its half-period spread, and the stage offset from the kit's mismatch, which
 `maple size ring` will use. The design file names its delay-cell architecture (`complementary`, or
@@ -148,8 +178,15 @@ takes `--design`. `maple wirecap` reads the flat extraction of the whole ring
 (build/extracted/maple_ring.spice), subtracts what the extracted cells put on each tap net, and
 tabulates the ring's own wiring on the 88 tap nets by tap position, with every net more than
 0.3 fF from the mean of its position marked, against the wiring estimate of the composition.
-It exits 0 when the table is made, whether the aim is met or not. The commands `maple lut`, `maple size`, `maple cace`, `maple mc` and `maple cal` are not
-built yet and are listed in signoff/pending.
+It exits 0 when the table is made, whether the aim is met or not.
+
+`maple mc ring --runs 40 --vdd 1.08 --seed 7` runs the code-density testbench on mismatch samples
+with the seeds 7 to 46 at the specification's corner of that supply and process (`--process`, ss
+by default), with the netlist options of the other commands and `--jobs`. It prints each sample's
+operating point, |DNL|, |INL| and lin_ok, the yield against the specification's 0.95, and
+histograms of |DNL| and |INL|. `maple cal --period 25ns --mean-code 1844.94` prints the mean bin
+of a calibration, the interval over the mean code count, here 13.551 ps. The commands
+`maple lut`, `maple size` and `maple cace` are not built yet and are listed in signoff/pending.
 
 ## 4 Specification and open items
 
