@@ -23,11 +23,11 @@ def deck_maker(base, header, cells):
 
 
 def main():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise MapleError(f"{' '.join(missing)} not set; signoff runs this command")
-    folder, header, cells = (os.environ[name] for name in names)
+    folder, header, cells, corner = (os.environ[name] for name in names)
     design = design_file.load(ROOT / "design" / "maple_ring.yaml")
     try:
         base = (ROOT / "benches" / "supply.sp").read_text()
@@ -35,7 +35,7 @@ def main():
         raise MapleError("benches/supply.sp is missing; run make netlists") from None
 
     try:
-        result = supply.search(design, deck_maker(base, header, cells), Path(folder) / "runs")
+        result = supply.search(design, deck_maker(base, header, cells), Path(folder) / "runs", corner=corner)
     except supply.SimulationError:
         raise
     except MapleError as error:

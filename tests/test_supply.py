@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -178,6 +179,80 @@ def test_current_left_out_of_a_run_with_too_few_periods():
         supply.at_target((far, far))
 
 
+# ------------------------------------------------------------------------------
+# Start from the corner's own tuning entry
+# ------------------------------------------------------------------------------
+def tuning(corners=None):
+    entry = {"vctrl": 0.5, "slope": -4.0}
+    if corners is not None:
+        entry["corners"] = corners
+    return SimpleNamespace(tuning=design.Tuning("test: tuning", entry))
+
+
+def searched(monkeypatch, tmp_path, evaluate, tuned, corner):
+    monkeypatch.setattr(supply, "_evaluator", lambda make_deck, folder, split: evaluate)
+    return supply.search(tuned, None, tmp_path, corner=corner)
+
+
+@pytest.mark.parametrize("ratio, runs", [(1.0099, 1), (0.9901, 1), (1.0101, 2), (0.9899, 2)])
+def test_first_run_within_the_tolerance_ends_the_search(monkeypatch, tmp_path, ratio, runs):
+    # a ring at 1.98 ns at 0.6 V, started where its period is ratio times that
+    start = 0.6 + math.log(ratio) / -2.0
+    evaluate, seen = exponential(0.6, -2.0)
+    found = searched(monkeypatch, tmp_path, evaluate, tuning({"ss_1v08": {"vctrl": start, "slope": -2.0}}), "ss_1v08")
+    assert seen[0] == pytest.approx(start) and len(seen) == runs
+    if runs == 1:
+        assert found.vctrl == seen[0]
+        assert found.current == pytest.approx(1e-3 * (1 + start))
+    else:
+        assert seen[1] == pytest.approx(0.6, abs=1e-9)
+        assert found.current == pytest.approx(1.6e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("corner, start, slope", [("ss_1v08", 0.7, -3.0), ("ff_1v32", 0.5, -4.0), ("tt", 0.5, -4.0)])
+def test_corner_not_listed_starts_from_the_tt_entry(monkeypatch, tmp_path, corner, start, slope):
+    tuned = tuning({"ss_1v08": {"vctrl": 0.7, "slope": -3.0}})
+    assert tuned.tuning.at(corner) == (start, slope)
+    evaluate, seen = exponential(0.6, -2.0)
+    searched(monkeypatch, tmp_path, evaluate, tuned, corner)
+    assert seen[0] == start
+
+
+def test_design_file_lists_every_corner():
+    assert set(DESIGN.tuning.corners) == set(kit.corners())
+    for name, (vctrl, slope) in DESIGN.tuning.corners.items():
+        assert 0.3 <= vctrl <= 0.9 and slope < 0, name
+
+
+def test_each_corner_searched_from_its_own_entry(monkeypatch):
+    chosen = []
+    monkeypatch.setattr(supply, "search", lambda design, make_deck, folder, split, corner: chosen.append(corner))
+    corners = kit.corners()
+    for name in ("ss_1v08", "ff_1v32"):
+        supply._corner((DESIGN, corners[name], {}, "unused", False))
+    assert chosen == ["ss_1v08", "ff_1v32"]
+
+
+@pytest.mark.parametrize("corners, words", [
+    ([0.5, -4.0], "corners must map"), (None, "corners must map"), ({"ss_1v08": 0.6}, "garbled entry 'ss_1v08'"),
+    ({"ss_1v08": {"vctrl": 0.6}}, "corners.ss_1v08: not a value"),
+    ({"ss_1v08": {"vctrl": "0.5z89", "slope": -4.0}}, "corners.ss_1v08: not a value"),
+    ({"ss_1v08": {"vctrl": 0.6, "slope": 0.5}}, "corners.ss_1v08: slope 0.5 per V must be negative"),
+    ({"ss_1v08": {"vctrl": 0.91, "slope": -4.0}}, "corners.ss_1v08: vctrl 0.91 V is outside"),
+])
+def test_garbled_corner_entry_fails_with_one_line(tmp_path, capsys, corners, words):
+    data = yaml.safe_load((ROOT / "design" / "maple_ring.yaml").read_text())
+    data["tuning"]["corners"] = corners
+    path = tmp_path / "design.yaml"
+    path.write_text(yaml.safe_dump(data))
+    with pytest.raises(MapleError, match=re.escape(words)):
+        design.load(path)
+    assert cli.main(["supply", "--design", str(path), "--corners", "tt", "--out", str(tmp_path / "supply")]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and words in error
+    assert not (tmp_path / "supply").exists()
+
+
 @pytest.mark.parametrize("key, value, words", [
     ("slope", 4.0, "negative"), ("slope", 0.0, "negative"), ("vctrl", 0.95, "control range"),
     ("vctrl", 0.29, "control range"), ("vctrl", "0.5z89", "not a value"), ("vctrl", None, "not a value"),
@@ -200,6 +275,16 @@ def test_command_outside_signoff_fails():
                           text=True, env=environment, timeout=60)
     assert done.returncode != 0 and done.stdout == ""
     assert len(done.stderr.splitlines()) == 1 and "SIGNOFF_DIR" in done.stderr
+
+
+def test_command_without_a_corner_fails(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="header.spice", SIGNOFF_NETLIST="cells.spice")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "supply_run.py")], capture_output=True,
+                          text=True, env=environment, timeout=60)
+    assert done.returncode != 0 and done.stdout == ""
+    assert done.stderr.splitlines() == ["supply_run: SIGNOFF_CORNER not set; signoff runs this command"]
+    assert not any(tmp_path.iterdir())
 
 
 # ------------------------------------------------------------------------------
@@ -229,6 +314,21 @@ def test_ring_current_against_the_tune_bench(tmp_path):
 
     # the buffer charges at least its 20 fF load once a period, and stays in its 0.15 mA budget
     assert 20e-15 * corner.vdd / oppoint.TARGET < found.buffer < 0.15e-3
+
+
+@pytest.mark.parametrize("wiring, split", [("drawn", False), ("estimate", True), ("none", True)])
+def test_buffer_fed_apart_except_on_the_drawn_ring(monkeypatch, capsys, tmp_path, wiring, split):
+    chosen = []
+
+    def run(design_, corners, cells, folder, jobs=1, split=True):
+        chosen.append(split)
+        return {corner.name: MapleError("not run") for corner in corners}
+    monkeypatch.setattr(cli, "composed", lambda arguments: (DESIGN, {}, []))
+    monkeypatch.setattr(supply, "run", run)
+    arguments = ["supply", "--corners", "tt", "--wiring", wiring, "--out", str(tmp_path / "supply")]
+    assert cli.main(arguments) == 1
+    assert chosen == [split]
+    assert capsys.readouterr().err.count("\n") == 1
 
 
 @pytest.mark.parametrize("arguments, message", [

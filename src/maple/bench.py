@@ -13,15 +13,15 @@ MAX_STEP = "5p"
 VCTRL_POINTS = ("0.3", "0.4", "0.5", "0.6", "0.7", "0.8", "0.9")
 LONGEST_RUN_NS = 130
 RISES_NEEDED = SETTLE_PERIODS + MEASURE_PERIODS + 1
-RERUN_PERIODS = 12.5
+TAIL_PERIODS = 0.5
+RESUMES = 20
 
-# The first rising crossing comes half a period after the kick, so a run of RISES_NEEDED periods
-# ends half a period after the last crossing the liveness rule needs.
-RUN_PERIODS = RISES_NEEDED
-
-# The tuning entry is a tt figure. At 0.3 V the extracted cells run 1.29 times slower at ss_1v08
-# than at tt, so the first run allows for 1.3 times the tuning entry's period.
-SLOW_CORNER = 1.3
+# A point is first paused after PAUSE_PERIODS periods of the period expected there. A pause
+# before the 12th edge costs only a resume, and time simulated past what the point needs is lost,
+# so the pause is kept early. On the drawn ring at tt and ss_1v08 the period falls by at most a
+# third from one point to the next, and 7 periods of the point before end before 11 of its own.
+PAUSE_PERIODS = 7
+ELAPSED = f"velapsed elapsed 0 pwl(0 0 {LONGEST_RUN_NS}n {LONGEST_RUN_NS})"
 
 PROBE_SETTLE_NS = 12
 PROBE_RECORD_NS = 8
@@ -63,9 +63,9 @@ def expected_period(design, vctrl):
     return TARGET_PERIOD * math.exp(design.tuning.slope * min(vctrl - design.tuning.vctrl, 0))
 
 
-def first_run_ns(design, vctrl):
-    """Length of the sweep's first transient in whole nanoseconds, at most LONGEST_RUN_NS."""
-    periods = RUN_PERIODS * SLOW_CORNER * expected_period(design, vctrl)
+def first_pause_ns(design, vctrl):
+    """Time of the sweep's first pause in whole nanoseconds, at most LONGEST_RUN_NS."""
+    periods = PAUSE_PERIODS * expected_period(design, vctrl)
     return min(math.ceil(round(periods * 1e9, 6)), LONGEST_RUN_NS)
 
 
@@ -83,6 +83,10 @@ def tune(design, cells_folder="../cells", points=VCTRL_POINTS):
         "vctl vctrl 0 0.6",
         instance,
         "",
+        "* Elapsed time in ns, on which the pauses stop. A stop on time itself sets a breakpoint when",
+        "* the run is resumed, which moves the time steps after it.",
+        ELAPSED,
+        "",
         *loads(taps),
         "",
         "* kick of 0.3 V, near the steady swing, so the first periods are not inflated",
@@ -94,41 +98,63 @@ def tune(design, cells_folder="../cells", points=VCTRL_POINTS):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"set runlength = {first_run_ns(design, float(points[0]))}n",
-        "let fallback = $runlength",
+        f"let fallback = {first_pause_ns(design, float(points[0]))}n",
+        "let pause = fallback",
         f"foreach point {' '.join(points)}",
         "  alter vctl dc = $point",
-        f"  tran {MAX_STEP} $runlength",
+        "  delete all",
+        "  let mark = pause * 1e9",
+        "  stop when v(elapsed) > $&mark",
+        f"  tran {MAX_STEP} {LONGEST_RUN_NS}n",
         "",
-        f"  * A point with fewer than {RISES_NEEDED} rising edges is run again for {RERUN_PERIODS} periods of the",
-        "  * period seen. One edge or none means a period over 10 ns or a stopped ring, so it is not rerun.",
-        *RISES,
-        f"  if rises < {RISES_NEEDED}",
+        f"  * The run is resumed until it holds {RISES_NEEDED} rising edges and {TAIL_PERIODS:g} period after the last,",
+        "  * extrapolated from the edges seen. With one edge or none it goes on to the sweep's first pause",
+        "  * at most, because the period is then over 10 ns or the ring has stopped.",
+        "  let resumes = 0",
+        "  let more = 1",
+        "  while more",
+        *("  " + line for line in RISES),
+        "    let goal = fallback",
         "    if rises > 1",
-        f"      let stop = {RERUN_PERIODS} * time[count-1] / (rises - 1)",
-        f"      if stop > {LONGEST_RUN_NS}n",
-        f"        let stop = {LONGEST_RUN_NS}n",
+        "      let stamp = edges * time[1,count-1]",
+        "      let latest = vecmax(stamp)",
+        "      let seen = (latest - vecmin(stamp + 1 - edges)) / (rises - 1)",
+        f"      let missing = {RISES_NEEDED} - rises",
+        "      if missing < 0",
+        "        let missing = 0",
         "      end",
-        f"      tran {MAX_STEP} $&stop",
+        f"      let goal = latest + (missing + {TAIL_PERIODS:g}) * seen",
+        "    end",
+        f"    if goal > {LONGEST_RUN_NS}n",
+        f"      let goal = {LONGEST_RUN_NS}n",
+        "    end",
+        "    let more = 0",
+        "    if time[count-1] < goal",
+        f"      if resumes < {RESUMES}",
+        "        let more = 1",
+        "      end",
+        "    end",
+        "    if more",
+        "      let resumes = resumes + 1",
+        "      delete all",
+        "      let mark = goal * 1e9",
+        "      stop when v(elapsed) > $&mark",
+        "      resume",
         "    end",
         "  end",
         f"  wrdata tune_{{$point}}.dat {outputs} v(cnt_clk) v(vdd) i(vsup)",
         "",
-        f"  * The next point is faster, so {RUN_PERIODS} periods of this one hold {RUN_PERIODS} of its own. Without a",
-        f"  * period of at least {MIN_PERIOD * 1e9:g} ns here (a stopped or chattering ring) it runs as long as the first.",
-        *RISES,
-        "  let next = fallback",
+        f"  * The next point is faster, so {PAUSE_PERIODS} periods of this one come before its {RISES_NEEDED}th edge.",
+        f"  * Without a period of at least {MIN_PERIOD * 1e9:g} ns here (a stopped or chattering ring) it pauses where the first did.",
+        "  let pause = fallback",
         "  if rises > 1",
-        "    let stamp = edges * time[1,count-1]",
-        "    let seen = (vecmax(stamp) - vecmin(stamp + 1 - edges)) / (rises - 1)",
         f"    if seen >= {MIN_PERIOD * 1e12:g}p",
-        f"      let next = {RUN_PERIODS} * seen",
+        f"      let pause = {PAUSE_PERIODS} * seen",
         "    end",
         "  end",
-        f"  if next > {LONGEST_RUN_NS}n",
-        f"    let next = {LONGEST_RUN_NS}n",
+        f"  if pause > {LONGEST_RUN_NS}n",
+        f"    let pause = {LONGEST_RUN_NS}n",
         "  end",
-        "  set runlength = \"$&next\"",
         "end",
         ".endc",
         ".end",

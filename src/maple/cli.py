@@ -221,7 +221,10 @@ def run_supply(arguments):
     design, cells, lines = composed(arguments)
     known, names = chosen_corners(arguments.corners, arguments.corner_file)
     print("\n".join(lines), flush=True)
-    found = supply.run(design, [known[name] for name in names], cells, arguments.out, arguments.jobs)
+
+    # The drawn ring's flat extraction has no buffer instance to feed apart, so its share is left out.
+    found = supply.run(design, [known[name] for name in names], cells, arguments.out, arguments.jobs,
+                       split=arguments.wiring != "drawn")
     for name in names:
         if not isinstance(found[name], Exception):
             print(f"\ncorner {name}")

@@ -59,21 +59,24 @@ def next_vctrl(points, target):
 
 
 def interpolated(points, target, name):
-    """A figure at the target period, between the two points nearest it."""
-    first, second = sorted(points, key=lambda point: abs(point.period - target))[:2]
-    if first.period == second.period:
-        return getattr(first, name)
+    """A figure at the target period, between the two points nearest it, or the point's own
+    when there is only one."""
+    nearest = sorted(points, key=lambda point: abs(point.period - target))[:2]
+    if len(nearest) == 1 or nearest[0].period == nearest[1].period:
+        return getattr(nearest[0], name)
+    first, second = nearest
     share = (target - first.period) / (second.period - first.period)
     return getattr(first, name) + share * (getattr(second, name) - getattr(first, name))
 
 
 def secant(evaluate, low, high, first=FIRST, second=SECOND, target=TARGET, tolerance=TOLERANCE, runs=RUNS,
-           slope=None):
+           slope=None, accept_first=False):
     """Runs evaluate(vctrl), which returns a Point, until a period lies within tolerance of the
     target; the Vctrl and the current there are interpolated between the two nearest points.
 
     With a slope (d ln(period) / d Vctrl), the second point is the Newton step from the first
-    rather than second.
+    rather than second. With accept_first, a first point within tolerance ends the search, and
+    the figures are its own.
     """
     if not low < high:
         raise MapleError(f"empty Vctrl range {low:g} to {high:g} V")
@@ -82,6 +85,9 @@ def secant(evaluate, low, high, first=FIRST, second=SECOND, target=TARGET, toler
     if not low <= first <= high:
         raise MapleError(f"start Vctrl {first:g} V is outside {low:g} to {high:g} V")
     points = [evaluate(first)]
+    if accept_first and abs(points[0].period - target) <= tolerance * target:
+        return Result(tuple(points), *(getattr(points[0], name) for name in ("vctrl", "current", "swing", "slope")),
+                      points[0].positions)
     if slope is not None:
         if not slope < 0:
             raise MapleError(f"tuning slope {slope:g} per V must be negative")

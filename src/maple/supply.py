@@ -110,11 +110,13 @@ def _evaluator(make_deck, folder, split):
 # ------------------------------------------------------------------------------
 # Search
 # ------------------------------------------------------------------------------
-def search(design, make_deck, folder, split=False):
-    """Operating point from the design file's tuning entry by secant search, and the current there,
-    interpolated between the two runs nearest 1.98 ns."""
-    found = oppoint.secant(_evaluator(make_deck, folder, split), LOW, HIGH, first=design.tuning.vctrl,
-                           slope=design.tuning.slope, tolerance=TOLERANCE)
+def search(design, make_deck, folder, split=False, corner="tt"):
+    """Operating point by secant search from the design file's tuning entry for the corner, and
+    the current there, interpolated between the two runs nearest 1.98 ns. A first run within
+    TOLERANCE ends the search, and the current is then its own."""
+    first, slope = design.tuning.at(corner)
+    found = oppoint.secant(_evaluator(make_deck, folder, split), LOW, HIGH, first=first, slope=slope,
+                           tolerance=TOLERANCE, accept_first=True)
     current, buffer = at_target(found.points, split)
     return Result(found.points, found.vctrl, current, buffer)
 
@@ -136,7 +138,7 @@ def _corner(job):
     design, corner, cells, folder, split = job
     base = bench.supply(design)
     return search(design, lambda vctrl: bench.standalone(design, corner, cells=cells, deck=with_vctrl(base, vctrl)),
-                  folder, split)
+                  folder, split, corner.name)
 
 
 def run(design, corners, cells, folder, jobs=1, split=True):

@@ -47,9 +47,9 @@ The cells are listed below.
 The sizes have one source, design/maple_ring.yaml. The schematics in cells/, the testbenches in
 benches/ and the layouts in build/gds/ are all rendered from it. The cell netlists and the
 testbenches are committed, and CI renders them again and fails if they differ. The design file
-also holds the Vctrl of the 1.98 ns point at tt and the slope of the logarithm of the period
-there, from which the supply testbench starts its search and the tune testbench sizes its first
-transient.
+also holds the Vctrl of the 1.98 ns point and the slope of the logarithm of the period there, at tt
+and at each corner of the specification. The supply testbench starts its search from the corner's
+entry, and the tune testbench times the first pause of its sweep from the tt entry.
 
 signoff runs two testbenches on its own extraction of the drawn ring. The tune testbench sweeps Vctrl from 0.3 to 0.9 V and
 judges each point live by the rules of the plan's testbench conditions, among them that TP0 and TN0
@@ -58,9 +58,13 @@ the delay from TP0-TN0 to TP4-TN4. It prints the period figures, the dead points
 cnt_clk_fails, the number of live points at which
 CNT_CLK does not cross 20 % and 80 % of VDD once each way in every measured period. That figure is
 held at 0 by a row of signoff/maple_ring.toml and gates neither liveness nor the operating point.
+Each tune point is one transient, paused at a first estimate and resumed until it holds the 12
+rising edges of TP0-TN0 that the liveness rule needs and half a period after the last, or
+reaches 130 ns, so a short estimate costs a resume and never a second transient.
 The supply testbench (benches/supply_run.py, a signoff command) finds the 1.98 ns point by a
 secant search on the logarithm of the period and prints supply.idd_ma, the VDD current averaged
-over 4 periods there.
+over 4 periods there. A first run within 1 % of 1.98 ns ends the search, and its own current is
+then the figure.
 
 ## 2 Use
 
