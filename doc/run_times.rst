@@ -583,3 +583,279 @@ benches are themselves for runs of 40 s, which the drawn ring's transients make 
 longer, so the real excess is larger. The 7 Vctrl points, the 5 ps step and the liveness rule
 are kept, and the tune runs are already one transient a point (section 10), so the step of the
 density bench must find the time in its own runs or in the parts above.
+
+12 Paused tune runs and supply starts by corner
+===============================================
+
+From commit e492eef every tune point is a single transient to at most 130 ns, which the deck
+pauses at a first estimate, counts the rising edges of TP0-TN0 at 25 mV and resumes until it holds
+the 12 rising edges of the liveness rule and half a period after the last. A short estimate
+therefore costs a resume, and the rerun and the slow-corner factor of 1.3 of section 10 are gone.
+The 7 Vctrl points, the 5 ps maximum step, the 3 settling and 8 measured periods and the liveness
+rules are unchanged. The pauses are set as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pause
+     - Time
+   * - first pause of the sweep
+     - 7 periods of the period that the design file's tt tuning entry gives at the first point,
+       rounded up to a whole nanosecond (30 ns at 0.3 V on the design file of commit e492eef)
+   * - first pause of every later point
+     - 7 periods of the point before, from its first to its last rising edge
+   * - first pause after a point with no period of at least 0.5 ns
+     - as the sweep's first pause
+   * - every further pause
+     - half a period after the 12th rising edge, extrapolated from the edges seen; with one edge or
+       none, the sweep's first pause
+   * - any point
+     - at most 130 ns and 20 resumes
+
+tune.py reads nothing after the 12th rising edge. The last measured period, the falling edges
+around the measured periods, the next stage's crossings, the current window and the CNT_CLK edges
+of the last measured period all lie before it, so the half period after it is margin. The pauses
+stop on a source that holds the elapsed time in nanoseconds, because a stop on the time itself sets
+a breakpoint when the run is resumed, which moves the time steps after it.
+
+The runs below were made on the drawn ring's extraction (build/extracted from ``make netlists
+layout extract`` on commit fbee248) with ``PYTHONPATH=src taskset -c 2,3 python3 -m maple.cli tune
+--extracted build/extracted --wiring drawn --corners tt,ss_1v08 --jobs 2``, before on commit fbee248
+and after on commit e492eef, on cores 2 and 3 of the 8-core machine while other jobs used the
+others. The run time is from the modification times of each corner's deck and log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Simulated before (ns)
+     - Simulated after (ns)
+     - Change
+     - Run time before (s)
+     - Run time after (s)
+     - Change
+   * - tt
+     - 218.8
+     - 165.8
+     - -24 %
+     - 379
+     - 267
+     - -30 %
+   * - ss_1v08
+     - 294.7
+     - 250.1
+     - -15 %
+     - 508
+     - 389
+     - -23 %
+   * - both
+     - 513.5
+     - 415.9
+     - -19 %
+     - 887
+     - 656
+     - -26 %
+
+The same tt run was repeated with ``--corners tt --jobs 1``, before on core 2 and after on core 3
+at the same time. It took 433 s before and 329 s after (-24 %), with the same simulated times, so
+the time follows the simulated nanoseconds and the pauses cost nothing visible. No point was run
+twice in either deck. The old deck ran every point for 12 periods of the point before, so its
+lengths below are close to the new lengths of the point before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Vctrl (V)
+     - tt before (ns)
+     - tt after (ns)
+     - ss_1v08 before (ns)
+     - ss_1v08 after (ns)
+   * - 0.3
+     - 66.0
+     - 49.0
+     - 66.0
+     - 63.5
+   * - 0.4
+     - 49.2
+     - 33.8
+     - 63.4
+     - 53.6
+   * - 0.5
+     - 33.9
+     - 22.8
+     - 53.6
+     - 37.5
+   * - 0.6
+     - 22.9
+     - 17.6
+     - 37.4
+     - 28.0
+   * - 0.7
+     - 17.6
+     - 15.2
+     - 28.0
+     - 24.0
+   * - 0.8
+     - 15.2
+     - 14.0
+     - 24.0
+     - 22.2
+   * - 0.9
+     - 14.0
+     - 13.4
+     - 22.2
+     - 21.3
+
+The figures of the two decks are compared below. Every point is live in both, and CNT_CLK passes
+at every point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss_1v08 before
+     - ss_1v08 after
+   * - period_min_ns
+     - 1.117742
+     - 1.117739
+     - 1.773051
+     - 1.773050
+   * - period_max_ns
+     - 4.139748
+     - 4.137862
+     - 5.310952
+     - 5.310952
+   * - dead_points
+     - 0
+     - 0
+     - 0
+     - 0
+   * - cnt_clk_fails
+     - 0
+     - 0
+     - 0
+     - 0
+   * - bin_nom_ps
+     - 16.63710
+     - 16.63701
+     - 26.55169
+     - 26.55169
+   * - vctrl_op_v
+     - 0.492144
+     - 0.492134
+     - 0.713754
+     - 0.713754
+   * - idd_op_ma
+     - 1.73162
+     - 1.73154
+     - 1.64735
+     - 1.64736
+
+The period of every point agrees within 0.1 ps except at tt 0.3 V (1.887 ps shorter after, which
+is period_max_ns) and tt 0.4 V (0.473 ps shorter), with ss_1v08 0.4 V at 0.099 ps. The old records
+cut half a period after their own 12th rising edge give the new periods within 0.1 fs, so the
+difference lies in which periods are measured, not in the simulation. The old records of those
+points held 16, 17 and 14 rising edges and were measured over their last 8 periods, while the new
+deck measures the 8 after the 3 settling periods of the testbench conditions. At tt 0.3 V the periods after the kick were
+3801.9, 3986.8, 4093.2, 4128.1, 4137.2 and 4139.3 ps, and 4139.6 to 4139.8 ps from the seventh on,
+so the first measured period is still 11.7 ps short. From the first pause on, the resumed runs
+keep the time steps of the old runs, but their recorded voltages differ by up to 0.52 uV at tt and
+16 uV at ss_1v08 (at 0.3 V, near 63 ns).
+
+The supply search starts from the corner's own entry of the design file's tuning block, and a first
+run within the supply testbench's 1 % of 1.98 ns ends it, with that run's current as the figure.
+The entries hold the Vctrl and the slope of ln(period) of the drawn ring at each corner, from the
+runs of the before column below. ``PYTHONPATH=src taskset -c 2,3 python3 -m maple.cli supply
+--extracted build/extracted --wiring drawn --jobs 2`` took the times below, before with the search
+of commit fbee248 and after on commit e492eef. The drawn ring has no buffer instance to feed apart,
+and commit fbee248 stops on it, so both runs used the change of commit e492eef that leaves the buffer
+in the ring, as signoff's supply command does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Runs before
+     - Time before (s)
+     - Runs after
+     - Time after (s)
+     - idd_ma before
+     - idd_ma after
+   * - tt
+     - 2
+     - 58
+     - 1
+     - 38
+     - 1.7126
+     - 1.7128
+   * - tt_1v08
+     - 3
+     - 85
+     - 1
+     - 36
+     - 1.5587
+     - 1.5587
+   * - tt_1v32
+     - 2
+     - 59
+     - 1
+     - 31
+     - 1.8960
+     - 1.8963
+   * - ss_1v08
+     - 5
+     - 171
+     - 1
+     - 30
+     - 1.6418
+     - 1.6418
+   * - ss_1v32
+     - 3
+     - 100
+     - 1
+     - 28
+     - 1.8475
+     - 1.8475
+   * - ff_1v08
+     - 3
+     - 103
+     - 1
+     - 30
+     - 1.5753
+     - 1.5755
+   * - ff_1v32
+     - 3
+     - 123
+     - 1
+     - 28
+     - 1.9655
+     - 1.9652
+   * - all 7
+     - 21
+     - 700 (11.7 core-minutes)
+     - 7
+     - 221 (3.7 core-minutes)
+     -
+     -
+
+The first runs after lay at 1.9787 to 1.9805 ns, and the current moved by at most 0.02 %. A run
+took 26 to 47 s with other jobs on the machine, against 31 s on average in the CI run of section
+11.
+
+Through signoff, ``taskset -c 2,3 signoff sim signoff/maple_ring.toml tune supply --corner tt -j 2``
+on commit e492eef ran the new tune deck on signoff's own extraction of the drawn ring in 302 s, with
+the figures of ``maple tune`` above to the printed digits (period_max_ns 4.1379, vctrl_op_v
+0.49213), and the supply bench in one run of 29 s (idd_ma 1.7128). Every specification row at tt
+was met.
+
+12.1 CI estimate
+----------------
+
+Only tt and ss_1v08 were run with both tune decks. Scaled by their simulated time (-19 %) or run
+time (-26 %), the 54.6 core-minutes of the CI run of section 11 become 40 to 44, and the supply
+bench at 7 runs of 31 s takes about 3.6 core-minutes against 10.9. Together this saves about 18
+to 22 core-minutes, 9 to 11 minutes on 2 cores, so the 44.0 minutes of section 11 become about 33
+to 35 minutes before the density, noise and jitter benches. This is an estimate from the runs
+above, not a CI run.
