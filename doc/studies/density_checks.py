@@ -7,6 +7,7 @@
 #   1 DNL from code density against the bins from the sorted crossing times of the same transient
 #   2 the sampler's code against the transistor-level taps at one hit time
 #   3 the code-density bin against the tune deck's period over 88 at the same Vctrl
+#   4 the crossing-time figures at a Vctrl whose period is about 3 % longer, the search's tolerance
 import argparse
 import math
 import sys
@@ -36,13 +37,16 @@ def main():
 
     # transient A, kept
     deck = bench.standalone(design, corner, cells=cells, deck=bench.density(design), klu=True)
-    run = out / "a"
-    kit.run_ngspice(density.transient_deck(deck, vctrl, density.SETTLE_PERIODS * density.TARGET,
-                                           density.RECORD_PERIODS * density.TARGET), run)
-    time, differentials, columns = density.read_taps(run / "density.dat", count, ("v(cnt_clk)", "v(vdd)"))
-    crossings = density.tap_crossings(time, differentials)
-    widths, whole = density.code_widths(crossings, count)
-    crossing = density.linearity(widths, design.stages, design.taps)
+
+    def transient(at, name):
+        kit.run_ngspice(density.transient_deck(deck, at, density.SETTLE_PERIODS * density.TARGET,
+                                               density.RECORD_PERIODS * density.TARGET), out / name)
+        found = density.read_taps(out / name / "density.dat", count, ("v(cnt_clk)", "v(vdd)"))
+        crossings = density.tap_crossings(*found[:2])
+        widths, whole = density.code_widths(crossings, count)
+        return found, crossings, widths, whole, density.linearity(widths, design.stages, design.taps)
+
+    (time, differentials, columns), crossings, widths, whole, crossing = transient(vctrl, "a")
     clock = columns["v(cnt_clk)"] - columns["v(vdd)"] / 2
     times = sampler.tap_times(crossings, wave.rising_crossings(time, clock), wave.falling_crossings(time, clock))
     counts = sampler.run(times, out / "sampler", hits=density.HITS_PER_CODE * codes, seed=density.HIT_SEED,
@@ -91,6 +95,15 @@ def main():
     print(f"code-density bin {coded.bin * 1e12:.4f} ps (mean code {coded.mean_code:.3f} over {density.STROBE * 1e9:g} ns), "
           f"tune period / {codes} = {point.period / codes * 1e12:.4f} ps, "
           f"difference {100 * (coded.bin / (point.period / codes) - 1):+.4f} %")
+
+    # 4 the search's tolerance
+    _, slope = design.tuning.at(corner.name)
+    slower = vctrl + math.log(1 + density.TOLERANCE) / slope
+    *_, other = transient(slower, "slower")
+    print(f"\n4 the figures from crossing times {100 * density.TOLERANCE:g} % off the target period")
+    print(f"{'vctrl_v':>8} {'period_ns':>10} {'dnl_lsb':>8} {'inl_lsb':>8} {'dnl_sys_lsb':>12}")
+    for at, found in ((vctrl, crossing), (slower, other)):
+        print(f"{at:8.4f} {found.widths.sum() * 1e9:10.5f} {found.dnl_max:8.4f} {found.inl_max:8.4f} {found.dnl_sys:12.5f}")
 
 
 if __name__ == "__main__":
