@@ -38,10 +38,7 @@ def main():
     try:
         result = density.measure(design, corner, whole_deck(base, header, cells), Path(folder) / "runs",
                                  check=not sample)
-    except MapleError as error:
-        if "ngspice failed" in str(error):
-            raise
-        # no operating point or no clean record: no figure is printed, so the rows fail
+    except density.NoFigures as error:
         print(f"no density figures: {error}")
         return
     print("\n".join(density.runs_table(result)))

@@ -55,8 +55,11 @@ built.
      - high
      - The locked row dnl_sys holds systematic DNL at 0.1 LSB at tt, and each fault has a second
        entry against it.
-     - Later step: code density, its systematic DNL test and the two faults. Listed in
-       signoff/pending (maple_ring:spec:dnl_sys, maple_ring:faults).
+     - The density testbench (benches/density_run.py) and the four faults of architecture
+       section 7 in ``signoff run``. On the CI run of commit b735250 half_resistor and
+       no_cnt_buffer_sys are caught by spec:dnl_sys, and half_resistor_dnl and no_cnt_buffer are
+       listed misses against spec:dnl, with their figures in signoff/pending
+       (doc/studies/density.rst, section 5).
    * - 5 The guard-ring check passed with one string's ring removed
      - The resistor group's ring still enclosed the string, so a check for any closed ring passed.
      - high
@@ -176,8 +179,9 @@ table is laid out as in section 1.
      - CNT_CLK is judged beside liveness and gates neither liveness nor the operating point.
        ``maple.tune.measure`` reads TP0-TN0 alone.
      - The same cut-bias deck: every point stays live and the operating point is found.
-       tests/test_tune.py, test_post_ignores_the_clock_of_a_dead_point. The no_cnt_buffer fault
-       itself needs the density bench and is listed as maple_ring:faults:no_cnt_buffer.
+       tests/test_tune.py, test_post_ignores_the_clock_of_a_dead_point. The density testbench
+       finds its operating point from TP0-TN0 alone, so the no_cnt_buffer fault, with the 20 fF
+       on TP0, is measured at every corner and not emptied (doc/studies/density.rst, section 5).
    * - 14 The tune bench's period count was not the liveness rule's
      - Section 6 measured 4 periods where section 2 needs 8, so a bench built to section 6 marks
        every point dead.
@@ -253,9 +257,12 @@ a reading of the changed plan against the requirements. The table is laid out as
      - low
      - dnl_sys and the buffer's load check are taken from sorted tap crossing times, which carry
        no counting noise.
-     - The buffer's load check already uses crossing times (``maple.density.neighbour_shift`` in
-       doc/studies/cntbuf.py). dnl_sys comes with the density bench, a later step, and is listed
-       as maple:review:dnl-sys-crossings.
+     - The density testbench takes dnl_sys from the crossing times of its last transient A
+       (``maple.density.linearity``), and the buffer's load check uses crossing times too
+       (``maple.density.neighbour_shift`` in doc/studies/cntbuf.py).
+       tests/test_density_bench.py, test_systematic_dnl_of_one_shifted_crossing: one crossing
+       shifted by 0.09 LSB reads 0.086 LSB and passes, and by 0.11 LSB reads 0.105 LSB and fails.
+       On the CI run of commit b735250 dnl_sys is FILL_SYS at tt (doc/studies/density.rst).
 
 4 Fourth round
 ==============

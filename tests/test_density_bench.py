@@ -264,3 +264,54 @@ def test_mc_refuses_bad_input(capsys, arguments, words):
     assert cli.main(["mc", "ring", *arguments]) == 1
     out, err = capsys.readouterr()
     assert err.count("\n") == 1 and words in err
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+def run_command(environment):
+    import os
+    import subprocess
+    import sys
+    root = Path(__file__).resolve().parent.parent
+    clean = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    return subprocess.run([sys.executable, str(root / "benches" / "density_run.py")], capture_output=True,
+                          text=True, env={**clean, **environment})
+
+
+def test_command_outside_signoff_fails():
+    done = run_command({})
+    assert done.returncode == 1 and done.stdout == ""
+    assert len(done.stderr.splitlines()) == 1 and "not set" in done.stderr
+
+
+def test_command_without_a_corner_fails(tmp_path):
+    done = run_command({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice"})
+    assert done.returncode == 1
+    assert done.stderr.splitlines() == ["density_run: SIGNOFF_CORNER not set; signoff runs this command"]
+
+
+def test_dead_ring_is_no_figures_not_a_tool_error(tmp_path):
+    widths = widths_with({})
+    write_record(tmp_path / "density.dat", widths)
+    text = (tmp_path / "density.dat").read_text().splitlines()
+    names = text[0].split()
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        for index, name in enumerate(names):
+            if name.startswith("v(t"):
+                row[index] = "6.0e-01"
+    (tmp_path / "density.dat").write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(density.NoFigures):
+        density.read_transient(tmp_path / "density.dat", COUNT, 0.5)
+    (tmp_path / "density.dat").write_text("time v(tp0)\n0 x\n")
+    with pytest.raises(MapleError) as caught:
+        density.read_transient(tmp_path / "density.dat", COUNT, 0.5)
+    assert not isinstance(caught.value, density.NoFigures)
+
+
+def test_search_without_an_operating_point_is_no_figures():
+    with pytest.raises(density.NoFigures):
+        density.search(Ring(1.5, -4.0), 0.8, -4.0)
+    with pytest.raises(density.NoFigures):
+        density.search(Ring(0.6, -1.0), 0.3, -20.0, runs=2)

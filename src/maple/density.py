@@ -186,6 +186,11 @@ STROBE          = 25e-9
 # periods and B's from 3 to 4.5 periods one, while the period stays within 5 % of the target.
 
 
+class NoFigures(MapleError):
+    """A ring that gives no operating point or no clean record there, as against a tool that
+    failed; the testbench then prints no figure, so its rows fail."""
+
+
 @dataclass(frozen=True)
 class Transient:
     vctrl: float
@@ -217,11 +222,11 @@ def read_transient(path, count, vctrl):
     time, differentials, columns = read_taps(path, count, ("v(cnt_clk)", "v(vdd)"))
     rising = wave.rising_crossings(time, differentials[0])
     if len(rising) < 2:
-        raise MapleError(f"Vctrl {vctrl:g} V: {len(rising)} rising crossings of pair 0 in the record, "
+        raise NoFigures(f"Vctrl {vctrl:g} V: {len(rising)} rising crossings of pair 0 in the record, "
                          f"the ring is dead or slower than the record")
     swing = wave.swing(time, differentials[0], time[0], time[-1])
     if swing < MIN_SWING:
-        raise MapleError(f"Vctrl {vctrl:g} V: swing of pair 0 {swing * 1e3:.1f} mV under {MIN_SWING * 1e3:.0f} mV")
+        raise NoFigures(f"Vctrl {vctrl:g} V: swing of pair 0 {swing * 1e3:.1f} mV under {MIN_SWING * 1e3:.0f} mV")
     clock = columns["v(cnt_clk)"] - columns["v(vdd)"] / 2
     return Transient(vctrl, float(rising[-1] - rising[0]) / (len(rising) - 1), swing,
                      tap_crossings(time, differentials), wave.rising_crossings(time, clock),
@@ -240,7 +245,7 @@ def search(evaluate, first, slope, target=TARGET, tolerance=TOLERANCE, runs=RUNS
     while abs(found[-1].period - target) > tolerance * target:
         if len(found) >= runs:
             best = min(found, key=lambda run: abs(run.period - target))
-            raise MapleError(f"no period within {tolerance:.1%} of {target * 1e9:g} ns after {runs} runs "
+            raise NoFigures(f"no period within {tolerance:.1%} of {target * 1e9:g} ns after {runs} runs "
                              f"(nearest {best.period * 1e9:.4g} ns at {best.vctrl:.4g} V)")
         if len(found) == 1:
             vctrl = first + math.log(target / found[0].period) / slope
@@ -248,7 +253,7 @@ def search(evaluate, first, slope, target=TARGET, tolerance=TOLERANCE, runs=RUNS
             vctrl = oppoint.next_vctrl(found, target)
         vctrl = min(max(vctrl, LOW), HIGH)
         if any(run.vctrl == vctrl for run in found):
-            raise MapleError(f"{target * 1e9:g} ns is not reached in {LOW:g} to {HIGH:g} V")
+            raise NoFigures(f"{target * 1e9:g} ns is not reached in {LOW:g} to {HIGH:g} V")
         found.append(evaluate(vctrl))
     return found
 
@@ -273,6 +278,7 @@ class Result:
     hits: int
     code_bin: float
     check: Transient = None
+    note: str = ""
 
     @property
     def final(self):
@@ -303,21 +309,28 @@ def measure(design, corner, deck, folder, check=True, hit_seed=HIT_SEED):
     first, slope = design.tuning.at(corner)
     runs = search(evaluate, first, slope)
     final = runs[-1]
-    widths, whole = code_widths(final.crossings, count)
-    if whole < WHOLE_PERIODS:
-        raise MapleError(f"Vctrl {final.vctrl:g} V: {whole} whole periods in the record, needs {WHOLE_PERIODS}")
+    try:
+        widths, whole = code_widths(final.crossings, count)
+        if whole < WHOLE_PERIODS:
+            raise MapleError(f"{whole} whole periods in the record, needs {WHOLE_PERIODS}")
+        times = sampler.tap_times(final.crossings, final.clock_rise, final.clock_fall)
+    except MapleError as error:
+        raise NoFigures(f"Vctrl {final.vctrl:g} V: {error}") from None
     crossing = linearity(widths, design.stages, design.taps)
 
-    times = sampler.tap_times(final.crossings, final.clock_rise, final.clock_fall)
     counts = sampler.run(times, folder / "sampler", hits=HITS_PER_CODE * 2 * count, seed=hit_seed, strobe=STROBE)
     if counts.bad:
         raise MapleError(f"{counts.bad} of {counts.hits} hits decoded to no code")
     coded = sampler.figures(counts, times.period)
 
-    other = None
+    # a ring that does not start again from B's kick loses only the figures of B
+    other, note = None, ""
     if check:
-        other = evaluate(final.vctrl, "b", bench_kick(design), CHECK_PERIODS)
-    return Result(tuple(runs), crossing, coded.linearity, counts.hits, coded.bin, other)
+        try:
+            other = evaluate(final.vctrl, "b", bench_kick(design), CHECK_PERIODS)
+        except NoFigures as error:
+            note = f"transient B: {error}"
+    return Result(tuple(runs), crossing, coded.linearity, counts.hits, coded.bin, other, note)
 
 
 def bench_kick(design):
@@ -351,6 +364,8 @@ def runs_table(result):
         lines.append(f"{'A' + str(index):<4} {run.vctrl:8.4f} {run.period * 1e9:10.4f} {run.swing:8.3f}")
     if result.check is not None:
         lines.append(f"{'B':<4} {result.check.vctrl:8.4f} {result.check.period * 1e9:10.4f} {result.check.swing:8.3f}")
+    if result.note:
+        lines.append(result.note)
     return lines
 
 

@@ -1,0 +1,217 @@
+=======================================================================
+maple_ring code-density testbench
+=======================================================================
+
+1 Testbench
+===========
+
+The code-density testbench measures DNL, INL, the systematic DNL and the two bins of the drawn
+ring after extraction. It is a signoff command (benches/density_run.py) that runs once at every
+corner and once for every mismatch sample, and it runs plain ngspice on the deck
+benches/density.sp with signoff's models and extracted netlist, one thread a run. The deck carries
+the loads of the testbench conditions (5 fF on every tap, 20 fF on CNT_CLK) and records all 44 tap
+pairs, CNT_CLK and VDD at the 5 ps maximum step.
+
+A run goes through the steps below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Transient
+     - Length (periods of 1.98 ns)
+     - Result
+   * - search
+     - transient A at the corner's 1.98 ns point from the design file, then the Newton step from
+       the corner's tuning slope, then secant steps on the logarithm of the period, at most 4
+     - 3 settling and 2.8 recorded
+     - the first run within 3 % of 1.98 ns is the operating point
+   * - crossings
+     - the last transient A
+     - two whole periods
+     - every tap pair's rising and falling crossing, the bins, dnl_sys and CNT_CLK's crossings of
+       VDD/2
+   * - code density
+     - the behavioural sampler on the tap times of the last transient A
+     - 10 model periods
+     - the code histogram of 176,000 hits and the mean code count between strobes 25 ns apart
+   * - frequency
+     - transient B at the same Vctrl, kicked on the middle stage's output in the other sense
+     - 3 settling and 1.5 recorded
+     - the period of B over 88
+
+Transient A starts from 0.3 V across TP0 and TN0, so pair 0 rises about half a period after
+every whole period and a record from 3 to 5.8 periods holds two whole periods while the period
+stays within 5 % of 1.98 ns. Transient B starts from 0.3 V across TN20 and TP20, so pair 0 rises
+about a quarter period after every whole period and its record from 3 to 4.5 periods holds one.
+The two transients share no samples. A run whose last transient A holds fewer than two whole
+periods fails, so a change of the kick's phase cannot pass unseen.
+
+The period tolerance of the search is 3 %. Mismatch alone spreads the first run's period by about
+3 % (sigma), so a tighter tolerance would add a second transient to about half the samples. The
+crossing-time figures move little over that range (section 6.4).
+
+A mismatch sample is judged on lin_ok alone, so it runs no transient B. A search that finds no
+operating point within 4 transients, or a record that does not hold the whole periods, prints no
+figure, so every row of the bench fails. An ngspice, iverilog or vvp error ends the command with
+a non-zero exit.
+
+The figures are defined below. DNL(k) is the width of code k over the mean width, minus 1, and
+INL(k) is the sum of DNL(0) to DNL(k), with code 0 starting at the rising crossing of pair 0, which
+feeds CNT_CLK.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - Definition
+   * - dnl_max_lsb, inl_max_lsb
+     - code density
+     - largest \|DNL\| and \|INL\|
+   * - inl_fit_max_lsb
+     - code density
+     - largest \|INL\| with its mean removed, for information
+   * - lin_ok
+     - code density
+     - 1 when \|DNL\| stays within 0.6 LSB and \|INL\| within 1.5 LSB, else 0
+   * - dnl_sys_lsb
+     - crossing times
+     - largest distance of a bin from the mean of its tap position over the 22 half stages, in
+       LSB
+   * - dnl_cross_max_lsb, half_diff_lsb
+     - crossing times
+     - largest \|DNL\|, and the first half period less the second, in LSB
+   * - bin_cd_ps
+     - sampler
+     - the strobe interval, 25 ns, over the mean code count between the strobes
+   * - bin_freq_ps, bin_agree_pct
+     - transient B
+     - the period of B over 88, and \|bin_cd_ps - bin_freq_ps\| over bin_freq_ps
+   * - vctrl_op_v, period_ns, runs
+     - search
+     - Vctrl and period of the last transient A, and the number of A transients
+
+2 Behavioural model and sampler
+===============================
+
+views/verilog/maple_ring.v is the block's behavioural Verilog model. It has the block's pins and
+reads the tap delays from a text file at time 0, so the same model serves the testbench and a
+system simulation at any corner. Its outputs repeat with the file's period. Pair i's TP rises at
+its rise time and falls at its fall time after the start of every period, TN is TP inverted, and
+CNT_CLK has its own rise and fall times. The first period starts one period after time 0, and the
+outputs hold their periodic levels from time 0. The model refuses a file that is missing or
+garbled, a time outside one period, a pair more than a quarter period from its place in an ideal
+11-stage ring (which catches a pair whose rise and fall are swapped), and a CNT_CLK that rises in
+the middle half of the codes or falls outside it.
+
+The tap-delay file holds one line per item, times in ps from the rising crossing of pair 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Fields
+   * - period
+     - the ring period
+   * - pair, 44 lines in order 0 to 43
+     - index, rise time, fall time (pair 0 rises at 0)
+   * - cnt
+     - CNT_CLK's rise and fall times
+
+The testbench benches/density_sampler.v reads the hit times, samples TP of all 44 pairs at each
+hit and again 25 ns later, and decodes each sample with a table of the 88 states that the file's
+crossings pass through in time order, searched onward from the last code found. A state in no
+entry counts as a bad hit, and a density run with any bad hit fails. Two counters follow CNT_CLK,
+one on its rising and one on its falling edges. The rising-edge counter gives the coarse count of
+the middle half of the codes and the falling-edge counter that of the rest, so a hit next to either
+CNT_CLK edge never reads a count 88 codes off. maple.sampler writes the tap-delay file from the
+crossings of the last transient A, averaged over its two whole periods, draws the hits at uniform
+random times over 10 model periods from seed 1, runs iverilog and vvp, and reads the counts, which
+must add up to the hits.
+
+At 2,000 hits a code the counting noise of one bin is 0.022 LSB (sigma), which the DNL from code
+density carries and the crossing-time figures do not (the design review, finding 19).
+
+3 Figures at the seven corners
+==============================
+
+FILL_CORNERS
+
+4 Monte Carlo at ss_1v08
+========================
+
+FILL_MC
+
+5 Faults
+========
+
+FILL_FAULTS
+
+6 Second sources
+================
+
+doc/studies/density_checks.py compares each figure of the testbench that signoff does not
+simulate again with a second source, on the drawn ring's extraction at tt without mismatch, at
+the tuning entry's 0.4891 V. Its run on commit 5ba18d3 gave the figures below.
+
+6.1 DNL from code density against crossing times
+------------------------------------------------
+
+The DNL of every code from the sampler's histogram was compared with the DNL from the crossing
+times of the same transient. The worst \|DNL\| is 0.3960 LSB from code density and 0.3806 LSB from
+the crossings. The largest difference of one code is 0.058 LSB (code 33), and the rms difference
+is 0.0227 LSB, against 0.0224 LSB of counting noise a code, so the two agree within counting
+noise. The same comparison against the crossing bins read in the reverse order, as a decoder that
+took the edges the wrong way would count them, gives a largest difference of 0.589 LSB.
+
+6.2 Sampler codes against the transistor-level taps
+---------------------------------------------------
+
+At the middle of codes 5, 37 and 66 of the transient's first whole period, the states of the 44
+transistor-level tap pairs, read as the sign of TP-TN, decode to codes 5, 37 and 66. The sampler,
+given one hit at the same time in the model, returns the same codes.
+
+6.3 Calibration bin against the tune deck's period
+--------------------------------------------------
+
+The code-density bin is 22.4946 ps (mean code 1111.378 over 25 ns). The tune deck, run alone at the
+same Vctrl, gives a period of 1.97977 ns, 22.4974 ps over 88, so the two differ by 0.012 %.
+
+6.4 Tolerance of the search
+---------------------------
+
+The crossing-time figures at the tuning entry and at a Vctrl whose period is 3 % longer by the
+tuning slope are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Vctrl (V)
+     - Period (ns)
+     - \|DNL\| max (LSB)
+     - \|INL\| max (LSB)
+     - dnl_sys (LSB)
+   * - 0.4891
+     - 1.97953
+     - 0.3806
+     - 0.5487
+     - 0.03318
+   * - 0.4810
+     - 2.03733
+     - 0.3733
+     - 0.5426
+     - 0.03288
+
+A period 2.9 % longer moves the worst DNL by 0.007 LSB, the worst INL by 0.006 LSB and dnl_sys by
+0.0003 LSB, so a run within 3 % of 1.98 ns stands for the operating point.
+
+7 Run times
+===========
+
+FILL_TIMES
+
+8 Open points
+=============
+
+FILL_OPEN
