@@ -262,7 +262,7 @@ a reading of the changed plan against the requirements. The table is laid out as
        (``maple.density.neighbour_shift`` in doc/studies/cntbuf.py).
        tests/test_density_bench.py, test_systematic_dnl_of_one_shifted_crossing: one crossing
        shifted by 0.09 LSB reads 0.086 LSB and passes, and by 0.11 LSB reads 0.105 LSB and fails.
-       On the CI run of commit b735250 dnl_sys is FILL_SYS at tt (doc/studies/density.rst).
+       On the CI run of commit b735250 dnl_sys is 0.033 LSB at tt (doc/studies/density.rst).
 
 4 Fourth round
 ==============

@@ -859,3 +859,62 @@ bench at 7 runs of 31 s takes about 3.6 core-minutes against 10.9. Together this
 to 22 core-minutes, 9 to 11 minutes on 2 cores, so the 44.0 minutes of section 11 become about 33
 to 35 minutes before the density, noise and jitter benches. This is an estimate from the runs
 above, not a CI run.
+
+13 Code-density testbench
+=========================
+
+The density testbench of the study of the code-density testbench adds 7 nominal runs, 40 mismatch
+samples at ss_1v08 and 16 runs for the four faults to ``signoff run``. A transient of the drawn
+ring costs about 1.9 s of one core a simulated nanosecond at the 5 ps step (section 11), so its
+lengths were set as short as the testbench conditions allow. Transient A settles for 3 periods and
+records 2.8, which hold the two whole periods that the kick's phase places there. Transient B
+settles for 3 and records 1.5, which hold one. The search starts at each corner's own 1.98 ns point
+from the design file and accepts the first run within 3 % of 1.98 ns, so every nominal run and
+every sample of the CI run below needed one transient A. A sample runs no transient B, because
+only lin_ok is judged on it. The sampler takes 176,000 hits, 2,000 a code, which keeps the counting
+noise of one bin at 0.022 LSB, and 25 ns strobe pairs. One vvp run of the sampler takes about
+2.8 s, about a tenth of a sample.
+
+``taskset -c 6 maple mc ring --runs 2 --seed 1 --jobs 1 --extracted build/extracted --wiring
+drawn`` on commit 4cf8d7f ran two samples at ss_1v08 on one core, with the other cores busy, in
+47.8 s, 23.9 s a sample.
+
+.ci/run on a clean clone of commit b735250, with an empty HOME and limited to 2 cores by taskset,
+took 51 min 32 s and ended SIGNOFF OPEN with every row of the density testbench met. pytest ran
+beside ``signoff run`` (``make test``) and took 19 min 42 s for 708 tests and 2 expected failures,
+sharing the two cores with signoff's first runs. Within ``signoff run`` the DRC took 30 s, LVS and
+extraction 16 s each, the specification rows 2630 s and the faults 436 s. signoff ran two benches
+at a time, so the times below are one-core times, longer where pytest shared the cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Total (s)
+     - A run (s)
+   * - tune, 7 corners
+     - 7
+     - 3433
+     - 252 to 709
+   * - supply, one transient a corner
+     - 7
+     - 241
+     - 31 to 38
+   * - density, nominal, transients A and B
+     - 7
+     - 366
+     - 46 to 59
+   * - density, mismatch samples at ss_1v08, transient A
+     - 40
+     - 1168
+     - 23 to 39
+   * - faults: the four density faults, tap_short and no_guard_ring
+     - 16 density runs and two layout builds
+     - 436 of wall time
+     - signoff ran more than two at a time
+
+The tune runs took 3433 s against the 2400 to 2640 s estimated in section 12.1, because pytest
+ran on the same two cores through the first 20 minutes. CI passes within 60 minutes, at 51.5 minutes. The
+noise bench (one run of 60 s) and the jitter bench (two runs of 300 s) of the architecture's
+budget would add about 6 minutes on 2 cores, which leaves about 2 minutes of the hour.

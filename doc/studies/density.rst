@@ -136,17 +136,156 @@ density carries and the crossing-time figures do not (the design review, finding
 3 Figures at the seven corners
 ==============================
 
-FILL_CORNERS
+The testbench ran at the seven corners in ``signoff run`` in the CI run on a clean clone of
+commit b735250 (empty HOME, 2 cores), on signoff's extraction of the drawn ring. Every search
+ended on its first transient, because the design file holds each corner's 1.98 ns point. The
+figures are listed below (dnl, inl, dnl_sys and bin_agree are rows of the specification).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Vctrl (V)
+     - Period (ns)
+     - \|DNL\| (LSB)
+     - \|INL\| (LSB)
+     - INL fit (LSB)
+     - dnl_sys (LSB)
+     - Code bin (ps)
+     - Frequency bin (ps)
+     - Agreement (%)
+   * - tt
+     - 0.4891
+     - 1.97953
+     - 0.396
+     - 0.61
+     - 0.442
+     - 0.0332
+     - 22.4946
+     - 22.4896
+     - 0.022
+   * - tt_1v08
+     - 0.5334
+     - 1.98018
+     - 0.3925
+     - 0.565
+     - 0.412
+     - 0.0325
+     - 22.5021
+     - 22.5014
+     - 0.003
+   * - tt_1v32
+     - 0.4641
+     - 1.97974
+     - 0.4295
+     - 0.624
+     - 0.463
+     - 0.0352
+     - 22.4971
+     - 22.4792
+     - 0.079
+   * - ss_1v08
+     - 0.7100
+     - 1.98017
+     - 0.4075
+     - 0.5495
+     - 0.395
+     - 0.0322
+     - 22.5020
+     - 22.5020
+     - 0.000
+   * - ss_1v32
+     - 0.5554
+     - 1.97992
+     - 0.4145
+     - 0.6365
+     - 0.458
+     - 0.0337
+     - 22.4991
+     - 22.4952
+     - 0.017
+   * - ff_1v08
+     - 0.4231
+     - 1.97845
+     - 0.378
+     - 0.5765
+     - 0.426
+     - 0.0326
+     - 22.4824
+     - 22.4754
+     - 0.031
+   * - ff_1v32
+     - 0.3815
+     - 1.97734
+     - 0.428
+     - 0.60
+     - 0.464
+     - 0.0379
+     - 22.4697
+     - 22.4108
+     - 0.263
+
+Every row is met at every corner: the worst \|DNL\| is 0.4295 LSB (tt_1v32) against 0.6 LSB, the
+worst \|INL\| 0.6365 LSB (ss_1v32) against 1.5 LSB, dnl_sys 0.033 LSB at tt against 0.1 LSB, and
+the worst agreement 0.263 % (ff_1v32) against 1 %. dnl_sys is printed at every corner and judged
+at tt. The DNL is mostly the spread of the four bins within a stage (about 30.0, 26.3, 19.5 and
+14.2 ps at tt in the study of the ring's layout), which the equal string segments leave, and INL
+follows from it. The frequency bin lies at or below the code bin at every corner, by up to 0.26 %
+at ff_1v32. Transient B starts from another kick and is measured over one period, transient A over
+two. The cause of the difference was not studied.
 
 4 Monte Carlo at ss_1v08
 ========================
 
-FILL_MC
+lin_yield runs the testbench on 40 mismatch samples at ss_1v08 (signoff's seeds 1 to 40) on the
+same extraction, in the same CI run. Each sample searched from the corner's 0.7100 V and ended on
+its first transient, with periods from 1.946 to 2.025 ns. All 40 samples pass, so lin_yield is 1
+against the 0.95 limit. The worst \|DNL\| of any sample is 0.435 LSB and the worst \|INL\|
+0.691 LSB. The half-period difference from the crossing times has a mean of 0.031 LSB and a
+standard deviation of 0.171 LSB, against the budget of 1.0 LSB (aim 0.4 LSB), close to the
+0.174 LSB of the mismatch probe on the same extraction (study of the ring's layout, section 4).
+
+``maple mc ring --runs 40 --vdd 1.08 --seed 7 --extracted build/extracted --wiring drawn`` runs
+the same samples outside signoff with other seeds and prints the yield and histograms of the
+worst \|DNL\| and \|INL\|.
 
 5 Faults
 ========
 
-FILL_FAULTS
+The four faults of the density testbench are patches on benches/density.sp, each starting with
+the words "deliberate test bug". half_resistor places a second segment of two rppd units, equal to
+the drawn ones, across the segment from TP13 to TP14 of stage 3's P string, which halves that
+segment. no_cnt_buffer hangs the counters' 20 fF on TP0 in place of CNT_CLK. The block's layout is
+left as drawn in both, so the faults need no new extraction. The results of the same CI run are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Must fail
+     - Figure
+     - Result
+   * - half_resistor
+     - spec:dnl_sys
+     - dnl_sys 0.255 LSB at tt
+     - caught
+   * - half_resistor_dnl
+     - spec:dnl
+     - \|DNL\| 0.39 to 0.47 LSB over the 7 corners, worst 0.473 LSB at tt_1v32
+     - miss, as architecture section 7 expects
+   * - no_cnt_buffer
+     - spec:dnl
+     - \|DNL\| 0.39 to 0.45 LSB over the 7 corners, worst 0.4485 LSB at ff_1v32
+     - miss, as architecture section 7 expects
+   * - no_cnt_buffer_sys
+     - spec:dnl_sys
+     - dnl_sys 0.119 LSB at tt
+     - caught
+
+The halved segment changes the bins next to it by about a quarter of an LSB, well inside the
+0.6 LSB DNL limit but above the 0.1 LSB systematic limit. The 20 fF on TP0 gives 0.119 LSB, caught
+by 0.019 LSB. The two misses are rows of signoff/pending with their figures.
 
 6 Second sources
 ================
@@ -209,9 +348,22 @@ A period 2.9 % longer moves the worst DNL by 0.007 LSB, the worst INL by 0.006 L
 7 Run times
 ===========
 
-FILL_TIMES
+The CI run of commit b735250 took 51 min 32 s on 2 cores. In it the density testbench took 52 s
+a nominal run (46 to 59 s, transients A and B), 29 s a mismatch sample (23 to 39 s, transient A
+alone) and, for the four faults, 16 runs within 436 s of the faults check, two runs or more at a
+time. Its lengths and counts were set from these times (doc/run_times.rst, section 13).
 
 8 Open points
 =============
 
-FILL_OPEN
+The points below stay open.
+
+- The DNL of about 0.4 LSB is mostly the spread of the bins within a stage, which misses the
+  0.1 LSB budget of the plan until ``maple size interp`` sizes unequal segments.
+- no_cnt_buffer_sys is caught by 0.019 LSB only.
+- The frequency bin is taken from one period of transient B, which at ff_1v32 runs 0.26 % short
+  of transient A for a reason not studied.
+- The tap-delay file of the Verilog model is written in every run's folder but no file of the
+  extracted ring is committed beside the model (maple:view:verilog in signoff/pending).
+- The faults are planted in the testbench, not in the design file or the layout, because the
+  design file holds one string cell for all 11 stages.

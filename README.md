@@ -51,7 +51,7 @@ also holds the Vctrl of the 1.98 ns point and the slope of the logarithm of the 
 and at each corner of the specification. The supply testbench starts its search from the corner's
 entry, and the tune testbench times the first pause of its sweep from the tt entry.
 
-signoff runs two testbenches on its own extraction of the drawn ring. The tune testbench sweeps Vctrl from 0.3 to 0.9 V and
+signoff runs three testbenches on its own extraction of the drawn ring. The tune testbench sweeps Vctrl from 0.3 to 0.9 V and
 judges each point live by the rules of the plan's testbench conditions, among them that TP0 and TN0
 cross VDD/2 in opposite directions within one stage delay and that the period is 20 to 24 times
 the delay from TP0-TN0 to TP4-TN4. It prints the period figures, the dead points and
@@ -110,8 +110,8 @@ Their run times on a clean clone are given below, and doc/run_times.rst gives th
 
 | command | run time on 2 cores | run |
 |---|---|---|
-| `make ring` | 30 min | clean clone of commit 95fb5e8, empty HOME, `taskset -c 2,3 make ring` |
-| `make test` | about 42 min | .ci/run on a clean clone of commit 8b6428b took 43 min 57 s, installs and layouts included |
+| `make ring` | 30 min before the density testbench, not measured since | clean clone of commit 95fb5e8, empty HOME, `taskset -c 2,3 make ring` |
+| `make test` | about 51 min | .ci/run on a clean clone of commit b735250 took 51 min 32 s, installs and layouts included |
 
 `make test` needs no `make install`. The Makefile runs the package from the clone as
 `PYTHONPATH=src python3 -m maple.cli`, and tests/conftest.py puts src/ first on the tests' path, so
@@ -201,6 +201,8 @@ their bias, their figures on the extracted cells and their comparison with the s
 cells are in doc/studies/complementary.rst. The earlier studies describe the source-coupled cells
 that came before: doc/studies/central_cells.rst, extracted_load.rst, rework.rst and
 counter_clock.rst. The layout of the whole ring, the capacitance of its tap nets and its figures
-after extraction are in doc/studies/ring_layout.rst. The measured run times are in
+after extraction are in doc/studies/ring_layout.rst. The code-density testbench, its behavioural sampler, its
+figures at the seven corners and under mismatch, the four faults it carries and the second sources
+of its figures are in doc/studies/density.rst. The measured run times are in
 doc/run_times.rst, and
 doc/design_review.rst lists each design-review finding and the test or run that covers it.
