@@ -27,6 +27,7 @@ def main():
         raise MapleError(f"{' '.join(missing)} not set; signoff runs this command")
     folder, header, cells, corner = (os.environ[name] for name in names)
     design = design_file.load(ROOT / "design" / "maple_ring.yaml")
+    design.tuning.check_corners(kit.corners(ROOT / kit.LIMITS))
     try:
         base = (ROOT / "benches" / "density.sp").read_text()
     except OSError:

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "src"))
 
 from maple import MapleError  # noqa: E402
 from maple import design as design_file  # noqa: E402
-from maple import supply  # noqa: E402
+from maple import kit, supply  # noqa: E402
 
 
 def deck_maker(base, header, cells):
@@ -29,6 +29,7 @@ def main():
         raise MapleError(f"{' '.join(missing)} not set; signoff runs this command")
     folder, header, cells, corner = (os.environ[name] for name in names)
     design = design_file.load(ROOT / "design" / "maple_ring.yaml")
+    design.tuning.check_corners(kit.corners(ROOT / kit.LIMITS))
     try:
         base = (ROOT / "benches" / "supply.sp").read_text()
     except OSError:

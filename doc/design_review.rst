@@ -78,7 +78,9 @@ built.
      - CI within 60 minutes on 2 cores, a 5 ps maximum step, 7 tune points, a secant search for
        the operating point, and the jitter row at tt and ss_1v08 only in CI.
      - doc/run_times.rst: one timed tune run at tt on the schematic and one of the same deck on
-       the extracted cells.
+       the extracted cells, and in section 13 .ci/run on a clean clone of commit b735250 with the
+       tune, supply and density testbenches on the drawn ring and the six faults, 51 min 32 s on
+       2 cores.
    * - 7 The jitter figures could not be estimated in time, and trnoise does not repeat
      - Short sliding windows give about 6 independent windows, and a binding noise row with a
        short record could flip CI.

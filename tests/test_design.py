@@ -181,3 +181,18 @@ def test_tune_and_probe_refuse_with_one_line(tmp_path, arguments, words):
     assert done.returncode == 1
     assert len(done.stderr.strip().splitlines()) == 1 and words in done.stderr
     assert not (tmp_path / "out").exists()
+
+
+# ------------------------------------------------------------------------------
+# Tuning entries by corner
+# ------------------------------------------------------------------------------
+def test_tuning_corners_must_be_the_specifications():
+    from pathlib import Path
+    from maple import kit
+    root = Path(__file__).resolve().parent.parent
+    known = kit.corners(root / kit.LIMITS)
+    loaded = design.load(root / "design" / "maple_ring.yaml")
+    loaded.tuning.check_corners(known)
+    loaded.tuning.corners["ss_1v8"] = (0.7, -1.0)
+    with pytest.raises(MapleError, match="'ss_1v8'"):
+        loaded.tuning.check_corners(known)

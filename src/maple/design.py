@@ -68,6 +68,12 @@ class Tuning:
         """Vctrl and slope of the 1.98 ns point at a corner, the tt entry where it is not listed."""
         return self.corners.get(corner, (self.vctrl, self.slope))
 
+    def check_corners(self, known):
+        """Refuse an entry whose corner is not among known, which would otherwise go unused."""
+        unknown = sorted(set(self.corners) - set(known))
+        if unknown:
+            raise MapleError(f"tuning entry for corner {unknown[0]!r}, which the specification does not have")
+
 
 def _tuning_point(where, entry):
     try:
