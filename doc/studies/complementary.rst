@@ -335,6 +335,35 @@ The buffer's load moves the DNL of the four codes next to tap pair 0 by +0.017 t
 against the 0.05 LSB limit (``python3 doc/studies/cntbuf.py --corners tt --vctrl tt=0.4743``, from
 sorted tap crossing times, at commit 36d2c26).
 
+The same script on the cells with their MOS guard rings (section 10), at commit 8676f73 with
+``--corners tt,ss_1v08,ff_1v32 --vctrl tt=0.4743,ss_1v08=0.6672,ff_1v32=0.3699``, gives the
+changes below. They stay under 0.05 LSB at the three corners, the largest being +0.032 LSB at
+ff_1v32.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0 (LSB)
+     - Code 43 (LSB)
+     - Code 44 (LSB)
+     - Code 87 (LSB)
+   * - tt
+     - +0.0177
+     - +0.0261
+     - +0.0182
+     - +0.0266
+   * - ss_1v08
+     - +0.0129
+     - +0.0205
+     - +0.0128
+     - +0.0205
+   * - ff_1v32
+     - +0.0231
+     - +0.0320
+     - +0.0235
+     - +0.0320
+
 4 Crossings and start-up
 ========================
 
