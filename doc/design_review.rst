@@ -145,8 +145,9 @@ table is laid out as in section 1.
        those of the strings at the two short connections included, carries 0.30 to 0.33 fF of the
        ring's own wiring, within 0.005 fF of its position's mean. The outputs of the stages at the
        turns (1, 6 and 11) differ from their position's mean by up to 1.14 fF, which the
-       0.3 fF aim misses; maple:review:wire-match stays listed until dnl_sys from crossing times
-       judges them with the density bench.
+       0.3 fF aim misses. dnl_sys from the crossing times of the density testbench judges them:
+       0.033 LSB at tt against the 0.1 LSB limit on the CI run of commit b735250
+       (doc/studies/density.rst, section 3).
    * - 11 The cells missed the current limit after extraction
      - The ring of extracted cells needed 2.62 to 3.24 mA at 1.98 ns, and more with the ring's
        own wiring, against the 2.2 mA budget.

@@ -264,13 +264,15 @@ length had the least room, so it was dropped. Step 6 is the drawn ring.
 =============
 
 - The 0.3 fF aim of the tap-net table is missed on 7 stage outputs (section 3). Their effect on the
-  bins is judged by dnl_sys from the sorted tap crossing times, which comes with the density
-  testbench.
-- The counter-clock buffer's shift of the bins next to tap pair 0 (+0.017 to +0.023 LSB in the study
-  of the complementary cells, section 3.3) was measured on the composed cells before the MOS guard
-  rings, which raised its input capacitance from 0.89 to 1.25 fF, and was not run again.
+  bins is judged by dnl_sys from the sorted tap crossing times of the density testbench, 0.033 LSB
+  at tt against the 0.1 LSB limit on the CI run of commit b735250 (the study of the code-density
+  testbench, section 3).
+- The counter-clock buffer's shift of the bins next to tap pair 0 was measured again on the cells
+  with the MOS guard rings, +0.013 to +0.032 LSB at tt, ss_1v08 and ff_1v32 against 0.05 LSB (the
+  study of the complementary cells, section 3.3), on the composed cells, not on the drawn ring.
 - The aim of 1.76 ns for period_min_ns at ss_1v08 is missed by 13 ps and the current aim of 1.6 mA
   at five corners. The limits and budgets are met.
 - The tune and supply testbenches on the drawn ring take more than the architecture's budget of
-  90 s and 15 s a run, so the CI estimate with the later benches is over 60 minutes (the testbench run
-  times, sections 10 and 11).
+  90 s and 15 s a run. With the paused tune runs, the supply search from each corner's entry and
+  the density testbench, CI took 51.5 minutes (the testbench run times, sections 12 and 13), and
+  the noise and jitter benches at the architecture's budget would leave about 2 minutes of the hour.
