@@ -47,9 +47,10 @@ about a quarter period after every whole period and its record from 3 to 4.5 per
 The two transients share no samples. A run whose last transient A holds fewer than two whole
 periods fails, so a change of the kick's phase cannot pass unseen.
 
-The period tolerance of the search is 3 %. Mismatch alone spreads the first run's period by about
-3 % (sigma), so a tighter tolerance would add a second transient to about half the samples. The
-crossing-time figures move little over that range (section 6.4).
+The period tolerance of the search is 3 %. Mismatch alone moves the period of a sample's first
+run, which starts at the corner's nominal 1.98 ns point: in the CI run of section 3 the 40 samples
+at ss_1v08 started at 1.946 to 2.025 ns (-1.7 to +2.3 %), so a tolerance of 1 % would have added a
+second transient to many of them. The crossing-time figures move little over 3 % (section 6.4).
 
 A mismatch sample is judged on lin_ok alone, so it runs no transient B. A search that finds no
 operating point within 4 transients, or a record that does not hold the whole periods, prints no

@@ -177,9 +177,9 @@ HIT_SEED        = 1
 STROBE          = 25e-9
 
 
-# A run within TOLERANCE of the target is taken as the operating point. At tt a 2.7 % longer
-# period moved the worst DNL by 0.007 LSB, the worst INL by 0.006 LSB and dnl_sys by 0.0002 LSB,
-# while mismatch alone spreads the period of the first run by about 3 % (sigma).
+# A run within TOLERANCE of the target is taken as the operating point, because mismatch moves a
+# sample's first run by a few percent, and a 2.9 % longer period moved the crossing-time figures
+# by under 0.01 LSB at tt (doc/studies/density.rst, section 6.4).
 #
 # Pair 0 rises about half a period after each whole period from transient A's kick, and a
 # quarter period after it from transient B's, so A's record from 3 to 5.8 periods holds two whole
