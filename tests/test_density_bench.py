@@ -315,3 +315,7 @@ def test_search_without_an_operating_point_is_no_figures():
         density.search(Ring(1.5, -4.0), 0.8, -4.0)
     with pytest.raises(density.NoFigures):
         density.search(Ring(0.6, -1.0), 0.3, -20.0, runs=2)
+    def flat(vctrl):
+        return density.Transient(vctrl, 2.5e-9, 1.0, None, np.array([]), np.array([]))
+    with pytest.raises(density.NoFigures, match="alike"):
+        density.search(flat, 0.5, -4.0)

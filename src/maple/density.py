@@ -234,28 +234,14 @@ def read_transient(path, count, vctrl):
 
 
 def search(evaluate, first, slope, target=TARGET, tolerance=TOLERANCE, runs=RUNS):
-    """Transients from first until one lies within tolerance of the target period: the Newton
-    step from the tuning slope after the first, a secant on the logarithm of the period after
-    that. Returns every run, the last one at the operating point."""
-    if not slope < 0:
-        raise MapleError(f"tuning slope {slope:g} per V must be negative")
-    if not LOW <= first <= HIGH:
-        raise MapleError(f"start Vctrl {first:g} V is outside {LOW:g} to {HIGH:g} V")
-    found = [evaluate(first)]
-    while abs(found[-1].period - target) > tolerance * target:
-        if len(found) >= runs:
-            best = min(found, key=lambda run: abs(run.period - target))
-            raise NoFigures(f"no period within {tolerance:.1%} of {target * 1e9:g} ns after {runs} runs "
-                             f"(nearest {best.period * 1e9:.4g} ns at {best.vctrl:.4g} V)")
-        if len(found) == 1:
-            vctrl = first + math.log(target / found[0].period) / slope
-        else:
-            vctrl = oppoint.next_vctrl(found, target)
-        vctrl = min(max(vctrl, LOW), HIGH)
-        if any(run.vctrl == vctrl for run in found):
-            raise NoFigures(f"{target * 1e9:g} ns is not reached in {LOW:g} to {HIGH:g} V")
-        found.append(evaluate(vctrl))
-    return found
+    """Transients from first until one lies within tolerance of the target period, by the
+    operating-point search of maple.oppoint. Returns every run, the last one at the operating
+    point."""
+    try:
+        return list(oppoint.search(evaluate, LOW, HIGH, first=first, target=target, tolerance=tolerance, runs=runs,
+                                   slope=slope, accept_first=True))
+    except oppoint.NotReached as error:
+        raise NoFigures(str(error)) from None
 
 
 def agreement_pct(code_bin, frequency_bin):

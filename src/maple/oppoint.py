@@ -41,6 +41,11 @@ class Result:
 # ------------------------------------------------------------------------------
 # Search
 # ------------------------------------------------------------------------------
+class NotReached(MapleError):
+    """A search that ends without a period within tolerance of the target, as against a run
+    that failed."""
+
+
 def next_vctrl(points, target):
     """Vctrl of the next run: false position inside a bracket, else a secant through the two
     points nearest the target, both on the logarithm of the period, which falls about
@@ -53,7 +58,7 @@ def next_vctrl(points, target):
     else:
         slow, fast = sorted(points, key=lambda point: abs(point.period - target))[:2]
     if slow.period == fast.period:
-        raise MapleError(f"the period is {slow.period * 1e9:.4g} ns at Vctrl {slow.vctrl:g} and {fast.vctrl:g} V alike")
+        raise NotReached(f"the period is {slow.period * 1e9:.4g} ns at Vctrl {slow.vctrl:g} and {fast.vctrl:g} V alike")
     share = math.log(slow.period / target) / math.log(slow.period / fast.period)
     return slow.vctrl + (fast.vctrl - slow.vctrl) * share
 
@@ -69,14 +74,13 @@ def interpolated(points, target, name):
     return getattr(first, name) + share * (getattr(second, name) - getattr(first, name))
 
 
-def secant(evaluate, low, high, first=FIRST, second=SECOND, target=TARGET, tolerance=TOLERANCE, runs=RUNS,
+def search(evaluate, low, high, first=FIRST, second=SECOND, target=TARGET, tolerance=TOLERANCE, runs=RUNS,
            slope=None, accept_first=False):
-    """Runs evaluate(vctrl), which returns a Point, until a period lies within tolerance of the
-    target; the Vctrl and the current there are interpolated between the two nearest points.
+    """Runs evaluate(vctrl), which returns an object with vctrl and period, until a period lies
+    within tolerance of the target, and returns every run in order.
 
-    With a slope (d ln(period) / d Vctrl), the second point is the Newton step from the first
-    rather than second. With accept_first, a first point within tolerance ends the search, and
-    the figures are its own.
+    With a slope (d ln(period) / d Vctrl), the second run is the Newton step from the first
+    rather than second. With accept_first, a first run within tolerance ends the search.
     """
     if not low < high:
         raise MapleError(f"empty Vctrl range {low:g} to {high:g} V")
@@ -84,13 +88,12 @@ def secant(evaluate, low, high, first=FIRST, second=SECOND, target=TARGET, toler
         raise MapleError("the search needs at least 2 runs")
     if not low <= first <= high:
         raise MapleError(f"start Vctrl {first:g} V is outside {low:g} to {high:g} V")
+    if slope is not None and not slope < 0:
+        raise MapleError(f"tuning slope {slope:g} per V must be negative")
     points = [evaluate(first)]
     if accept_first and abs(points[0].period - target) <= tolerance * target:
-        return Result(tuple(points), *(getattr(points[0], name) for name in ("vctrl", "current", "swing", "slope")),
-                      points[0].positions)
+        return tuple(points)
     if slope is not None:
-        if not slope < 0:
-            raise MapleError(f"tuning slope {slope:g} per V must be negative")
         second = min(max(first + math.log(target / points[0].period) / slope, low), high)
         if second == first:
             second = first + (0.01 if first < high else -0.01)
@@ -100,15 +103,24 @@ def secant(evaluate, low, high, first=FIRST, second=SECOND, target=TARGET, toler
     while abs(points[-1].period - target) > tolerance * target:
         if len(points) >= runs:
             best = min(points, key=lambda point: abs(point.period - target))
-            raise MapleError(f"no period within {tolerance:.1%} of {target * 1e9:g} ns after {runs} runs "
+            raise NotReached(f"no period within {tolerance:.1%} of {target * 1e9:g} ns after {runs} runs "
                              f"(nearest {best.period * 1e9:.4g} ns at {best.vctrl:.4g} V)")
         vctrl = min(max(next_vctrl(points, target), low), high)
         seen = [point for point in points if point.vctrl == vctrl]
         if seen:
-            raise MapleError(f"{target * 1e9:g} ns is not reached in {low:g} to {high:g} V "
+            raise NotReached(f"{target * 1e9:g} ns is not reached in {low:g} to {high:g} V "
                              f"(period {seen[0].period * 1e9:.4g} ns at {vctrl:g} V)")
         points.append(evaluate(vctrl))
-    return Result(tuple(points), *(interpolated(points, target, name) for name in ("vctrl", "current", "swing", "slope")),
+    return tuple(points)
+
+
+def secant(evaluate, low, high, first=FIRST, second=SECOND, target=TARGET, tolerance=TOLERANCE, runs=RUNS,
+           slope=None, accept_first=False):
+    """The search above with Points; the Vctrl and the current at the target are interpolated
+    between the two points nearest it, or are the first point's own when accept_first ends the
+    search there."""
+    points = search(evaluate, low, high, first, second, target, tolerance, runs, slope, accept_first)
+    return Result(points, *(interpolated(points, target, name) for name in ("vctrl", "current", "swing", "slope")),
                   points[-1].positions)
 
 
