@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "src"))
 
 from maple import MapleError  # noqa: E402
 from maple import design as design_file  # noqa: E402
-from maple import kit, supply  # noqa: E402
+from maple import bench, kit, supply  # noqa: E402
 
 
 def deck_maker(base, header, cells):
@@ -19,7 +19,7 @@ def deck_maker(base, header, cells):
     body = [line for line in lines[2:] if not line.startswith(".include") and not line.startswith(".param vdd")]
     head = lines[:2] + [f".include {header}", f".include {cells}"]
     text = "\n".join(head + body) + "\n"
-    return lambda vctrl: supply.with_vctrl(text, vctrl)
+    return lambda vctrl: bench.with_vctrl(text, vctrl)
 
 
 def main():

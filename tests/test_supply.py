@@ -103,10 +103,10 @@ def test_vctrl_is_set_once():
     deck = bench.supply(DESIGN)
     start = f".param vctrl={DESIGN.tuning.vctrl:.6g}"
     assert start in deck
-    moved = supply.with_vctrl(deck, 0.61234)
+    moved = bench.with_vctrl(deck, 0.61234)
     assert ".param vctrl=0.61234" in moved and start not in moved
     with pytest.raises(MapleError, match="vctrl"):
-        supply.with_vctrl(deck.replace(".param vctrl", "* vctrl"), 0.6)
+        bench.with_vctrl(deck.replace(".param vctrl", "* vctrl"), 0.6)
 
 
 def test_buffer_fed_apart():

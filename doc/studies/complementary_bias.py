@@ -93,7 +93,7 @@ def narrow_diodes(design_path):
 
 def settling(job):
     design, cells, corner, vctrl, folder = job
-    deck = supply.with_vctrl(bench.supply(design, settle_ns=0.01, record_ns=50), vctrl)
+    deck = bench.with_vctrl(bench.supply(design, settle_ns=0.01, record_ns=50), vctrl)
     kit.run_ngspice(bench.standalone(design, corner, cells=cells, deck=deck), folder)
     columns = wave.read_wrdata(Path(folder) / "supply.dat", ("v(tp0)", "v(tn0)"))
     rising = wave.rising_crossings(columns["time"], columns["v(tp0)"] - columns["v(tn0)"])

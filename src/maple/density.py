@@ -204,10 +204,9 @@ class Transient:
 def transient_deck(base, vctrl, settle, record, kick=None):
     """The density deck at vctrl, settling for settle and recording for record seconds, with
     another .ic line where kick is given."""
-    text, count = re.subn(r"(?m)^\.param vctrl=\S+$", f".param vctrl={vctrl:.6g}", base)
-    if count != 1:
-        raise MapleError("the density deck has no single '.param vctrl=' line")
-    text, count = re.subn(r"(?m)^tran \S+ \S+ \S+$", f"tran 5p {(settle + record) * 1e9:.4f}n {settle * 1e9:.4f}n", text)
+    text = bench.with_vctrl(base, vctrl)
+    text, count = re.subn(r"(?m)^tran \S+ \S+ \S+$",
+                          f"tran {bench.MAX_STEP} {(settle + record) * 1e9:.4f}n {settle * 1e9:.4f}n", text)
     if count != 1:
         raise MapleError("the density deck has no single 'tran' line")
     if kick is not None:

@@ -81,14 +81,6 @@ def split_buffer(cells):
     return found
 
 
-def with_vctrl(deck, vctrl):
-    """The supply deck with its control voltage set to vctrl."""
-    text, count = re.subn(r"(?m)^\.param vctrl=\S+$", f".param vctrl={vctrl:.6g}", deck)
-    if count != 1:
-        raise MapleError("the supply deck has no single '.param vctrl=' line")
-    return text
-
-
 def _evaluator(make_deck, folder, split):
     def evaluate(vctrl):
         run = Path(folder) / f"vctrl_{vctrl:.4f}"
@@ -137,7 +129,7 @@ def at_target(points, split=False):
 def _corner(job):
     design, corner, cells, folder, split = job
     base = bench.supply(design)
-    return search(design, lambda vctrl: bench.standalone(design, corner, cells=cells, deck=with_vctrl(base, vctrl)),
+    return search(design, lambda vctrl: bench.standalone(design, corner, cells=cells, deck=bench.with_vctrl(base, vctrl)),
                   folder, split, corner.name)
 
 
