@@ -52,6 +52,42 @@ def test_deck_without_a_line_fails(design, drop):
         density.transient_deck(base, 0.5, 6e-9, 6e-9, density.bench_kick(design))
 
 
+def signoff_root(tmp_path, benches=("density",)):
+    root = Path(__file__).resolve().parent.parent
+    copy = tmp_path / "root"
+    for name in ("design/maple_ring.yaml", kit.LIMITS, *(f"benches/{bench_name}.sp" for bench_name in benches)):
+        (copy / name).parent.mkdir(parents=True, exist_ok=True)
+        (copy / name).write_text((root / name).read_text())
+    return copy
+
+
+SIGNOFF = {"SIGNOFF_DIR": "/runs/x", "SIGNOFF_HEADER": "/kit/header.spice", "SIGNOFF_NETLIST": "/runs/cells.spice",
+           "SIGNOFF_CORNER": "ss_1v08"}
+
+
+def test_signoff_deck_takes_signoff_models_and_cells(tmp_path, monkeypatch, design):
+    for name, value in SIGNOFF.items():
+        monkeypatch.setenv(name, value)
+    folder, corner, found, deck = bench.signoff_deck(signoff_root(tmp_path), "density")
+    assert folder == Path("/runs/x") and corner == "ss_1v08" and found.stages == design.stages
+    lines = deck.splitlines()
+    own = bench.density(design).splitlines()
+    assert lines[:4] == own[:2] + [".include /kit/header.spice", ".include /runs/cells.spice"]
+    assert [line for line in lines if line.startswith((".include", ".param vdd"))] == lines[2:4]
+    assert lines[4:] == [line for line in own[2:] if not line.startswith((".include", ".param vdd"))]
+
+
+def test_signoff_deck_refuses_missing_input(tmp_path, monkeypatch):
+    for name, value in SIGNOFF.items():
+        monkeypatch.setenv(name, value)
+    root = signoff_root(tmp_path, benches=())
+    with pytest.raises(MapleError, match="benches/density.sp is missing"):
+        bench.signoff_deck(root, "density")
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    with pytest.raises(MapleError, match="SIGNOFF_HEADER not set"):
+        bench.signoff_deck(root, "density")
+
+
 # ------------------------------------------------------------------------------
 # Search
 # ------------------------------------------------------------------------------
@@ -208,17 +244,21 @@ def test_missing_and_garbled_records_fail(tmp_path):
         density.read_transient(tmp_path / "density.dat", COUNT, 0.5)
 
 
-def test_dead_record_fails(tmp_path):
-    widths = widths_with({})
-    write_record(tmp_path / "density.dat", widths, periods=3)
-    text = (tmp_path / "density.dat").read_text().splitlines()
+def write_dead_record(path):
+    """A record of the usual columns in which every tap sits at 0.6 V."""
+    write_record(path, widths_with({}), periods=3)
+    text = path.read_text().splitlines()
     names = text[0].split()
     rows = [line.split() for line in text[1:]]
     for row in rows:
         for index, name in enumerate(names):
             if name.startswith("v(t"):
                 row[index] = "6.0e-01"
-    (tmp_path / "density.dat").write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
+    path.write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
+
+
+def test_dead_record_fails(tmp_path):
+    write_dead_record(tmp_path / "density.dat")
     with pytest.raises(MapleError, match="rising crossings"):
         density.read_transient(tmp_path / "density.dat", COUNT, 0.5)
 
@@ -292,16 +332,7 @@ def test_command_without_a_corner_fails(tmp_path):
 
 
 def test_dead_ring_is_no_figures_not_a_tool_error(tmp_path):
-    widths = widths_with({})
-    write_record(tmp_path / "density.dat", widths)
-    text = (tmp_path / "density.dat").read_text().splitlines()
-    names = text[0].split()
-    rows = [line.split() for line in text[1:]]
-    for row in rows:
-        for index, name in enumerate(names):
-            if name.startswith("v(t"):
-                row[index] = "6.0e-01"
-    (tmp_path / "density.dat").write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
+    write_dead_record(tmp_path / "density.dat")
     with pytest.raises(density.NoFigures):
         density.read_transient(tmp_path / "density.dat", COUNT, 0.5)
     (tmp_path / "density.dat").write_text("time v(tp0)\n0 x\n")

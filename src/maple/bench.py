@@ -2,10 +2,12 @@
 # bench.py: testbench decks rendered from the design file
 # ------------------------------------------------------------------------------
 import math
+import os
 import re
 from pathlib import Path
 
 from . import MapleError, kit, netlist
+from . import design as design_file
 from .tune import MEASURE_PERIODS, MIN_PERIOD, SETTLE_PERIODS, TARGET_PERIOD
 
 TAP_LOAD = "5f"
@@ -240,6 +242,28 @@ def with_vctrl(deck, vctrl):
     if count != 1:
         raise MapleError("the deck has no single '.param vctrl=' line")
     return text
+
+
+SIGNOFF_NAMES = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
+
+
+def signoff_deck(root, name):
+    """For a bench command that signoff runs: its folder and corner, the design file, and the
+    rendered deck benches/<name>.sp with signoff's models and cells in place of its own includes."""
+    missing = [variable for variable in SIGNOFF_NAMES if not os.environ.get(variable)]
+    if missing:
+        raise MapleError(f"{' '.join(missing)} not set; signoff runs this command")
+    folder, header, cells, corner = (os.environ[variable] for variable in SIGNOFF_NAMES)
+    design = design_file.load(Path(root) / "design" / "maple_ring.yaml")
+    design.tuning.check_corners(kit.corners(Path(root) / kit.LIMITS))
+    try:
+        base = (Path(root) / "benches" / f"{name}.sp").read_text()
+    except OSError:
+        raise MapleError(f"benches/{name}.sp is missing; run make netlists") from None
+    lines = base.splitlines()
+    body = [line for line in lines[2:] if not line.startswith(".include") and not line.startswith(".param vdd")]
+    deck = "\n".join(lines[:2] + [f".include {header}", f".include {cells}"] + body) + "\n"
+    return Path(folder), corner, design, deck
 
 
 def standalone(design, corner, points=VCTRL_POINTS, cells=None, deck=None, klu=False, seed=None):
