@@ -259,6 +259,13 @@ def test_tap_times_refuse_bad_records():
     with pytest.raises(MapleError, match="CNT_CLK falls 0 times"):
         sampler.tap_times(crossings, rising, falling[2:])
 
+    # a ring of 45 pairs, one more than the model has
+    with pytest.raises(MapleError, match="tap pair 44 crosses, but the model has 44 pairs"):
+        extra = crossings.taps == 43
+        sampler.tap_times(density.Crossings(np.append(crossings.times, crossings.times[extra] + 1e-12),
+                                            np.append(crossings.taps, np.full(extra.sum(), 44)),
+                                            np.append(crossings.rising, crossings.rising[extra])), rising, falling)
+
     # pair 12 with its senses swapped in every period
     flipped = crossings.rising.copy()
     flipped[crossings.taps == 12] = ~flipped[crossings.taps == 12]

@@ -65,6 +65,8 @@ def tap_times(crossings, cnt_rising, cnt_falling):
     starts = crossings.times[(crossings.taps == 0) & crossings.rising]
     if len(starts) < 2:
         raise MapleError(f"{max(len(starts) - 1, 0)} whole periods of tap pair 0 in the record, needs 1")
+    if crossings.taps.max() >= PAIRS:
+        raise MapleError(f"tap pair {int(crossings.taps.max())} crosses, but the model has {PAIRS} pairs")
     cnt_rising, cnt_falling = np.asarray(cnt_rising, dtype=float), np.asarray(cnt_falling, dtype=float)
 
     rise, fall, cnt = [], [], []
@@ -75,7 +77,7 @@ def tap_times(crossings, cnt_rising, cnt_falling):
         for sense, name in ((True, "rising"), (False, "falling")):
             chosen = inside & (crossings.rising == sense)
             seen = np.bincount(crossings.taps[chosen], minlength=PAIRS)
-            if len(seen) != PAIRS or (seen != 1).any():
+            if (seen != 1).any():
                 odd = int(np.flatnonzero(seen != 1)[0])
                 raise MapleError(f"{where}: tap pair {odd} has {seen[odd]} {name} crossings")
             times = np.empty(PAIRS)
