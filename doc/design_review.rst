@@ -9,7 +9,7 @@ The design review of the plan of maple_ring, made before design work and against
 alone, found the faults below. The table gives each finding with its failing case, its severity,
 the fix taken into the plan and the test or run that covers it in this repository. A finding whose
 cover belongs to a later step names that step, and the item stays in signoff/pending until it is
-built.
+built, except the jitter testbench of the stretch row (finding 7).
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +87,8 @@ built.
      - medium
      - About 200 periods in one run for jitter, at least 800 independent samples for the noise
        bench, and a 1.5 us check outside CI.
-     - Later step: the noise and jitter testbenches, listed in signoff/pending.
+     - Later step: the noise testbench is listed in signoff/pending; the jitter testbench is not
+       built.
 
 2 Second round
 ==============
@@ -333,3 +334,24 @@ loop (MFSENSE 0.9/4 um, floor chain 6 x 1/15 um, start-up sensing FLOOR) is the 
      - None. The ratio of 8 keeps the bias lines settling within about 4 periods of the start
        where a ratio of 24 took about 15, and the supply current stays inside its budget.
      - ``make extracted-supply`` in doc/studies/complementary.rst, section 3.
+
+5 Documents
+===========
+
+The finding below came from a reading of the documents against the density testbench. The table
+is laid out as in section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 8 24 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25 The tap reading and the unbuilt jitter testbench went unstated
+     - A sampler on TP(i) alone; a reader taking the jitter row as measured.
+     - medium
+     - The README, sections 1 and 4, and finding 7 state both.
+     - Documents only; no run.

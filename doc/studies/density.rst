@@ -57,9 +57,10 @@ operating point within 4 transients, or a record that does not hold the whole pe
 figure, so every row of the bench fails. An ngspice, iverilog or vvp error ends the command with
 a non-zero exit.
 
-The figures are defined below. DNL(k) is the width of code k over the mean width, minus 1, and
-INL(k) is the sum of DNL(0) to DNL(k), with code 0 starting at the rising crossing of pair 0, which
-feeds CNT_CLK.
+The figures are defined below. Every tap time is a zero crossing of TP(i) - TN(i), the
+differential reading of each tap pair. DNL(k) is the width of code k over the mean width, minus 1,
+and INL(k) is the sum of DNL(0) to DNL(k), with code 0 starting at the rising crossing of pair 0,
+which feeds CNT_CLK.
 
 .. list-table::
    :header-rows: 1

@@ -24,6 +24,10 @@ outP(k+1), so both ends of a string move in the same direction one stage delay a
 (`maple_interp`) has 4 equal segments, each made of two rppd units placed A B C D D C B A, with a
 dummy unit at each end and its own ptap guard ring.
 
+Each tap pair is read differentially, as the sign of TP(i) - TN(i), and every DNL and INL figure
+holds for that reading. A sampler that compares one tap of a pair with a fixed threshold, such as a
+standard-cell flip-flop on TP(i) alone, misses the specification's DNL limit at several corners.
+
 The counter-clock buffer (`maple_cntbuf`) turns the tap pair TP0, TN0 into CNT_CLK, a full-swing
 clock for the coarse counters. Three inverters run from TN0 to CNT_CLK, so CNT_CLK rises with TP0,
 and TP0 drives a copy of the first two, so both taps carry the same load.
@@ -196,9 +200,10 @@ of a calibration, the interval over the mean code count, here 13.551 ps. The com
 
 The specification is the locked file signoff/maple_ring.limits.toml, which
 signoff/maple_ring.toml includes. Every row, cell, view, command and fault that is not met or not
-built yet is a row of signoff/pending, with its reason. The complementary cells of section 1,
-their bias, their figures on the extracted cells and their comparison with the source-coupled
-cells are in doc/studies/complementary.rst. The earlier studies describe the source-coupled cells
+built yet is a row of signoff/pending, with its reason. The jitter testbench of the stretch row is
+not built, so that row has no figure, and as a stretch row it is not on the pending list. The
+complementary cells of section 1, their bias, their figures on the extracted cells and their
+comparison with the source-coupled cells are in doc/studies/complementary.rst. The earlier studies describe the source-coupled cells
 that came before: doc/studies/central_cells.rst, extracted_load.rst, rework.rst and
 counter_clock.rst. The layout of the whole ring, the capacitance of its tap nets and its figures
 after extraction are in doc/studies/ring_layout.rst. The code-density testbench, its behavioural sampler, its
