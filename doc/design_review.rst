@@ -351,7 +351,7 @@ is laid out as in section 1.
      - Fix
      - Covered by
    * - 25 The tap reading and the unbuilt jitter testbench went unstated
-     - A sampler on TP(i) alone; a reader taking the jitter row as measured.
+     - A sampler on TP(i) alone; the jitter row read as measured.
      - medium
-     - The README, sections 1 and 4, and finding 7 state both.
+     - README sections 1 and 4, the density study and finding 7 state both.
      - Documents only; no run.

@@ -198,16 +198,16 @@ of a calibration, the interval over the mean code count, here 13.551 ps. The com
 
 ## 4 Specification and open items
 
-The specification is the locked file signoff/maple_ring.limits.toml, which
-signoff/maple_ring.toml includes. Every row, cell, view, command and fault that is not met or not
-built yet is a row of signoff/pending, with its reason. The jitter testbench of the stretch row is
-not built, so that row has no figure, and as a stretch row it is not on the pending list. The
-complementary cells of section 1, their bias, their figures on the extracted cells and their
-comparison with the source-coupled cells are in doc/studies/complementary.rst. The earlier studies describe the source-coupled cells
-that came before: doc/studies/central_cells.rst, extracted_load.rst, rework.rst and
-counter_clock.rst. The layout of the whole ring, the capacitance of its tap nets and its figures
-after extraction are in doc/studies/ring_layout.rst. The code-density testbench, its behavioural sampler, its
-figures at the seven corners and under mismatch, the four faults it carries and the second sources
-of its figures are in doc/studies/density.rst. The measured run times are in
-doc/run_times.rst, and
-doc/design_review.rst lists each design-review finding and the test or run that covers it.
+The specification is the locked file signoff/maple_ring.limits.toml, which signoff/maple_ring.toml
+includes. Every row, cell, view, command and fault that is not met or not built yet is a row of
+signoff/pending, with its reason. The jitter testbench of the stretch row is not built, so that row
+has no figure, and as a stretch row it is not on the pending list. The complementary cells of
+section 1, their bias, their figures on the extracted cells and their comparison with the
+source-coupled cells are in doc/studies/complementary.rst. The earlier studies describe the
+source-coupled cells that came before: doc/studies/central_cells.rst, extracted_load.rst, rework.rst
+and counter_clock.rst. The layout of the whole ring, the capacitance of its tap nets and its figures
+after extraction are in doc/studies/ring_layout.rst. The code-density testbench, its behavioural
+sampler, its figures at the seven corners and under mismatch, the four faults it carries and the
+second sources of its figures are in doc/studies/density.rst. The measured run times are in
+doc/run_times.rst, and doc/design_review.rst lists each design-review finding and the test or run
+that covers it.
